@@ -1,0 +1,9 @@
+# ============================================================================
+# __init__.py  boglpf measurement package
+# ============================================================================
+
+"""Figures of the boglpf benches, measured from ngspice raw files."""
+
+from .errors import MeasurementError, RawFileError
+
+__all__ = ["MeasurementError", "RawFileError"]

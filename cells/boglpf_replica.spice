@@ -1,0 +1,46 @@
+* ============================================================================
+* boglpf_replica.spice  master replica transconductor and reference mirrors
+* ============================================================================
+
+* Each replica sub-unit has inverter 1 shorted at SA and inverter 2 shorted
+* at SB. The current sourced into SA and sunk from SB move the two in
+* opposite directions, so their shared switch nodes stay a virtual ground,
+* as in the ladder under a differential signal. The dummy switches are gated
+* from DVDD so that the sense works from a rail at zero.
+.subckt boglpf_replica SA SB VCM IREF PB PC IBIAS IDET VRAIL VDD DVDD VSS
+
+* ----------------------------------------------------------------------------
+* Replica, M = 8 sub-units
+* ----------------------------------------------------------------------------
+xm0  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm1  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm2  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm3  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm4  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm5  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm6  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm7  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+
+* common-mode reference, trip point of a shorted sub-unit
+xcm  VCM VCM VCM VCM VRAIL VSS DVDD VSS boglpf_gm
+
+* ----------------------------------------------------------------------------
+* NMOS mirrors from IREF, 4 uA per 2 um finger
+* ----------------------------------------------------------------------------
+xnref  IREF  IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA, pin near 0.9 V
+xnpb   PB    IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA into the PMOS reference
+xnpc   PC    IREF VSS VSS sg13_hv_nmos w=2u  l=2u ng=1   ; 4 uA cascode bias leg
+xnsb   SB    IREF VSS VSS sg13_hv_nmos w=18u l=2u ng=9   ; 36 uA, I plus the string current
+xnamp  IBIAS IREF VSS VSS sg13_hv_nmos w=5u  l=2u ng=2   ; 10 uA amplifier bias
+xndet  IDET  IREF VSS VSS sg13_hv_nmos w=1u  l=2u ng=1   ; 2 uA reference detect
+
+* ----------------------------------------------------------------------------
+* PMOS wide-swing cascode mirror, 4 uA per 4 um finger
+* ----------------------------------------------------------------------------
+xppc   PC    PC   VDD   VDD sg13_hv_pmos w=1u  l=2u ng=1   ; quarter width sets the cascode bias
+xpref  pmid  PB   VDD   VDD sg13_hv_pmos w=20u l=2u ng=5   ; 20 uA reference
+xprefc PB    PC   pmid  VDD sg13_hv_pmos w=20u l=2u ng=5   ; reference cascode
+xpsa   samid PB   VDD   VDD sg13_hv_pmos w=32u l=2u ng=8   ; 32 uA into SA
+xpsac  SA    PC   samid VDD sg13_hv_pmos w=32u l=2u ng=8   ; cascode for the 2.8 V drop
+
+.ends boglpf_replica
