@@ -30,7 +30,7 @@ xcm  VCM VCM VCM VCM VRAIL VSS DVDD VSS boglpf_gm
 xnref  IREF  IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA, pin near 0.9 V
 xnpb   PB    IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA into the PMOS reference
 xnpc   PC    IREF VSS VSS sg13_hv_nmos w=2u  l=2u ng=1   ; 4 uA cascode bias leg
-xnsb   SB    IREF VSS VSS sg13_hv_nmos w=18u l=2u ng=9   ; 36 uA, I plus the string current
+xnsb   SB    IREF VSS VSS sg13_hv_nmos w=16.5u l=2u ng=3 ; 33 uA, I plus the string current
 xnamp  IBIAS IREF VSS VSS sg13_hv_nmos w=5u  l=2u ng=2   ; 10 uA amplifier bias
 xndet  IDET  IREF VSS VSS sg13_hv_nmos w=1u  l=2u ng=1   ; 2 uA reference detect
 

@@ -3,25 +3,29 @@
 * ============================================================================
 
 * The string sits on the replica's low sense node, so tap k lies I_s x R(k)
-* above it. With 4 uA in the string and 32 uA in each replica half, the loop
-* sets the sub-unit g to 2/R(k).
+* above it. With 1 uA in the string and 32 uA in each replica half, the loop
+* sets the sub-unit g to 8/R(k). Every code has its own tap because the
+* sub-units that a bank turns off still load the nodes, with less gate
+* capacitance than when on, so f-3dB does not scale with the bank count.
 .subckt boglpf_tapsel BOT TAP SENSE SENSE_OUT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 + SEL_N0 SEL_N1 SEL_N2 SEL_N3 SEL_N4 SEL_N5 SEL_N6 SEL_N7 PB PC VDD DVDD VSS
 
 * ----------------------------------------------------------------------------
 * String feed, cascoded from VDD
 * ----------------------------------------------------------------------------
-xpfeed  fmid  PB VDD  VDD sg13_hv_pmos w=4u l=2u ng=1   ; 4 uA, one replica mirror finger
-xpfeedc top   PC fmid VDD sg13_hv_pmos w=4u l=2u ng=1   ; cascode, compliance to VDD - 0.6 V
+xpfeed  fmid  PB VDD  VDD sg13_hv_pmos w=2u l=4u ng=1   ; 1 uA, a quarter finger made long for matching
+xpfeedc top   PC fmid VDD sg13_hv_pmos w=1u l=2u ng=1   ; cascode, compliance to VDD - 0.6 V
 
 * ----------------------------------------------------------------------------
 * rppd string, R = 70 + 257 x L ohm at W = 1 um
 * ----------------------------------------------------------------------------
-xr1  t1   BOT  VSS rppd w=1u l=38.64u   ; 10.0 kohm, code 1
-xr3  t3   t1   VSS rppd w=1u l=1.673u   ; 500 ohm, code 3 at 10.5 kohm
-xr5  t5   t3   VSS rppd w=1u l=0.895u   ; 300 ohm, code 5 at 10.8 kohm
-xr7  t7   t5   VSS rppd w=1u l=0.506u   ; 200 ohm, code 7 at 11.0 kohm
-xr0  top  t7   VSS rppd w=1u l=3.619u   ; 1.0 kohm, codes 0, 2, 4, 6 at 12.0 kohm
+xr1  t1   BOT  VSS rppd w=1u l=163.72u      ; code 1 at 42.15 kohm
+xr7  t7   t1   VSS rppd w=1u l=2.42u        ; code 7 at 42.84 kohm
+xr3  t3   t7   VSS rppd w=1u l=0.84u        ; codes 3 and 5 at 43.13 kohm
+xr6  t6   t3   VSS rppd w=1u l=14.07u       ; code 6 at 46.81 kohm
+xr4  t4   t6   VSS rppd w=1u l=4.50u        ; code 4 at 48.04 kohm
+xr2  t2   t4   VSS rppd w=1u l=4.59u        ; code 2 at 49.29 kohm
+xr0  top  t2   VSS rppd w=1u l=4.65u        ; code 0 at 50.56 kohm
 
 * ----------------------------------------------------------------------------
 * Tap gates
@@ -30,16 +34,16 @@ xn0  top  SEL0   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; 0.5 V tap at 1.08 V drive
 xp0  top  SEL_N0 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; pairs with the NMOS
 xn1  t1   SEL1   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
 xp1  t1   SEL_N1 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
-xn2  top  SEL2   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
-xp2  top  SEL_N2 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
+xn2  t2   SEL2   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
+xp2  t2   SEL_N2 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
 xn3  t3   SEL3   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
 xp3  t3   SEL_N3 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
-xn4  top  SEL4   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
-xp4  top  SEL_N4 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
-xn5  t5   SEL5   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
-xp5  t5   SEL_N5 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
-xn6  top  SEL6   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
-xp6  top  SEL_N6 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
+xn4  t4   SEL4   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
+xp4  t4   SEL_N4 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
+xn5  t3   SEL5   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
+xp5  t3   SEL_N5 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
+xn6  t6   SEL6   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
+xp6  t6   SEL_N6 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
 xn7  t7   SEL7   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
 xp7  t7   SEL_N7 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
 
