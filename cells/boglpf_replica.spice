@@ -28,11 +28,18 @@ xcm  VCM VCM VCM VCM VRAIL VSS DVDD VSS boglpf_gm
 * NMOS mirrors from IREF, 4 uA per 2 um finger
 * ----------------------------------------------------------------------------
 xnref  IREF  IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA, pin near 0.9 V
-xnpb   PB    IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA into the PMOS reference
+xnpb   pbm   IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA into the PMOS reference
+xnpbc  PB    ncas pbm VSS sg13_hv_nmos w=10u l=2u ng=5   ; cascode, so PB does not follow VDD
 xnpc   PC    IREF VSS VSS sg13_hv_nmos w=2u  l=2u ng=1   ; 4 uA cascode bias leg
 xnsb   SB    IREF VSS VSS sg13_hv_nmos w=16.5u l=2u ng=3 ; 33 uA, I plus the string current
 xnamp  IBIAS IREF VSS VSS sg13_hv_nmos w=5u  l=2u ng=2   ; 10 uA amplifier bias
 xndet  IDET  IREF VSS VSS sg13_hv_nmos w=1u  l=2u ng=1   ; 2 uA reference detect
+
+* The cascode gate sits two NMOS diodes up, so the PB leg's mirror sees the
+* reference diode's own drain voltage. Its bias needs no IREF to start.
+xpcas  ncas  VSS  VDD   VDD sg13_hv_pmos w=1u  l=20u ng=1  ; about 2 uA leak bias
+xncas1 ncas  ncas ncasm VSS sg13_hv_nmos w=1u  l=2u  ng=1  ; upper diode
+xncas2 ncasm ncasm VSS  VSS sg13_hv_nmos w=1u  l=2u  ng=1  ; lower diode
 
 * ----------------------------------------------------------------------------
 * PMOS wide-swing cascode mirror, 4 uA per 4 um finger

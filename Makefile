@@ -1,0 +1,68 @@
+# ============================================================================
+# Makefile  boglpf build, benches and checks
+# ============================================================================
+
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+export PDK_ROOT
+
+PYTHON_BASE ?= python3
+VENV        := build/venv
+PY          := $(VENV)/bin/python
+DEPS        := $(VENV)/.installed
+
+CELLS       := cells/boglpf_gm.spice cells/boglpf_ring.spice cells/boglpf_ladder.spice \
+               cells/boglpf_replica.spice cells/boglpf_tapsel.spice cells/boglpf_erramp.spice \
+               cells/boglpf_raildrv.spice build/ctrl/boglpf_ctrl.spice cells/boglpf_core.spice \
+               cells/boglpf_top.spice
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+CODE        ?= all
+JOBS        ?= 8
+
+.PHONY: all deps ctrl typ test check review clean
+
+all: ctrl
+
+include mk/ctrl.mk
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+$(DEPS): requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+deps: $(DEPS)
+
+# ----------------------------------------------------------------------------
+# Benches at the typical corner
+# ----------------------------------------------------------------------------
+typ: $(DEPS) ctrl
+	@if [ "$(CODE)" != all ] && ! [[ "$(CODE)" =~ ^[0-7]$$ ]]; then \
+	    echo "make typ: CODE must be 0 to 7 or left out for all eight, not '$(CODE)'" >&2; \
+	    exit 2; fi
+	$(PY) scripts/typ.py --code $(CODE) --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Design review runs, results recorded in the README
+# ----------------------------------------------------------------------------
+review: $(DEPS) ctrl
+	$(PY) scripts/review.py --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Checks
+# ----------------------------------------------------------------------------
+test: $(DEPS) ctrl
+	$(PY) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+boglpf ac response with the tuning loop closed
+
+* ============================================================================
+* ac.cir  f-3dB, ripple, rejection and rail level
+* ============================================================================
+
+vdd  vdd   0 {vdd}
+vdv  dvdd  0 {dvdd}
+xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
+xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
+vsp   srcp cm dc 0 ac 0.5
+vsn   srcn cm dc 0 ac 0.5 180
+xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
+
+.control
+set num_threads=1
+op
+let vrail_v = v(xdut.xcore.vrail)
+print vrail_v
+ac dec 100 1e6 4e9
+write ac.raw v(outp) v(outn) v(srcp) v(srcn)
+.endc
+.end

@@ -1,0 +1,53 @@
+* ============================================================================
+* fixture.spice  bench drivers and loads around boglpf
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Logic pins and reference current
+* ----------------------------------------------------------------------------
+* EN rises at t_en, or is high from the start when t_en is zero. CODE moves
+* from code_a to code_b at t_code. Every pin is driven by a kit buffer from a
+* 100 ps edge. IREF arrives at t_iref with a 100 ns ramp.
+.subckt boglpf_pins EN CODE0 CODE1 CODE2 IREF VDD DVDD VSS
++ t_en=0 code_a=0 code_b=0 t_code=1 t_iref=0 i_ref=20u
+.param en_0 = {t_en > 0 ? 0 : dvdd}
+.param a0 = {dvdd * (floor(code_a / 1) - 2 * floor(code_a / 2))}
+.param a1 = {dvdd * (floor(code_a / 2) - 2 * floor(code_a / 4))}
+.param a2 = {dvdd * (floor(code_a / 4) - 2 * floor(code_a / 8))}
+.param b0 = {dvdd * (floor(code_b / 1) - 2 * floor(code_b / 2))}
+.param b1 = {dvdd * (floor(code_b / 2) - 2 * floor(code_b / 4))}
+.param b2 = {dvdd * (floor(code_b / 4) - 2 * floor(code_b / 8))}
+
+ven  en_src VSS pwl(0 {en_0} {max(t_en, 1p)} {en_0} {max(t_en, 1p) + 100p} {dvdd})
+vc0  c0_src VSS pwl(0 {a0} {t_code} {a0} {t_code + 100p} {b0})
+vc1  c1_src VSS pwl(0 {a1} {t_code} {a1} {t_code + 100p} {b1})
+vc2  c2_src VSS pwl(0 {a2} {t_code} {a2} {t_code + 100p} {b2})
+ren  en_src en_in 1k
+rc0  c0_src c0_in 1k
+rc1  c1_src c1_in 1k
+rc2  c2_src c2_in 1k
+
+xben en_in EN    DVDD VSS sg13g2_buf_1
+xbc0 c0_in CODE0 DVDD VSS sg13g2_buf_1
+xbc1 c1_in CODE1 DVDD VSS sg13g2_buf_1
+xbc2 c2_in CODE2 DVDD VSS sg13g2_buf_1
+
+* Bench reference with a 10 Mohm output resistance.
+iref VDD IREF pwl(0 {t_iref > 0 ? 0 : i_ref} {max(t_iref, 1p)} {t_iref > 0 ? 0 : i_ref}
++ {max(t_iref, 1p) + 100n} {i_ref})
+rref VDD IREF 10meg
+.ends boglpf_pins
+
+* ----------------------------------------------------------------------------
+* Signal source and ADC load
+* ----------------------------------------------------------------------------
+* 100 ohm differential source. Its common mode CM follows VCM through a bench
+* buffer, which draws nothing from VCM. The deck places its EMFs from CM to
+* SRCP and SRCN.
+.subckt boglpf_signal SRCP SRCN CM INP INN OUTP OUTN VCM VSS
+ecm  CM   VSS VCM VSS 1
+rsp  SRCP INP 50
+rsn  SRCN INN 50
+clp  OUTP VSS 200f   ; ADC sampling capacitance
+cln  OUTN VSS 200f
+.ends boglpf_signal

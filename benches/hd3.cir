@@ -1,0 +1,24 @@
+boglpf third harmonic and supply power
+
+* ============================================================================
+* hd3.cir  300 mVppd tone at one fifth of the cutoff
+* ============================================================================
+
+.param f0 = {(250e6 + 50e6 * code) / 5}
+
+vdd  vdd   0 {vdd}
+vdv  dvdd  0 {dvdd}
+xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
+xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
+vsp   srcp cm sin(0  75m {f0})
+vsn   srcn cm sin(0 -75m {f0})
+xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
+
+.option reltol=1e-4 method=gear
+.control
+set num_threads=1
+save v(outp) v(outn) i(vdd)
+tran 20p 120n 0 20p
+write hd3.raw v(outp) v(outn) i(vdd)
+.endc
+.end

@@ -1,0 +1,53 @@
+* ============================================================================
+* boglpf_core.spice  filter, tuning loop and control logic
+* ============================================================================
+
+* The sense node reaches the amplifier's inverting input outside this cell
+* (SENSE_OUT to AMPIN), so that the loop bench can break the loop there.
+.subckt boglpf_core VDD DVDD VSS IREF EN CODE0 CODE1 CODE2 INP INN OUTP OUTN VCM
++ SENSE_OUT AMPIN
+
+* ----------------------------------------------------------------------------
+* Control logic
+* ----------------------------------------------------------------------------
+xctrl CODE0 CODE1 CODE2 EN sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 bank0 bank1 bank2 bankn0 bankn1 bankn2
++ enbuf DVDD VSS boglpf_ctrl
+
+* ----------------------------------------------------------------------------
+* Signal path
+* ----------------------------------------------------------------------------
+xladder INP INN OUTP OUTN vrail VSS bank0 bank1 bank2 bankn0 bankn1 bankn2 boglpf_ladder
+
+* ----------------------------------------------------------------------------
+* Tuning loop
+* ----------------------------------------------------------------------------
+xrep  sa sb VCM IREF pb pc ibias idet vrail VDD DVDD VSS boglpf_replica
+xtap  sb tap sa SENSE_OUT sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 pb pc VDD DVDD VSS boglpf_tapsel
+xamp  tap AMPIN gate enh ibias VDD VSS boglpf_erramp
+xdrv  gate vrail enbuf idet enh VDD DVDD VSS boglpf_raildrv
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+cwrail  vrail  VSS 300f   ; rail spine along the ladder
+cwgate  gate   VSS 50f
+cwsa    sa     VSS 30f
+cwsb    sb     VSS 30f
+cwtap   tap    VSS 20f
+cwsense SENSE_OUT VSS 20f
+cwpb    pb     VSS 20f
+cwpc    pc     VSS 20f
+cwbias  ibias  VSS 20f
+cwdet   idet   VSS 20f
+cwenh   enh    VSS 20f
+cwen    enbuf  VSS 20f
+cwb0    bank0  VSS 60f    ; bank lines run the length of the ladder
+cwb1    bank1  VSS 60f
+cwb2    bank2  VSS 60f
+cwbn0   bankn0 VSS 60f
+cwbn1   bankn1 VSS 60f
+cwbn2   bankn2 VSS 60f
+
+.ends boglpf_core
