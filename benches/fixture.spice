@@ -27,10 +27,10 @@ rc0  c0_src c0_in 1k
 rc1  c1_src c1_in 1k
 rc2  c2_src c2_in 1k
 
-xben en_in EN    DVDD VSS sg13g2_buf_1
-xbc0 c0_in CODE0 DVDD VSS sg13g2_buf_1
-xbc1 c1_in CODE1 DVDD VSS sg13g2_buf_1
-xbc2 c2_in CODE2 DVDD VSS sg13g2_buf_1
+xben EN    en_in DVDD VSS sg13g2_buf_1
+xbc0 CODE0 c0_in DVDD VSS sg13g2_buf_1
+xbc1 CODE1 c1_in DVDD VSS sg13g2_buf_1
+xbc2 CODE2 c2_in DVDD VSS sg13g2_buf_1
 
 * Bench reference with a 10 Mohm output resistance.
 iref VDD IREF pwl(0 {t_iref > 0 ? 0 : i_ref} {max(t_iref, 1p)} {t_iref > 0 ? 0 : i_ref}
