@@ -1,11 +1,13 @@
-boglpf tuning loop gain, broken at the amplifier input for ac only
+boglpf tuning loop gain, broken at the pass gate for ac only
 
 * ============================================================================
-* loop.cir  loop gain by voltage injection at the sense input
+* loop.cir  loop gain by voltage injection at the pass gate
 * ============================================================================
 
-* The injection sits between the matched sense gate and the amplifier's
-* inverting input, whose gate impedance is far above the gate's own.
+* The loop is broken between the amplifier's output and the pass gate. A
+* voltage injection and then a current injection at that point give the loop
+* gain without the error of the impedance ratio there.
+.param inject_v=1 inject_i=0
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
 xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
@@ -13,13 +15,22 @@ xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
 vsp   srcp cm 0
 vsn   srcn cm 0
 xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm ret fwd boglpf_core
-vinj  fwd ret dc 0 ac 1
-cwamp fwd 0 10f   ; sense wire into the amplifier, as in boglpf_top
+vinj  fwd ret dc 0 ac {inject_v}
+iinj  0   ret dc 0 ac {inject_i}
+cwgate fwd 0 50f   ; amplifier output to the pass gate, as in boglpf_top
 
 .control
 set num_threads=1
-op
+set appendwrite
 ac dec 50 1e3 1e9
 write loop.raw v(ret) v(fwd)
+alterparam inject_v=0
+alterparam inject_i=1
+reset
+ac dec 50 1e3 1e9
+let i_fwd = -i(vinj)
+let i_ret = 1 - i_fwd
+settype current i_ret i_fwd
+write loop.raw i_ret i_fwd
 .endc
 .end

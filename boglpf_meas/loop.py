@@ -17,6 +17,24 @@ class Margin(NamedTuple):
     crossover_hz: float
 
 
+def combined_loop_gain(t_voltage, t_current):
+    """Loop gain from a voltage and a current injection at one break point.
+
+    t_voltage is -v(ret)/v(fwd) with the voltage source in series, and
+    t_current is i(ret)/i(fwd) with the current source into the joined node.
+    Either alone carries an error set by the impedance ratio at the break.
+    """
+    t_voltage = np.asarray(t_voltage, dtype=complex)
+    t_current = np.asarray(t_current, dtype=complex)
+    if t_voltage.shape != t_current.shape:
+        raise MeasurementError(f"voltage and current injections have {t_voltage.size} and "
+                               f"{t_current.size} points")
+    denominator = t_voltage + t_current + 2
+    if (denominator == 0).any():
+        raise MeasurementError("the two injections give a loop gain of exactly -1")
+    return (t_voltage * t_current - 1) / denominator
+
+
 def phase_margin(freq, t):
     """Worst phase margin over the unity crossings of the loop gain t."""
     freq, level_db = sweep(freq, t)

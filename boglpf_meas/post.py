@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasurementError
-from .loop import phase_margin
+from .loop import combined_loop_gain, phase_margin
 from .raw import find_plot, read_raw
 from .response import F_PASS, f3db, rejection_db, ripple_db
 from .settle import peak, settle_time
@@ -85,10 +85,15 @@ def bench_hd3(run):
 
 
 def bench_loop(run):
-    plot = run.plot("loop.raw", ["frequency", "v(ret)", "v(fwd)"])
-    t = -plot["v(ret)"] / _nonzero(plot["v(fwd)"], "v(fwd)")
+    voltage = run.plot("loop.raw", ["frequency", "v(ret)", "v(fwd)"])
+    current = run.plot("loop.raw", ["frequency", "i(i_ret)", "i(i_fwd)"])
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise MeasurementError("the voltage and current injections were swept at different "
+                               "frequencies")
+    t_voltage = -voltage["v(ret)"] / _nonzero(voltage["v(fwd)"], "v(fwd)")
+    t_current = current["i(i_ret)"] / _nonzero(current["i(i_fwd)"], "i(i_fwd)")
 
-    margin = phase_margin(plot["frequency"], t)
+    margin = phase_margin(voltage["frequency"], combined_loop_gain(t_voltage, t_current))
     return [
         ("pm_deg",  margin.pm_deg),
         ("ugf_mhz", margin.crossover_hz / 1e6),

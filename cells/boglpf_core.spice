@@ -2,10 +2,12 @@
 * boglpf_core.spice  filter, tuning loop and control logic
 * ============================================================================
 
-* The sense node reaches the amplifier's inverting input outside this cell
-* (SENSE_OUT to AMPIN), so that the loop bench can break the loop there.
+* The amplifier's output reaches the pass gate outside this cell (AMPOUT to
+* GATE), so that the loop bench can break the loop there. Both amplifier
+* inputs carry loop signal, because the trip point of the replica moves with
+* the rail, so the loop can only be broken at a point that carries all of it.
 .subckt boglpf_core VDD DVDD VSS IREF EN CODE0 CODE1 CODE2 INP INN OUTP OUTN VCM
-+ SENSE_OUT AMPIN
++ AMPOUT GATE
 
 * ----------------------------------------------------------------------------
 * Control logic
@@ -23,20 +25,20 @@ xladder INP INN OUTP OUTN vrail VSS bank0 bank1 bank2 bankn0 bankn1 bankn2 boglp
 * Tuning loop
 * ----------------------------------------------------------------------------
 xrep  sa sb VCM IREF pb pc ibias idet vrail VDD DVDD VSS boglpf_replica
-xtap  sb tap sa SENSE_OUT sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
+xtap  sb tap sa sense sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 pb pc VDD DVDD VSS boglpf_tapsel
-xamp  tap AMPIN gate enh ibias VDD VSS boglpf_erramp
-xdrv  gate vrail enbuf idet enh VDD DVDD VSS boglpf_raildrv
+xamp  tap sense AMPOUT enh ibias VDD VSS boglpf_erramp
+xdrv  GATE vrail enbuf idet enh VDD DVDD VSS boglpf_raildrv
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 cwrail  vrail  VSS 300f   ; rail spine along the ladder
-cwgate  gate   VSS 50f
+cwout   AMPOUT VSS 20f
 cwsa    sa     VSS 30f
 cwsb    sb     VSS 30f
 cwtap   tap    VSS 20f
-cwsense SENSE_OUT VSS 20f
+cwsense sense  VSS 20f
 cwpb    pb     VSS 20f
 cwpc    pc     VSS 20f
 cwbias  ibias  VSS 20f

@@ -3,6 +3,6 @@
 * ============================================================================
 
 .subckt boglpf_top VDD DVDD VSS IREF EN CODE0 CODE1 CODE2 INP INN OUTP OUTN VCM
-xcore VDD DVDD VSS IREF EN CODE0 CODE1 CODE2 INP INN OUTP OUTN VCM sense sense boglpf_core
-cwamp sense VSS 10f   ; sense wire into the amplifier
+xcore VDD DVDD VSS IREF EN CODE0 CODE1 CODE2 INP INN OUTP OUTN VCM gate gate boglpf_core
+cwgate gate VSS 50f   ; amplifier output to the pass gate
 .ends boglpf_top

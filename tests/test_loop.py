@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from boglpf_meas.errors import MeasurementError
-from boglpf_meas.loop import phase_margin
+from boglpf_meas.loop import combined_loop_gain, phase_margin
 
 FREQ = np.logspace(0, 9, 451)
 
@@ -81,3 +81,18 @@ def test_below_unity_at_start():
 def test_never_crosses():
     with pytest.raises(MeasurementError, match="never crosses"):
         phase_margin(FREQ, _two_pole(FREQ, 1000.0, 1e8, 1e12))
+
+
+def test_combined_injections():
+    # source and load impedances that cross over inside the sweep, in both orders
+    t = _two_pole(FREQ, 1000.0, 1e3, 1e6)
+    for ratio in (3e-9j * FREQ, 1 / (3e-9j * FREQ)):
+        t_voltage = t * (1 + ratio) + ratio
+        t_current = t * (1 + 1 / ratio) + 1 / ratio
+        assert np.allclose(combined_loop_gain(t_voltage, t_current), t, rtol=1e-9)
+        assert not np.allclose(t_voltage, t, rtol=0.01)
+
+
+def test_combined_injections_unequal_lengths():
+    with pytest.raises(MeasurementError):
+        combined_loop_gain(np.ones(3), np.ones(4))

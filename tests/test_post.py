@@ -157,9 +157,17 @@ def test_hd3_without_supply(tmp_path, write_raw):
 def test_loop(tmp_path, write_raw):
     freq = np.logspace(0, 9, 451)
     t = 1000 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / 1e6))
+    # a break between a 2 kohm source and a 1 pF load, which alone would skew t
+    ratio = 2e3 * 2j * np.pi * freq * 1e-12
+    t_voltage = t * (1 + ratio) + ratio
+    t_current = t * (1 + 1 / ratio) + 1 / ratio
     forward = np.full(freq.size, 0.5 + 0.1j)
-    write_raw(tmp_path / "loop.raw", [("AC Analysis", {
-        "frequency": freq + 0j, "v(ret)": -t * forward, "v(fwd)": forward})])
+    current_forward = np.full(freq.size, 0.2 - 0.3j)
+    write_raw(tmp_path / "loop.raw", [
+        ("AC Analysis", {"frequency": freq + 0j, "v(ret)": -t_voltage * forward,
+                         "v(fwd)": forward}),
+        ("AC Analysis", {"frequency": freq + 0j, "i(i_ret)": t_current * current_forward,
+                         "i(i_fwd)": current_forward})])
 
     # |t| = 1 where f^4 / 1e18 + f^2 (1e-6 + 1e-12) + 1 - 1e6 = 0
     b = 1e-6 + 1e-12

@@ -43,7 +43,7 @@ dc vr 0 1.3 1m
 let err = v(so) - v(tap)
 meas dc err_at_zero_v find err at=0
 meas dc lock_rail_v when err=0 cross=1
-meas dc second_crossing_v when err=0 cross=2
+meas dc last_crossing_v when err=0 cross=last
 let rail = lock_rail_v
 alter vr dc = $&rail
 op

@@ -1,0 +1,124 @@
+=========================
+boglpf design review
+=========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work, from the specification and the plan
+alone. The table gives each finding with its failing case, its severity, the
+fix taken into the design and the test or run that covers it. The runs named
+here are ``make review`` (outside CI, results in the README) and the rows of
+``signoff run signoff/boglpf.toml`` (in CI).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Node capacitors and replica lock used two meanings of gm. At code 7,
+       typical, a floating 1.21 pF driven by 2 mS integrates at g/(2C), so
+       f-3dB came out near 292 MHz against 585 MHz.
+     - critical
+     - Every figure is per side. C1_side = C3_side = 1.21 pF and C2_side =
+       0.59 pF at g = 2 mS, built as floating cmim halves in anti-parallel,
+       sized from the measured device share.
+     - ``make review``: one-unit integrator, gain-bandwidth product against
+       g/(2 pi x 1.21 pF) at three corners. Rows fc_error at code 7.
+   * - DR2
+     - The fixed-current, one-sided replica could not lock at code 0. At
+       fast_hot the sense needed 120 mV but gave at most 101 mV, so the rail
+       stayed at zero.
+     - critical
+     - Symmetric sense about the trip point (32 uA sourced into one shorted
+       inverter set, 32 uA sunk from the other), banks of 5, 7, 9 or 11
+       sub-units, and a 45 mV sense.
+     - ``make review``: replica sweep of VRAIL from 0 to 1.3 V at codes 0 and
+       7 at three corners, sign at zero, number of crossings and the lock
+       product. Rows rail_settle at codes 0 and 7.
+   * - DR3
+     - The drift of beta_n/beta_p with temperature became a cutoff error of
+       -2.6 % at slow_cold and +4.7 % at fast_hot in the one-sided sense.
+     - major
+     - The symmetric sense of DR2 cancels this even-order term.
+     - ``make review``: lock product at codes 0 and 7 at three corners. Rows
+       fc_error at codes 0 and 7.
+   * - DR4
+     - The rail window was set at the wrong corners. At code 0, slow_cold the
+       overdrive was about 65 mV per device, and the rail at code 7 reached
+       about 1.4 V at ss, 85 C with bcs passives.
+     - critical
+     - CODE[2:1] selects 5, 7, 9 or 11 of 11 sub-units in every unit and ring.
+       The sub-units use L = 0.3 um.
+     - Rows rail_level and hd3 at the three corners. The crossings ss at
+       85 C with bcs passives and ff at 0 C with wcs passives are not run
+       yet and are listed in signoff/pending.
+   * - DR5
+     - The loop gain spread 12 to 15:1 over codes and corners, so one end
+       crossed at 13.5 MHz with 14 to 18 degrees of margin.
+     - major
+     - Banking cuts the spread. The crossover is placed at the top of the
+       range, with the rail pole and the amplifier's second pole above it.
+     - Rows loop_pm at all eight codes and three corners, rail_settle at
+       codes 0 and 7.
+   * - DR6
+     - The tap gate put a right-half-plane zero in the loop, and the margin
+       went negative at a 3 MHz crossover at code 7, fast_hot.
+     - major
+     - A matched, always-on gate with seven off dummies sits in the sense
+       input's path.
+     - Rows loop_pm at all eight codes and three corners (DVDD at 1.08 V at
+       slow_cold), with the matched gate in place.
+   * - DR7
+     - A 20 kohm string at the 110 uA sense current dropped over 2 V.
+     - major
+     - The string carries 1 uA from a cascoded hv PMOS feed and is sized from
+       the lock rule, about 43 to 52 kohm. Each code has its own tap.
+     - ``make review``: operating point and VDD sweep of the feed at
+       slow_cold, code 0. Rows fc_error at code 7, fast_hot.
+   * - DR8
+     - With IREF missing or late under EN at fast_hot, nothing limited VRAIL,
+       which could rise toward 3.63 V across every lv device.
+     - major
+     - EN reaches the driver only while IREF is present, a weak pull-up holds
+       the pass gate off while the amplifier is unbiased, and a clamp holds
+       VRAIL below 1.4 V.
+     - ``make review``: start-up at fast_hot with IREF at zero, IREF 1 us
+       after EN, and VDD ramped while EN is high.
+   * - DR9
+     - The cutoff budget put each passive extreme at its favourable
+       temperature. The crossings rppd wcs at 85 C and bcs at 0 C reach about
+       -19.5 % and +19.5 %.
+     - major
+     - The crossings are stated in the budget. The rppd temperature
+       coefficient is not cancelled yet.
+     - The ac bench at each crossing, codes 0 and 7, is not run yet and is
+       listed in signoff/pending.
+   * - DR10
+     - Device capacitance may be 30 to 60 % of C2_side, not the 10 % the
+       budget assumed, and it moves with corner and rail.
+     - minor
+     - The cmim values are set from the measured device share at each node.
+       The sub-units that a bank turns off load the nodes with less gate
+       capacitance, so every code has its own tap.
+     - ``make review``: node capacitance report of the integrator at three
+       corners.
+   * - DR11
+     - A 3 mV amplifier offset and 4.4 mV of replica trip mismatch against a
+       50 mV sense give 6 to 14 % cutoff spread.
+     - minor
+     - The amplifier's input pair and the replica are sized for a small
+       offset against a 45 mV sense.
+     - make mc is not built yet and is listed in signoff/pending. Row
+       ripple_mismatch runs ten seeds at codes 0 and 7.
+   * - DR12
+     - The CPU budget left out the job transients.
+     - minor
+     - The job transient starts its tones after the rail settles, so that
+       only its last 30 ns need short steps.
+     - The CI run's wall time, recorded in the README.
