@@ -4,6 +4,11 @@ boglpf ac response with the tuning loop closed
 * ac.cir  f-3dB, ripple, rejection and rail level
 * ============================================================================
 
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/boglpf_ladder.spice
+.include $ROOT/cells/boglpf_core.spice
+.include $ROOT/cells/boglpf_top.spice
+
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
 xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}

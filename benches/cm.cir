@@ -4,6 +4,14 @@ boglpf output common mode after an input common-mode step
 * cm.cir  100 mV input common-mode step at 10 ns
 * ============================================================================
 
+* The run lasts 1 us so that its last point is the final value, after the
+* tuning loop has brought the rail back from the step in the ladder's load.
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/boglpf_ladder.spice
+.include $ROOT/cells/boglpf_core.spice
+.include $ROOT/cells/boglpf_top.spice
+
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
 xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
@@ -16,7 +24,7 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 10p 60n 0 50p
+tran 10p 1u 0 1n
 write cm.raw v(outp) v(outn)
 .endc
 .end

@@ -4,6 +4,11 @@ boglpf third harmonic and supply power
 * hd3.cir  300 mVppd tone at one fifth of the cutoff
 * ============================================================================
 
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/boglpf_ladder.spice
+.include $ROOT/cells/boglpf_core.spice
+.include $ROOT/cells/boglpf_top.spice
+
 .param f0 = {(250e6 + 50e6 * code) / 5}
 
 vdd  vdd   0 {vdd}

@@ -4,6 +4,11 @@ boglpf passband and stopband tones from enable at code 5
 * job.cir  two tones through the filter after the loop locks
 * ============================================================================
 
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/boglpf_ladder.spice
+.include $ROOT/cells/boglpf_core.spice
+.include $ROOT/cells/boglpf_top.spice
+
 * Code 5 is wired here, so the cutoff is 500 MHz. The tones start at 2.5 us,
 * after the rail has settled, and the last 10 ns hold whole periods of both.
 vdd  vdd   0 {vdd}

@@ -4,6 +4,10 @@ boglpf tuning loop gain, broken at the pass gate for ac only
 * loop.cir  loop gain by voltage injection at the pass gate
 * ============================================================================
 
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/boglpf_ladder.spice
+.include $ROOT/cells/boglpf_core.spice
+
 * The loop is broken between the amplifier's output and the pass gate. A
 * voltage injection and then a current injection at that point give the loop
 * gain without the error of the impedance ratio there.

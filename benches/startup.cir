@@ -4,6 +4,11 @@ boglpf rail start-up from enable and a step to the other end code
 * startup.cir  rail settling and peak
 * ============================================================================
 
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/boglpf_ladder.spice
+.include $ROOT/cells/boglpf_core.spice
+.include $ROOT/cells/boglpf_top.spice
+
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
 xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins t_en=0.2u code_a={code}

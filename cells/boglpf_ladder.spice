@@ -57,9 +57,9 @@ x23   n2p  n2n  OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 bo
 x32   OUTP OUTN n2n  n2p  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit
 
 * rings, terminations unbalanced by one unit
-xring1 n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=1.80 kc=1
+xring1 n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=1.90 kc=1
 xring2 n2p  n2n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=0.5 kc=0.61
-xring3 OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=1.87 kc=1
+xring3 OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=1.97 kc=1
 
 * node capacitors
 * Sized from the measured device share at 1.05 V, typ: 417, 338 and 372 fF

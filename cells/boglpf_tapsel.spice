@@ -19,13 +19,13 @@ xpfeedc top   PC fmid VDD sg13_hv_pmos w=1u l=2u ng=1   ; cascode, compliance to
 * ----------------------------------------------------------------------------
 * rppd string, R = 70 + 257 x L ohm at W = 1 um
 * ----------------------------------------------------------------------------
-xr1  t1   BOT  VSS rppd w=1u l=167.42u      ; code 1 at 43.10 kohm
-xr7  t7   t1   VSS rppd w=1u l=2.48u        ; code 7 at 43.81 kohm
-xr3  t3   t7   VSS rppd w=1u l=0.87u        ; codes 3 and 5 at 44.10 kohm
-xr6  t6   t3   VSS rppd w=1u l=14.39u       ; code 6 at 47.87 kohm
-xr4  t4   t6   VSS rppd w=1u l=4.61u        ; code 4 at 49.12 kohm
-xr2  t2   t4   VSS rppd w=1u l=4.70u        ; code 2 at 50.40 kohm
-xr0  top  t2   VSS rppd w=1u l=4.76u        ; code 0 at 51.70 kohm
+xr1  t1   BOT  VSS rppd w=1u l=168.70u      ; code 1 at 43.43 kohm
+xr7  t7   t1   VSS rppd w=1u l=2.35u        ; code 7 at 44.10 kohm
+xr3  t3   t7   VSS rppd w=1u l=0.94u        ; codes 3 and 5 at 44.41 kohm
+xr6  t6   t3   VSS rppd w=1u l=14.34u       ; code 6 at 48.17 kohm
+xr4  t4   t6   VSS rppd w=1u l=4.57u        ; code 4 at 49.41 kohm
+xr2  t2   t4   VSS rppd w=1u l=4.74u        ; code 2 at 50.70 kohm
+xr0  top  t2   VSS rppd w=1u l=4.84u        ; code 0 at 52.01 kohm
 
 * ----------------------------------------------------------------------------
 * Tap gates

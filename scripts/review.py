@@ -15,11 +15,10 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEAVES  = ["cells/boglpf_gm.spice", "cells/boglpf_ring.spice", "cells/boglpf_ladder.spice"]
+LEAVES  = ["cells/boglpf_gm.spice", "cells/boglpf_ring.spice"]
 LOOP    = LEAVES + ["cells/boglpf_replica.spice", "cells/boglpf_tapsel.spice",
                     "build/ctrl/boglpf_ctrl.spice", STDCELL]
-WHOLE   = LOOP + ["cells/boglpf_erramp.spice", "cells/boglpf_raildrv.spice",
-                  "cells/boglpf_core.spice", "cells/boglpf_top.spice", "benches/fixture.spice"]
+WHOLE   = LOOP + ["cells/boglpf_erramp.spice", "cells/boglpf_raildrv.spice"]
 CORNERS = ["typ", "slow_cold", "fast_hot"]
 FIGURE  = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 

@@ -87,7 +87,7 @@ def main():
     run.mkdir(parents=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech/ngspice/.spiceinit", run)
 
-    deck = Path(args.deck).read_text().splitlines()
+    deck = Path(args.deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
     lines = [deck[0]] + header(corner, params, args.seed)
     lines += [f".include {(ROOT / cell).resolve()}" for cell in args.cells]
     lines += deck[1:]

@@ -14,10 +14,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT  = Path(__file__).resolve().parent.parent
-CELLS = ["cells/boglpf_gm.spice", "cells/boglpf_ring.spice", "cells/boglpf_ladder.spice",
-         "cells/boglpf_replica.spice", "cells/boglpf_tapsel.spice", "cells/boglpf_erramp.spice",
-         "cells/boglpf_raildrv.spice", "build/ctrl/boglpf_ctrl.spice", "cells/boglpf_core.spice",
-         "cells/boglpf_top.spice", "benches/fixture.spice",
+CELLS = ["cells/boglpf_gm.spice", "cells/boglpf_ring.spice", "cells/boglpf_replica.spice", "cells/boglpf_tapsel.spice", "cells/boglpf_erramp.spice",
+         "cells/boglpf_raildrv.spice", "build/ctrl/boglpf_ctrl.spice",
          "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 

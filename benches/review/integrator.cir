@@ -4,6 +4,8 @@ boglpf one-unit integrator against g/(2 pi C_side)
 * integrator.cir  node 1 of the ladder driven by one unit
 * ============================================================================
 
+.include $ROOT/cells/boglpf_ladder.spice
+
 * Node 1 is rebuilt with its loads as in the ladder: the two input units'
 * outputs, the x21 output and the x12 input, the node ring and the C1 cmim
 * halves. The node ring terminates it as in the ladder, so the node is a

@@ -4,6 +4,11 @@ boglpf rail under a missing or late reference and a supply ramp
 * startup_faults.cir  rail and lv device stress from enable
 * ============================================================================
 
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/boglpf_ladder.spice
+.include $ROOT/cells/boglpf_core.spice
+.include $ROOT/cells/boglpf_top.spice
+
 * The case is set from the command line: i_ref and t_iref for the bench
 * reference, t_en for the enable edge (zero for high from the start), ramp
 * for the time VDD takes to rise from zero (zero for a steady supply).

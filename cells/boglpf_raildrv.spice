@@ -1,0 +1,123 @@
+* ============================================================================
+* boglpf_raildrv.spice  rail pass device, enable and clamp
+* ============================================================================
+
+* The clamp trip is set by the sense NMOS at about 25 uA per square, near its
+* zero-temperature-coefficient density. Its reference comes from PMOS with
+* the gate at VSS, whose current rises with VDD and at the fast corner and so
+* offsets the lower threshold there. Keep the sense device and the reference
+* stack together when either is resized.
+.subckt boglpf_raildrv GATE VRAIL EN IDET ENH VDD DVDD VSS
+
+* ----------------------------------------------------------------------------
+* Pass device and decoupling
+* ----------------------------------------------------------------------------
+xpass  VRAIL GATE  VDD   VDD  sg13_hv_pmos w=120u l=0.45u ng=24  ; 5 mA at 1.7 V, the amplifier is sized for it
+
+xcd1   VRAIL VSS   cap_cmim w=65u l=65u    ; 6.3 pF each, 50.7 pF in all
+xcd2   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
+xcd3   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
+xcd4   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
+xcd5   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
+xcd6   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
+xcd7   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
+xcd8   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
+
+* ----------------------------------------------------------------------------
+* Weak pull-ups
+* ----------------------------------------------------------------------------
+* gate hold
+xgw1   gw1   VSS   VDD   VDD  sg13_hv_pmos w=0.3u l=10u  ; two in series for 1.2 to 1.7 uA
+xgw2   GATE  VSS   gw1   VDD  sg13_hv_pmos w=0.3u l=10u  ; as xgw1
+
+* reference detect
+xdw1   dw1   VSS   VDD   VDD  sg13_hv_pmos w=0.3u l=10u  ; six in series for 0.4 to 0.55 uA
+xdw2   dw2   VSS   dw1   VDD  sg13_hv_pmos w=0.3u l=10u  ; as xdw1
+xdw3   dw3   VSS   dw2   VDD  sg13_hv_pmos w=0.3u l=10u  ; as xdw1
+xdw4   dw4   VSS   dw3   VDD  sg13_hv_pmos w=0.3u l=10u  ; as xdw1
+xdw5   dw5   VSS   dw4   VDD  sg13_hv_pmos w=0.3u l=10u  ; as xdw1
+xdw6   IDET  VSS   dw5   VDD  sg13_hv_pmos w=0.3u l=10u  ; as xdw1
+
+* The pull-up is off below about 1 V of VDD. The capacitor carries IDET up
+* with a VDD ramp there, so that the NOR below already reads IREF as absent.
+xcdet  VDD   IDET  cap_cmim w=8u l=8u      ; 96 fF, larger than the wiring and gate load
+
+* ----------------------------------------------------------------------------
+* EN level shifter
+* ----------------------------------------------------------------------------
+* DVDD inverter
+xeip   en_n  EN    DVDD  DVDD sg13_lv_pmos w=1u   l=0.13u  ; drives one hv gate
+xein   en_n  EN    VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  ; drives one hv gate
+
+* cross-coupled pair
+xlsn1  lvl_n EN    VSS   VSS  sg13_hv_nmos w=4u   l=0.45u  ; beats xlsp1 and xlsw at DVDD 1.08 V
+xlsn2  lvl   en_n  VSS   VSS  sg13_hv_nmos w=4u   l=0.45u  ; as xlsn1
+xlsp1  lvl_n lvl   VDD   VDD  sg13_hv_pmos w=0.5u l=1u     ; weak against the NMOS
+xlsp2  lvl   lvl_n VDD   VDD  sg13_hv_pmos w=0.5u l=1u     ; as xlsp1
+
+* Presets lvl_n high, so disabled, while DVDD is down and neither pull-down is driven.
+xlsw   lvl_n VSS   VDD   VDD  sg13_hv_pmos w=0.3u l=10u  ; 3 uA
+
+* ----------------------------------------------------------------------------
+* Enable gate and drivers
+* ----------------------------------------------------------------------------
+* ENH is EN and not IDET. The NOR is static, so a high IDET holds ENH low
+* whatever state the shifter comes up in. Every stage is skewed towards the
+* disabled state for the same reason at low VDD.
+xnrp1  nrm   lvl_n VDD   VDD  sg13_hv_pmos w=1u   l=0.45u  ; series pair, weak
+xnrp2  run   IDET  nrm   VDD  sg13_hv_pmos w=1u   l=0.45u  ; as xnrp1
+xnrn1  run   lvl_n VSS   VSS  sg13_hv_nmos w=1u   l=0.45u  ; parallel pair
+xnrn2  run   IDET  VSS   VSS  sg13_hv_nmos w=2u   l=0.45u  ; wider, IDET wins early on a VDD ramp
+
+* park, high while disabled
+xpkp   park  run   VDD   VDD  sg13_hv_pmos w=2u   l=0.45u  ; drives xdis, skewed high
+xpkn   park  run   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u  ; skewed high
+
+* ENH output
+xohp   ENH   park  VDD   VDD  sg13_hv_pmos w=2u   l=0.45u  ; amplifier park input and wiring
+xohn   ENH   park  VSS   VSS  sg13_hv_nmos w=2u   l=0.45u  ; skewed low
+
+* gate pull-up and rail discharge
+xpark  GATE  run   VDD   VDD  sg13_hv_pmos w=8u   l=0.45u  ; holds a 50 uA sink within 45 mV of VDD
+xdis   VRAIL park  VSS   VSS  sg13_hv_nmos w=4u   l=0.45u  ; 60 pF below 0.1 V in 70 ns at a 0.4 mA load
+
+* ----------------------------------------------------------------------------
+* Rail clamp
+* ----------------------------------------------------------------------------
+* reference current, 2.7 uA
+xcr1   cr1   VSS   VDD   VDD  sg13_hv_pmos w=0.6u l=10u  ; gate at VSS, no start-up needed
+xcr2   cref  VSS   cr1   VDD  sg13_hv_pmos w=0.6u l=10u  ; as xcr1
+xcnd   cref  cref  VSS   VSS  sg13_hv_nmos w=2u   l=2u   ; 0.83 V diode
+xcnm   cbias cref  VSS   VSS  sg13_hv_nmos w=2u   l=2u   ; 1:1
+xcpd   cbias cbias VDD   VDD  sg13_hv_pmos w=4u   l=2u   ; reference diode
+xcpm   csen  cbias VDD   VDD  sg13_hv_pmos w=4u   l=2u   ; sense load, 1:1
+
+* sense
+xcsn   csen  VRAIL VSS   VSS  sg13_hv_nmos w=1u   l=10u  ; trip 1.30 to 1.34 V over the corners
+
+* The comparator node would idle at VDD, a full threshold from turning the
+* pull-up on. The absorber stops it one xcb1 drop below VDD instead, with
+* about 0.3 uA left in the pull-up at a 1.25 V rail.
+xcbn   cb    cref  VSS   VSS  sg13_hv_nmos w=0.5u l=10u  ; 0.13 uA
+xcb1   cb1   cb1   VDD   VDD  sg13_hv_pmos w=32u  l=0.45u ; sets the idle pull-up current
+xcb2   cb    cb    cb1   VDD  sg13_hv_pmos w=0.45u l=0.45u ; matches xcab at the same density
+xcab   VSS   cb    csen  VDD  sg13_hv_pmos w=4u   l=0.45u  ; absorber
+
+* rate path
+* A fast rise of the rail is coupled into a 70 nA mirror, which then pulls
+* the comparator node down before the sense NMOS has moved it. Slower rises,
+* as at start-up, stay below the reference current.
+xcdp   cd    cbias VDD   VDD  sg13_hv_pmos w=0.3u l=8u   ; 70 nA standing
+xcdd   cd    cd    VSS   VSS  sg13_hv_nmos w=1u   l=1u   ; rate diode
+xcdm   csen  cd    VSS   VSS  sg13_hv_nmos w=8u   l=1u   ; 8:1, 0.5 uA standing
+xcdc   VRAIL cd    cap_cmim w=8u l=8u      ; 96 fF, 8 uA at 10 V/us
+
+* pull-up and compensation
+* The gate node integrates the amplifier's sink, so the clamp loop has two
+* integrators. The Miller branch makes it a PI loop with its zero near
+* 5 MHz. Above it the branch looks like 100 kohm to the amplifier.
+xclamp GATE  csen  VDD   VDD  sg13_hv_pmos w=24u  l=0.45u ng=4  ; 2.7 mA or more with csen low
+xcmr   csen  cmz   VSS   rppd w=1u l=389u                      ; 100 kohm
+xcmc   cmz   GATE  cap_cmim w=14u l=14u    ; 0.29 pF
+
+.ends boglpf_raildrv
