@@ -7,18 +7,18 @@
 * ----------------------------------------------------------------------------
 * The always-on sub-units keep their switches, gated on, so that every
 * sub-unit sees the same switch drop as the replica.
-.subckt boglpf_unit INP INN OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2
-xs0  INP INN OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_gm
-xs1  INP INN OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_gm
-xs2  INP INN OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_gm
-xs3  INP INN OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_gm
-xs4  INP INN OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_gm
-xs5  INP INN OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_gm
-xs6  INP INN OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_gm
-xs7  INP INN OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_gm
-xs8  INP INN OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_gm
-xs9  INP INN OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_gm
-xs10 INP INN OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_gm
+.subckt boglpf_unit INP INN OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 scale=1
+xs0  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm scale={scale}
+xs1  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm scale={scale}
+xs2  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm scale={scale}
+xs3  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm scale={scale}
+xs4  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm scale={scale}
+xs5  INP INN OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_gm scale={scale}
+xs6  INP INN OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_gm scale={scale}
+xs7  INP INN OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_gm scale={scale}
+xs8  INP INN OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_gm scale={scale}
+xs9  INP INN OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_gm scale={scale}
+xs10 INP INN OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_gm scale={scale}
 .ends boglpf_unit
 
 * ----------------------------------------------------------------------------
@@ -46,9 +46,9 @@ xr10 OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_ring kd={kd} kc={kc}
 * the bottom plate loads both sides alike.
 .subckt boglpf_ladder INP INN OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2
 
-* input cell, two units for 0 dB
-xin1  INP INN n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit
-xin2  INP INN n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit
+* input cell, two units widened by the terminations' excess damping for 0 dB
+xin1  INP INN n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit scale=1.11
+xin2  INP INN n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit scale=1.11
 
 * gyrator
 x12   n1p  n1n  n2p  n2n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit
@@ -56,7 +56,8 @@ x21   n2p  n2n  n1n  n1p  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 bo
 x23   n2p  n2n  OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit
 x32   OUTP OUTN n2n  n2p  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit
 
-* rings, terminations unbalanced by one unit
+* rings, terminations unbalanced by one unit and damped a further 10 % to
+* offset the Q enhancement of the inverters' excess phase at the top code
 xring1 n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=1.90 kc=1
 xring2 n2p  n2n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=0.5 kc=0.61
 xring3 OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=1.97 kc=1

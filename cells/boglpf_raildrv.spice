@@ -110,7 +110,7 @@ xcab   VSS   cb    csen  VDD  sg13_hv_pmos w=4u   l=0.45u  ; absorber
 xcdp   cd    cbias VDD   VDD  sg13_hv_pmos w=0.3u l=8u   ; 70 nA standing
 xcdd   cd    cd    VSS   VSS  sg13_hv_nmos w=1u   l=1u   ; rate diode
 xcdm   csen  cd    VSS   VSS  sg13_hv_nmos w=8u   l=1u   ; 8:1, 0.5 uA standing
-xcdc   VRAIL cd    cap_cmim w=8u l=8u      ; 96 fF, 8 uA at 10 V/us
+xcdc   VRAIL cd    cap_cmim w=6u l=6u      ; 54 fF, 4.5 uA at 10 V/us, below the trip on a normal start-up
 
 * pull-up and compensation
 * The gate node integrates the amplifier's sink, so the clamp loop has two

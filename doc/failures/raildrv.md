@@ -28,3 +28,7 @@ On the bare gate the sink slews GATE at about 150 V/us, and a 60 mV drop of GATE
 ## 3. Enable at low VDD
 
 In the first version ENH followed VDD up to 1 V during a VDD ramp with IREF absent, because the IDET pull-up conducts only above about 1 V of VDD. A 96 fF capacitor from VDD to IDET and gates skewed towards the disabled state were added. ENH now peaks at 0.43 V while VDD is near 0.55 V, below the hv thresholds, and stays below 4 uV once VDD exceeds 1 V.
+
+## 4. Rate path against start-up
+
+With 96 fF in the rate path, a normal start-up at slow_cold, code 7 crossed the rate threshold when the rail first rose. The pull-up then held GATE against the amplifier while the comparator node recovered at about 1 V/us, and the rail crept 0.1 V above its lock before the loop took it back, so it settled in 2.02 us against the 2 us limit (`signoff run signoff/boglpf.toml`, row rail_settle, schematic). The rate capacitor was cut to 54 fF, which keeps a normal start-up below the rate threshold. Start-up then settled within 1.64 us at slow_cold and typ, codes 0 and 7, with peaks at most 1.27 V (startup bench, schematic). The fault peak of the clamp bench rose to 1.53 to 1.71 V, which stays open.
