@@ -49,7 +49,7 @@ typ: $(DEPS) ctrl
 # Design review runs, results recorded in the README
 # ----------------------------------------------------------------------------
 review: $(DEPS) ctrl
-	$(PY) scripts/review.py --jobs $(JOBS)
+	$(PY) -u scripts/review.py --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Checks

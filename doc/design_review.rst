@@ -96,9 +96,10 @@ here are ``make review`` (outside CI, results in the README) and the rows of
        -19.5 % and +19.5 %.
      - major
      - The crossings are stated in the budget. The rppd temperature
-       coefficient is not cancelled yet.
-     - The ac bench at each crossing, codes 0 and 7, is not run yet and is
-       listed in signoff/pending.
+       coefficient is not cancelled. The device capacitance, about a third
+       of each node, tracks the MOS corner and takes up part of the spread.
+     - ``make review``: the ac bench at both crossings, codes 0 and 7. The
+       other crossing corners are listed in signoff/pending.
    * - DR10
      - Device capacitance may be 30 to 60 % of C2_side, not the 10 % the
        budget assumed, and it moves with corner and rail.
@@ -112,10 +113,13 @@ here are ``make review`` (outside CI, results in the README) and the rows of
      - A 3 mV amplifier offset and 4.4 mV of replica trip mismatch against a
        50 mV sense give 6 to 14 % cutoff spread.
      - minor
-     - The amplifier's input pair and the replica are sized for a small
-       offset against a 45 mV sense.
-     - make mc is not built yet and is listed in signoff/pending. Row
-       ripple_mismatch runs ten seeds at codes 0 and 7.
+     - The amplifier's input pair is split into four instances per side,
+       but is held to 80 um2 per side to keep the tap pole out of the loop,
+       so its offset is about 2.4 mV at 3 sigma against a 45 mV sense.
+     - ``make review``: ten seeds of the ac bench at codes 0 and 7 at three
+       corners, cutoff spread recorded in the README and listed as open.
+       Row ripple_mismatch runs ten seeds at codes 0 and 7. make mc is not
+       built yet.
    * - DR12
      - The CPU budget left out the job transients.
      - minor

@@ -17,4 +17,4 @@ ctrl: $(CTRL_BUILD)/boglpf_ctrl.spice
 $(CTRL_BUILD)/boglpf_ctrl.spice: $(CTRL_RTL) $(CTRL_SYNTH) $(CTRL_CONVERTER) $(CTRL_LIBERTY) $(CTRL_CELL_LIB)
 	mkdir -p $(CTRL_BUILD)
 	TMPDIR=/tmp yosys -q -l $(CTRL_BUILD)/synth.log -c $(CTRL_SYNTH)
-	python3 $(CTRL_CONVERTER) --library $(CTRL_CELL_LIB) -o $@ $(CTRL_BUILD)/boglpf_ctrl.json
+	$(PYTHON_BASE) $(CTRL_CONVERTER) --library $(CTRL_CELL_LIB) -o $@ $(CTRL_BUILD)/boglpf_ctrl.json

@@ -11,11 +11,12 @@ boglpf rail under a missing or late reference and a supply ramp
 
 * The case is set from the command line: i_ref and t_iref for the bench
 * reference, t_en for the enable edge (zero for high from the start), ramp
-* for the time VDD takes to rise from zero (zero for a steady supply).
+* for the time VDD takes to rise from zero (zero for a steady supply), and
+* code_to and t_code for a code step.
 vdd   vdd   0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})
 vdv   dvdd  0 {dvdd}
 xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins t_en={t_en} code_a={code}
-+ code_b={code} t_code=1 t_iref={t_iref} i_ref={i_ref}
++ code_b={code_to} t_code={t_code} t_iref={t_iref} i_ref={i_ref}
 xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
 vsp   srcp cm 0
 vsn   srcn cm 0
@@ -25,7 +26,7 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 .save xdut.xcore.vrail xdut.xcore.sa xdut.xcore.sb xdut.xcore.tap vcm
 .tran 2n {tstop} 0 10n
 .meas tran rail_peak_v max v(xdut.xcore.vrail)
-.meas tran rail_end_v  find v(xdut.xcore.vrail) at={tstop}
+.meas tran rail_end_v  find v(xdut.xcore.vrail) at={0.99 * tstop}
 .meas tran sa_peak_v   max v(xdut.xcore.sa)
 .meas tran sb_peak_v   max v(xdut.xcore.sb)
 .meas tran tap_peak_v  max v(xdut.xcore.tap)

@@ -1,0 +1,13 @@
+# Output common mode after an input common-mode step (unmet)
+
+## 1. Symptom
+
+With the cm bench run for 60 ns, the output common mode settled within 2 mV in 11 to 29 ns, against the 20 ns limit. Run for 1 us, so that its last point is the final value, it takes 208 to 561 ns (`signoff run signoff/boglpf.toml`, row cm_settle, schematic).
+
+## 2. Cause
+
+A 100 mV rise of the input common mode lowers the current that the input cell's PMOS devices draw from the rail by about 0.2 mA. The rail is held by a PMOS pass device, which is a current source at these speeds, so it falls by about 50 mV with a time constant of about 15 ns, set by the 51 pF of decoupling and the ladder's load conductance. The node common modes sit near half of the rail, so the output follows by about 23 mV. The tuning loop, with its crossover near 0.6 to 1.1 MHz, brings the rail back in 0.2 to 0.5 us. The short bench had mistaken the bottom of that droop for the final value.
+
+## 3. Status
+
+Less decoupling makes the droop faster but no smaller, and more decoupling makes it slower. Holding the rail within about 4 mV would need a rail impedance of about 25 ohm up to the loop's crossover, which is out of reach with an on-chip capacitor and this loop. The row stays open in signoff/pending. A compensating current drawn from the rail in step with the input common mode is the candidate for a next attempt.
