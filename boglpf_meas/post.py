@@ -117,6 +117,18 @@ def bench_startup(run):
     ]
 
 
+def bench_codestep(run):
+    plot = run.plot("codestep.raw", ["time", "v(vrail)"])
+    t = plot["time"]
+    rail = plot["v(vrail)"]
+
+    settle = settle_time(t, rail, STARTUP_CODE_STEP, band_rel=STARTUP_BAND)
+    return [
+        ("settle_us",   settle * 1e6),
+        ("rail_peak_v", peak(t, rail)),
+    ]
+
+
 def bench_job(run):
     plot = run.plot("job.raw", ["time", "v(outp)", "v(outn)", "v(srcp)", "v(srcn)"])
     t = plot["time"]
@@ -147,6 +159,7 @@ BENCHES = {
     "hd3":     bench_hd3,
     "loop":    bench_loop,
     "startup": bench_startup,
+    "codestep": bench_codestep,
     "job":     bench_job,
     "cm":      bench_cm,
 }

@@ -6,7 +6,8 @@ boglpf design review
 ==========
 
 The plan was reviewed before design work, from the specification and the plan
-alone. The table gives each finding with its failing case, its severity, the
+alone, and a second review of the plan later added the cases SR1 and SR2. The
+table gives each finding with its failing case, its severity, the
 fix taken into the design and the test or run that covers it. The runs named
 here are ``make review`` (outside CI, results in the README) and the rows of
 ``signoff run signoff/boglpf.toml`` (in CI).
@@ -126,3 +127,24 @@ here are ``make review`` (outside CI, results in the README) and the rows of
      - The job transient starts its tones after the rail settles, so that
        only its last 30 ns need short steps.
      - The CI run's wall time, recorded in the README.
+   * - SR1
+     - A second review found that the budget's corners plus the mismatch it
+       allows put the cutoff at about +21 % at fast_hot and -21 % at
+       slow_cold, while fc_error runs no mismatch samples and neither
+       crossing.
+     - major
+     - None yet. Ten seeds reach +21.7 % at fast_hot and -19.3 % at
+       slow_cold, both at code 7, so the sense must be enlarged or the
+       offset cut. The crossings stay within -15.2 % and +12.4 %.
+     - Project row fc_mismatch (ten seeds, codes 0 and 7, three corners),
+       listed as unmet in signoff/pending. ``make review`` runs the
+       crossings.
+   * - SR2
+     - A second review found that code 1 locks the highest rail, and that a
+       step from code 7 to code 1 sheds 6/11 of the load while the target
+       rises, but the start-up rows run only codes 0 and 7.
+     - major
+     - None needed. The rail peaks at 1.247 V from enable at code 1 and at
+       1.274 V after the step from code 7, both at slow_cold.
+     - Project rows rail_peak_code1, rail_settle_code1, step_peak_code1 and
+       step_settle_code1 at three corners.

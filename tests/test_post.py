@@ -211,6 +211,24 @@ def test_startup_ends_before_code_step(tmp_path, write_raw):
     assert "code step" in result.stderr
 
 
+def test_codestep(tmp_path, write_raw):
+    # settled at 1.0 V, then a step at 3 us that overshoots to 1.2 V and decays with
+    # tau = 0.2 us to 1.05 V
+    t = np.union1d(_uneven_time(6e-6, 4e-9, seed=37), [3.05e-6])
+    after = 1.05 + 0.15 * np.exp(-(t - 3.05e-6) / 0.2e-6)
+    rail = np.where(t < 3.0e-6, 1.0, np.where(t < 3.05e-6, 1.0 + (t - 3.0e-6) * 4e6, after))
+    write_raw(tmp_path / "codestep.raw", [("Transient Analysis", {"time": t, "v(vrail)": rail})])
+
+    tail = 0.15 * math.exp(-2.95 / 0.2)
+    final = 1.05 + tail
+    expected = 0.05 + 0.2 * math.log(0.15 / (0.01 * final + tail))
+
+    figures = _figures(_post("codestep", tmp_path, code=1))
+    assert list(figures) == ["settle_us", "rail_peak_v"]
+    assert figures["settle_us"] == pytest.approx(expected, rel=0.002)
+    assert figures["rail_peak_v"] == pytest.approx(1.2, abs=1e-9)
+
+
 # ============================================================================
 # job
 # ============================================================================
@@ -259,7 +277,7 @@ def test_cm(tmp_path, write_raw):
 # Missing and garbled inputs
 # ============================================================================
 
-@pytest.mark.parametrize("bench", ["ac", "hd3", "loop", "startup", "job", "cm"])
+@pytest.mark.parametrize("bench", ["ac", "hd3", "loop", "startup", "codestep", "job", "cm"])
 def test_missing_raw_file(tmp_path, bench):
     result = _post(bench, tmp_path, code=2, vdd=3.3)
     assert result.returncode != 0
