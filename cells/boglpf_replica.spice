@@ -31,7 +31,7 @@ xnref  IREF  IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA, pin near 0.9 V
 xnpb   pbm   IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA into the PMOS reference
 xnpbc  PB    ncas pbm VSS sg13_hv_nmos w=10u l=2u ng=5   ; cascode, so PB does not follow VDD
 xnpc   PC    IREF VSS VSS sg13_hv_nmos w=2u  l=2u ng=1   ; 4 uA cascode bias leg
-xnsb   SB    IREF VSS VSS sg13_hv_nmos w=16.5u l=2u ng=3 ; 33 uA, I plus the string current
+xnsb   SB    IREF VSS VSS sg13_hv_nmos w=22.7u l=2u ng=5 ; 45.4 uA, I plus the string current
 xnamp  IBIAS IREF VSS VSS sg13_hv_nmos w=5u  l=2u ng=2   ; 10 uA amplifier bias
 xndet  IDET  IREF VSS VSS sg13_hv_nmos w=1u  l=2u ng=1   ; 2 uA reference detect
 
@@ -47,7 +47,7 @@ xncas2 ncasm ncasm VSS  VSS sg13_hv_nmos w=1u  l=2u  ng=1  ; lower diode
 xppc   PC    PC   VDD   VDD sg13_hv_pmos w=1u  l=2u ng=1   ; quarter width sets the cascode bias
 xpref  pmid  PB   VDD   VDD sg13_hv_pmos w=20u l=2u ng=5   ; 20 uA reference
 xprefc PB    PC   pmid  VDD sg13_hv_pmos w=20u l=2u ng=5   ; reference cascode
-xpsa   samid PB   VDD   VDD sg13_hv_pmos w=32u l=2u ng=8   ; 32 uA into SA
-xpsac  SA    PC   samid VDD sg13_hv_pmos w=32u l=2u ng=8   ; cascode for the 2.8 V drop
+xpsa   samid PB   VDD   VDD sg13_hv_pmos w=44u l=2u ng=11  ; 44 uA into SA, 62 mV of sense
+xpsac  SA    PC   samid VDD sg13_hv_pmos w=44u l=2u ng=11  ; cascode for the 2.8 V drop
 
 .ends boglpf_replica

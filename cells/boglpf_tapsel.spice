@@ -3,8 +3,8 @@
 * ============================================================================
 
 * The string sits on the replica's low sense node, so tap k lies I_s x R(k)
-* above it. With 1 uA in the string and 32 uA in each replica half, the loop
-* sets the sub-unit g to 8/R(k). Every code has its own tap because the
+* above it. With 1.375 uA in the string and 44 uA in each replica half, the
+* loop sets the sub-unit g to 8/R(k). Every code has its own tap because the
 * sub-units that a bank turns off still load the nodes, with less gate
 * capacitance than when on, so f-3dB does not scale with the bank count.
 .subckt boglpf_tapsel BOT TAP SENSE SENSE_OUT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
@@ -13,19 +13,19 @@
 * ----------------------------------------------------------------------------
 * String feed, cascoded from VDD
 * ----------------------------------------------------------------------------
-xpfeed  fmid  PB VDD  VDD sg13_hv_pmos w=2u l=4u ng=1   ; 1 uA, a quarter finger made long for matching
-xpfeedc top   PC fmid VDD sg13_hv_pmos w=1u l=2u ng=1   ; cascode, compliance to VDD - 0.6 V
+xpfeed  fmid  PB VDD  VDD sg13_hv_pmos w=2.75u l=4u ng=1 ; 1.375 uA, made long for matching
+xpfeedc top   PC fmid VDD sg13_hv_pmos w=1.4u l=2u ng=1 ; cascode, compliance to VDD - 0.6 V
 
 * ----------------------------------------------------------------------------
 * rppd string, R = 70 + 257 x L ohm at W = 1 um
 * ----------------------------------------------------------------------------
-xr1  t1   BOT  VSS rppd w=1u l=168.70u      ; code 1 at 43.43 kohm
-xr7  t7   t1   VSS rppd w=1u l=2.35u        ; code 7 at 44.10 kohm
-xr3  t3   t7   VSS rppd w=1u l=0.94u        ; codes 3 and 5 at 44.41 kohm
-xr6  t6   t3   VSS rppd w=1u l=14.34u       ; code 6 at 48.17 kohm
-xr4  t4   t6   VSS rppd w=1u l=4.57u        ; code 4 at 49.41 kohm
-xr2  t2   t4   VSS rppd w=1u l=4.74u        ; code 2 at 50.70 kohm
-xr0  top  t2   VSS rppd w=1u l=4.84u        ; code 0 at 52.01 kohm
+xr1  t1   BOT  VSS rppd w=1u l=169.89u      ; code 1 at 43.73 kohm
+xr7  t7   t1   VSS rppd w=1u l=2.33u        ; code 7 at 44.40 kohm
+xr3  t3   t7   VSS rppd w=1u l=0.97u        ; codes 3 and 5 at 44.72 kohm
+xr6  t6   t3   VSS rppd w=1u l=14.44u       ; code 6 at 48.50 kohm
+xr4  t4   t6   VSS rppd w=1u l=4.60u        ; code 4 at 49.75 kohm
+xr2  t2   t4   VSS rppd w=1u l=4.77u        ; code 2 at 51.05 kohm
+xr0  top  t2   VSS rppd w=1u l=4.84u        ; code 0 at 52.36 kohm
 
 * ----------------------------------------------------------------------------
 * Tap gates

@@ -36,9 +36,9 @@ here are ``make review`` (outside CI, results in the README) and the rows of
        fast_hot the sense needed 120 mV but gave at most 101 mV, so the rail
        stayed at zero.
      - critical
-     - Symmetric sense about the trip point (32 uA sourced into one shorted
-       inverter set, 32 uA sunk from the other), banks of 5, 7, 9 or 11
-       sub-units, and a 45 mV sense.
+     - Symmetric sense about the trip point (44 uA sourced into one shorted
+       inverter set, 44 uA sunk from the other), banks of 5, 7, 9 or 11
+       sub-units, and a 62 mV sense.
      - ``make review``: replica sweep of VRAIL from 0 to 1.3 V at codes 0 and
        7 at three corners, sign at zero, number of crossings and the lock
        product. Rows rail_settle at codes 0 and 7.
@@ -78,8 +78,8 @@ here are ``make review`` (outside CI, results in the README) and the rows of
    * - DR7
      - A 20 kohm string at the 110 uA sense current dropped over 2 V.
      - major
-     - The string carries 1 uA from a cascoded hv PMOS feed and is sized from
-       the lock rule, about 43 to 52 kohm. Each code has its own tap.
+     - The string carries 1.375 uA from a cascoded hv PMOS feed and is sized
+       from the lock rule, about 44 to 52 kohm. Each code has its own tap.
      - ``make review``: operating point and VDD sweep of the feed at
        slow_cold, code 0. Rows fc_error at code 7, fast_hot.
    * - DR8
@@ -116,7 +116,7 @@ here are ``make review`` (outside CI, results in the README) and the rows of
      - minor
      - The amplifier's input pair is split into four instances per side,
        but is held to 80 um2 per side to keep the tap pole out of the loop,
-       so its offset is about 2.4 mV at 3 sigma against a 45 mV sense.
+       so its offset is about 2.4 mV at 3 sigma against a 62 mV sense.
      - ``make review``: ten seeds of the ac bench at codes 0 and 7 at three
        corners, cutoff spread recorded in the README and listed as open.
        Row ripple_mismatch runs ten seeds at codes 0 and 7. make mc is not

@@ -31,7 +31,7 @@ The cells are listed in the table below. Each is one SPICE subcircuit under cell
 | boglpf_ring | node ring of four inverters, banked like the sub-units |
 | boglpf_ladder | the ladder: input cell, two gyrators, three rings, floating cmim in anti-parallel halves |
 | boglpf_replica | eight replica sub-units, the common-mode reference and the IREF mirrors |
-| boglpf_tapsel | 1 uA rppd string with one tap for each code, eight tap gates and a matched sense gate |
+| boglpf_tapsel | 1.375 uA rppd string with one tap for each code, eight tap gates and a matched sense gate |
 | boglpf_erramp | two-stage Miller error amplifier in sg13_hv |
 | boglpf_raildrv | hv PMOS pass device, enable gated by IREF, gate pull-ups, rail discharge, clamp, 51 pF decoupling |
 | boglpf_ctrl | CODE decoder and bank select, synthesised by Yosys and converted to SPICE by scripts/netlist_to_spice.py |
