@@ -133,18 +133,18 @@ here are ``make review`` (outside CI, results in the README) and the rows of
        slow_cold, while fc_error runs no mismatch samples and neither
        crossing.
      - major
-     - None yet. Ten seeds reach +21.7 % at fast_hot and -19.3 % at
-       slow_cold, both at code 7, so the sense must be enlarged or the
-       offset cut. The crossings stay within -15.2 % and +12.4 %.
-     - Project row fc_mismatch (ten seeds, codes 0 and 7, three corners),
-       listed as unmet in signoff/pending. ``make review`` runs the
-       crossings.
+     - With a 45 mV sense, ten seeds reached +21.7 % at fast_hot and
+       -19.3 % at slow_cold. The sense was raised to 62 mV, and the same
+       seeds now stay within -17.6 % and +17.8 %. The crossings stay within
+       -15.4 % and +12.8 %.
+     - Project row fc_mismatch (ten seeds, codes 0 and 7, three corners).
+       ``make review`` runs the crossings.
    * - SR2
      - A second review found that code 1 locks the highest rail, and that a
        step from code 7 to code 1 sheds 6/11 of the load while the target
        rises, but the start-up rows run only codes 0 and 7.
      - major
      - None needed. The rail peaks at 1.247 V from enable at code 1 and at
-       1.274 V after the step from code 7, both at slow_cold.
+       1.273 V after the step from code 7, both at slow_cold.
      - Project rows rail_peak_code1, rail_settle_code1, step_peak_code1 and
        step_settle_code1 at three corners.

@@ -43,24 +43,34 @@ The figures below come from `signoff run signoff/boglpf.toml` on the schematic: 
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| fc_error | within 20 % | -14.35 % (range -14.35 to +11.47 %) | slow_cold, code 1 | schematic |
+| fc_error | within 20 % | -14.05 % (range -14.05 to +11.11 %) | slow_cold, code 1 | schematic |
 | ripple | at most 2 dB | 1.50 dB | slow_cold, code 7 | schematic |
-| ripple_mismatch | at most 2 dB | 1.59 dB | slow_cold, code 7, seed 9 | schematic |
-| rejection | at least 18 dB | 21.41 dB | fast_hot, code 1 | schematic |
-| hd3 | at most -35 dBc | -41.18 dBc | fast_hot, code 0 | schematic |
-| power | at most 40 mW | 9.53 mW | typ, code 7 | schematic |
-| loop_pm | at least 50 deg | 63.7 deg | slow_cold, code 0 | schematic |
-| rail_settle | at most 2 us | 1.64 us | slow_cold, code 7 | schematic |
-| rail_peak | at most 1.3 V | 1.271 V | slow_cold, code 7 | schematic |
-| rail_level | at most 1.3 V | 1.127 V | slow_cold, code 1 | schematic |
+| ripple_mismatch | at most 2 dB | 1.60 dB | slow_cold, code 7, seed 9 | schematic |
+| rejection | at least 18 dB | 21.50 dB | fast_hot, code 1 | schematic |
+| hd3 | at most -35 dBc | -41.20 dBc | fast_hot, code 0 | schematic |
+| power | at most 40 mW | 9.67 mW | typ, code 7 | schematic |
+| loop_pm | at least 50 deg | 58.8 deg | slow_cold, code 0 | schematic |
+| rail_settle | at most 2 us | 1.38 us | slow_cold, code 7 | schematic |
+| rail_peak | at most 1.3 V | 1.270 V | slow_cold, code 7 | schematic |
+| rail_level | at most 1.3 V | 1.128 V | slow_cold, code 1 | schematic |
 | job_gain_typ | within 1 dB | -0.39 dB | typ, code 5 | schematic |
 | job_gain | within 3 dB | -0.52 dB | fast_hot, code 5 | schematic |
-| job_discrimination | at least 18 dB | 22.9 dB | fast_hot, code 5 | schematic |
-| cm_settle | at most 20 ns | 561 ns, unmet | fast_hot, code 7 | schematic |
-| fc_error_tight (stretch) | within 10 % | -14.35 %, missed | slow_cold, code 1 | schematic |
-| hd3_low (stretch) | at most -40 dBc | -41.18 dBc | fast_hot, code 0 | schematic |
+| job_discrimination | at least 18 dB | 22.98 dB | fast_hot, code 5 | schematic |
+| cm_settle | at most 20 ns | 447 ns, unmet (best 152 ns at typ, code 0) | fast_hot, code 7 | schematic |
+| fc_error_tight (stretch) | within 10 % | -14.05 %, missed | slow_cold, code 1 | schematic |
+| hd3_low (stretch) | at most -40 dBc | -41.20 dBc | fast_hot, code 0 | schematic |
 
-The rows model_fc, model_gain, logic_bench and the five flow rows have no bench yet. They, cm_settle and the parts not built yet are listed with their reasons in signoff/pending, which CI prints. The cm_settle miss comes from the rail. A 100 mV step of the input common mode changes the ladder's load on the rail by about 0.2 mA, the rail falls by about 50 mV, and the tuning loop needs 0.2 to 0.5 us to restore it. The rings alone bring the output common mode back within 11 to 24 ns.
+The project's own configuration adds five rows from a second review of the plan. They are held to the same limits as the locked rows and were met in the same run.
+
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| rail_peak_code1 | at most 1.3 V | 1.247 V | slow_cold, code 1 | schematic |
+| rail_settle_code1 | at most 2 us | 1.35 us | slow_cold, code 1 | schematic |
+| step_peak_code1 (code 7 to 1) | at most 1.3 V | 1.273 V | slow_cold | schematic |
+| step_settle_code1 (code 7 to 1) | at most 2 us | 0.61 us | fast_hot | schematic |
+| fc_mismatch (ten seeds) | within 20 % | +17.75 % (range -17.64 to +17.75 %) | fast_hot, code 7, seed 6 | schematic |
+
+The rows model_fc, model_gain, logic_bench and the five flow rows have no bench yet. They, cm_settle and the parts not built yet are listed with their reasons in signoff/pending, which CI prints. The cm_settle miss comes from the rail. A 100 mV step of the input common mode changes the ladder's load on the rail by about 0.2 mA, the rail falls by about 50 mV, and the tuning loop needs 0.2 to 0.5 us to restore it. Measured against its value 50 ns after the step, with an earlier 60 ns version of the bench, the output settled in 8 to 29 ns, which is the part that the rings control.
 
 ## 3 Design review runs
 
@@ -70,12 +80,12 @@ The replica sweep (DR2, DR3) steps VRAIL from 0 to 1.3 V at codes 0 and 7. The t
 
 | corner | code | error at 0 V | crossings | lock rail | g x M x R_tap |
 |---|---|---|---|---|---|
-| typ | 0 | +0.364 V | one | 0.986 V | 0.965 |
-| typ | 7 | +0.372 V | one | 1.036 V | 0.965 |
-| slow_cold | 0 | +0.431 V | one | 1.076 V | 0.968 |
-| slow_cold | 7 | +0.440 V | one | 1.120 V | 0.969 |
-| fast_hot | 0 | +0.282 V | one | 0.891 V | 0.960 |
-| fast_hot | 7 | +0.289 V | one | 0.954 V | 0.960 |
+| typ | 0 | +0.369 V | one | 0.987 V | 0.964 |
+| typ | 7 | +0.379 V | one | 1.038 V | 0.965 |
+| slow_cold | 0 | +0.432 V | one | 1.078 V | 0.967 |
+| slow_cold | 7 | +0.444 V | one | 1.122 V | 0.968 |
+| fast_hot | 0 | +0.291 V | one | 0.891 V | 0.959 |
+| fast_hot | 7 | +0.300 V | one | 0.955 V | 0.960 |
 
 The product sits 3.5 % below one because the shorted replica inverters lock their conductance with gds included. The taps absorb that at typ. Over the corners it moves by 0.9 %, which is the tracking error that reaches the cutoff, and the 0.5 % bound of the review is missed, as listed in signoff/pending.
 
@@ -83,19 +93,19 @@ The one-unit integrator (DR1, DR10) rebuilds node 1 with its loads at the code 7
 
 | corner | g per unit | GBW | C_side | MIM share | device and wire | GBW against g/(2 pi 1.21 pF) |
 |---|---|---|---|---|---|---|
-| typ | 1.921 mS | 252.8 MHz | 1.209 pF | 0.777 pF | 0.432 pF | 1.001 |
-| slow_cold | 1.754 mS | 218.4 MHz | 1.279 pF | 0.854 pF | 0.424 pF | 0.946 |
-| fast_hot | 2.114 mS | 294.5 MHz | 1.143 pF | 0.701 pF | 0.442 pF | 1.059 |
+| typ | 1.929 mS | 253.9 MHz | 1.209 pF | 0.777 pF | 0.432 pF | 1.001 |
+| slow_cold | 1.764 mS | 219.6 MHz | 1.279 pF | 0.854 pF | 0.424 pF | 0.946 |
+| fast_hot | 2.116 mS | 294.8 MHz | 1.143 pF | 0.701 pF | 0.442 pF | 1.059 |
 
-The tap feed (DR7) at slow_cold, code 0, carries 0.997 uA at 2.97 V and 1.007 uA at 3.63 V. Its current falls 1 % below the 2.97 V value only at 2.44 V, so it has 0.53 V of compliance margin.
+The tap feed (DR7) at slow_cold, code 0, carries 1.353 uA at 2.97 V and 1.367 uA at 3.63 V. Its current falls 1 % below the 2.97 V value only at 2.44 V, so it has 0.53 V of compliance margin.
 
 The start-up faults (DR8) run the whole circuit at fast_hot, code 7. Every lv device sits between VRAIL, DVDD, the sense nodes and VSS, so the peaks below bound their stress.
 
 | case | rail peak | final rail | SA peak | SB peak | tap peak | VCM peak |
 |---|---|---|---|---|---|---|
-| IREF at zero, EN at 0.2 us | 0.000 V | 0.000 V | 0.129 V | 0.001 V | 0.002 V | 0.000 V |
-| IREF 1 us after EN | 1.025 V | 0.960 V | 0.486 V | 0.451 V | 0.491 V | 0.468 V |
-| VDD ramped over 10 us, EN high | 1.118 V | 0.960 V | 0.527 V | 0.498 V | 0.540 V | 0.513 V |
+| IREF at zero, EN at 0.2 us | 0.000 V | 0.000 V | 0.142 V | 0.001 V | 0.002 V | 0.000 V |
+| IREF 1 us after EN | 1.038 V | 0.959 V | 0.498 V | 0.452 V | 0.507 V | 0.475 V |
+| VDD ramped over 10 us, EN high | 1.083 V | 0.959 V | 0.517 V | 0.475 V | 0.531 V | 0.496 V |
 
 The rail clamp alone, on its block bench (benches/block/raildrv.cir, GATE pulled down by a 50 uA sink), settles the rail at 1.30 to 1.34 V but peaks at 1.53 to 1.71 V on the first rise, which misses its 1.4 V aim and is listed as open.
 
@@ -103,28 +113,28 @@ At the crossings (DR9) the ac bench gives the figures below.
 
 | corner | code | fc error | ripple | rejection |
 |---|---|---|---|---|
-| ss, wcs passives, 85 C, 2.97 V | 0 | -15.21 % | 1.03 dB | 29.54 dB |
-| ss, wcs passives, 85 C, 2.97 V | 7 | -14.88 % | 1.28 dB | 29.57 dB |
-| ff, bcs passives, 0 C, 3.63 V | 0 | +12.38 % | 1.05 dB | 21.50 dB |
-| ff, bcs passives, 0 C, 3.63 V | 7 | +11.81 % | 1.33 dB | 21.81 dB |
+| ss, wcs passives, 85 C, 2.97 V | 0 | -15.41 % | 1.03 dB | 29.61 dB |
+| ss, wcs passives, 85 C, 2.97 V | 7 | -15.06 % | 1.28 dB | 29.63 dB |
+| ff, bcs passives, 0 C, 3.63 V | 0 | +12.75 % | 1.05 dB | 21.40 dB |
+| ff, bcs passives, 0 C, 3.63 V | 7 | +12.17 % | 1.33 dB | 21.72 dB |
 
-Under mismatch (DR11), ten seeds of the ac bench at codes 0 and 7 give the cutoff spread below. The spread of 3 to 6 % (one sigma) comes from the amplifier's offset and the replica's trip mismatch against the 45 mV sense, and it takes the cutoff beyond 20 % in some seeds at fast_hot. This is open and listed in signoff/pending.
+Under mismatch (DR11), ten seeds of the ac bench at codes 0 and 7 give the cutoff spread below. It comes from the amplifier's offset and the replica's trip mismatch against the 62 mV sense. The same seeds in signoff's row fc_mismatch stay within -17.64 % and +17.75 %.
 
 | corner | code | fc error, lowest | highest | sigma | worst ripple |
 |---|---|---|---|---|---|
-| typ | 0 | -8.58 % | +4.45 % | 4.17 % | 1.15 dB |
-| typ | 7 | -9.36 % | +5.84 % | 4.89 % | 1.41 dB |
-| slow_cold | 0 | -18.78 % | -8.77 % | 3.26 % | 1.35 dB |
-| slow_cold | 7 | -19.30 % | -7.47 % | 3.84 % | 1.59 dB |
-| fast_hot | 0 | +3.60 % | +20.54 % | 5.38 % | 0.97 dB |
-| fast_hot | 7 | +2.27 % | +21.70 % | 6.24 % | 1.14 dB |
+| typ | 0 | -6.97 % | +2.08 % | 3.00 % | 1.16 dB |
+| typ | 7 | -7.51 % | +3.09 % | 3.50 % | 1.41 dB |
+| slow_cold | 0 | -17.34 % | -10.48 % | 2.38 % | 1.35 dB |
+| slow_cold | 7 | -17.64 % | -9.47 % | 2.75 % | 1.60 dB |
+| fast_hot | 0 | +5.21 % | +17.07 % | 3.85 % | 0.97 dB |
+| fast_hot | 7 | +4.14 % | +17.75 % | 4.45 % | 1.13 dB |
 
 Start-up at code 1 from EN, and a step from code 7 to code 1 at 3 us, keep the rail at or below 1.274 V at the three corners.
 
 | case | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| start-up at code 1, rail peak | 1.231 V | 1.247 V | 1.152 V |
-| code 7 to 1 at 3 us, rail peak | 1.217 V | 1.274 V | 1.185 V |
+| start-up at code 1, rail peak | 1.213 V | 1.248 V | 1.144 V |
+| code 7 to 1 at 3 us, rail peak | 1.216 V | 1.273 V | 1.180 V |
 
 The loop at all eight codes with the matched gate in place (DR5, DR6) is the loop_pm row of section 2.
 
