@@ -8,6 +8,14 @@ With the cm bench run for 60 ns, the output common mode settled within 2 mV in 1
 
 A 100 mV rise of the input common mode lowers the current that the input cell's PMOS devices draw from the rail by about 0.2 mA. The rail is held by a PMOS pass device, which is a current source at these speeds, so it falls by about 50 mV with a time constant of about 15 ns, set by the 51 pF of decoupling and the ladder's load conductance. The node common modes sit near half of the rail, so the output follows by about 23 mV. The tuning loop, with its crossover near 0.6 to 1.1 MHz, brings the rail back in 0.2 to 0.5 us. The short bench had mistaken the bottom of that droop for the final value.
 
-## 3. Status
+## 3. Attempts
 
-Less decoupling makes the droop faster but no smaller, and more decoupling makes it slower. Holding the rail within about 4 mV would need a rail impedance of about 25 ohm up to the loop's crossover, which is out of reach with an on-chip capacitor and this loop. The row stays open in signoff/pending. A compensating current drawn from the rail in step with the input common mode is the candidate for a next attempt.
+The attempts so far are recorded below, each with the cm bench at typ, code 0, run for 1 us (schematic).
+
+| attempt | change | settle |
+|---|---|---|
+| design as built | 51 pF of rail decoupling | 152 ns |
+| 1 | decoupling cut to 12.6 pF | the droop came faster but no smaller, and the output undershot by 2.7 mV after 25 ns (60 ns bench) |
+| 2 | an NMOS from the rail to ground beside each input-cell inverter, gated by the input, k times the inverter's NMOS, to draw a current that rises with the input common mode | 167 ns (k = 1), 186 ns (k = 2), 229 ns (k = 4) |
+
+The second attempt made the droop larger, so the input cell is not its main source. The node common modes move with the input step and change the current of every unit and ring downstream. Holding the rail within about 4 mV would need a rail impedance of about 25 ohm up to the loop's crossover, which is out of reach with an on-chip capacitor and this loop. The row stays open in signoff/pending.
