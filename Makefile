@@ -20,7 +20,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODE        ?= all
 JOBS        ?= 8
 
-.PHONY: all deps ctrl typ test check review clean
+.PHONY: all deps ctrl typ test signoff check review clean
 
 all: ctrl
 
@@ -57,12 +57,14 @@ review: $(DEPS) ctrl
 test: $(DEPS) ctrl
 	$(PY) -m pytest -q tests
 
-check: test
+signoff: $(DEPS) ctrl
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 	@echo "signoff/pending:"; cat signoff/pending
+
+check: test signoff
 
 clean:
 	rm -rf build

@@ -51,3 +51,26 @@ rsn  SRCN INN 50
 clp  OUTP VSS 200f   ; ADC sampling capacitance
 cln  OUTN VSS 200f
 .ends boglpf_signal
+
+* ----------------------------------------------------------------------------
+* Replica and tap block at a fixed code, for the review benches
+* ----------------------------------------------------------------------------
+* The rail is a port, so that a deck can sweep or hold it. The amplifier's
+* bias pin and the reference-detect pin are held by sources at voltages
+* inside their mirrors' compliance.
+.subckt boglpf_sense_block VRAIL SA SB TAP SENSE VCM VDD DVDD VSS code=0
+iref  VDD   iref 20u
+rref  VDD   iref 10meg
+vhi   hi    VSS {dvdd}
+vbias ibias VSS 2
+vdet  idet  VSS 1
+vc0   c0    VSS {dvdd * (floor(code / 1) - 2 * floor(code / 2))}
+vc1   c1    VSS {dvdd * (floor(code / 2) - 2 * floor(code / 4))}
+vc2   c2    VSS {dvdd * (floor(code / 4) - 2 * floor(code / 8))}
+
+xctrl c0 c1 c2 hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 b0 b1 b2 bn0 bn1 bn2 enbuf DVDD VSS boglpf_ctrl
+xrep  SA SB VCM iref pb pc ibias idet VRAIL VDD DVDD VSS boglpf_replica
+xtap  SB TAP SA SENSE sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 pb pc VDD DVDD VSS boglpf_tapsel
+.ends boglpf_sense_block

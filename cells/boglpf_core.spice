@@ -33,6 +33,9 @@ xdrv  GATE vrail enbuf idet enh VDD DVDD VSS boglpf_raildrv
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
+* About 0.2 fF/um of metal 2 to 4 over the route each net is expected to take:
+* 100 to 150 um for the short analog nets, 300 um for the bank lines and
+* 1.5 mm of spine for the rail.
 cwrail  vrail  VSS 300f   ; rail spine along the ladder
 cwout   AMPOUT VSS 20f
 cwsa    sa     VSS 30f

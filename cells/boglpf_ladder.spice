@@ -63,14 +63,15 @@ xring2 n2p  n2n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ring
 xring3 OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=1.97 kc=1
 
 * node capacitors
-* Sized from the measured device share at 1.05 V, typ: 417, 338 and 372 fF
-* per side at nodes 1, 2 and 3, plus the wire estimate and the ADC load.
-xc1a  n1p  n1n  cap_cmim w=11.33u l=11.33u  ; 195 fF, C1 less devices
-xc1b  n1n  n1p  cap_cmim w=11.33u l=11.33u  ; anti-parallel half
+* Sized from the integrator bench at the code 7 lock rail, typ, which finds
+* 464, 337 and 413 fF of device capacitance per side at nodes 1, 2 and 3,
+* plus the 15 fF wire estimate and at node 3 the ADC load.
+xc1a  n1p  n1n  cap_cmim w=10.99u l=10.99u  ; 183 fF, C1 less devices
+xc1b  n1n  n1p  cap_cmim w=10.99u l=10.99u  ; anti-parallel half
 xc2a  n2p  n2n  cap_cmim w=6.23u  l=6.23u   ; 59 fF, C2 less devices
 xc2b  n2n  n2p  cap_cmim w=6.23u  l=6.23u   ; anti-parallel half
-xc3a  OUTP OUTN cap_cmim w=10.14u l=10.14u  ; 156 fF, C3 less devices and ADC
-xc3b  OUTN OUTP cap_cmim w=10.14u l=10.14u  ; anti-parallel half
+xc3a  OUTP OUTN cap_cmim w=9.80u  l=9.80u   ; 146 fF, C3 less devices and ADC
+xc3b  OUTN OUTP cap_cmim w=9.80u  l=9.80u   ; anti-parallel half
 
 * estimated wire load
 cw1p  n1p  VSS 15f

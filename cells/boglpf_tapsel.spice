@@ -19,13 +19,13 @@ xpfeedc top   PC fmid VDD sg13_hv_pmos w=1.4u l=2u ng=1 ; cascode, compliance to
 * ----------------------------------------------------------------------------
 * rppd string, R = 70 + 257 x L ohm at W = 1 um
 * ----------------------------------------------------------------------------
-xr1  t1   BOT  VSS rppd w=1u l=169.89u      ; code 1 at 43.73 kohm
-xr7  t7   t1   VSS rppd w=1u l=2.33u        ; code 7 at 44.40 kohm
-xr3  t3   t7   VSS rppd w=1u l=0.97u        ; codes 3 and 5 at 44.72 kohm
-xr6  t6   t3   VSS rppd w=1u l=14.44u       ; code 6 at 48.50 kohm
-xr4  t4   t6   VSS rppd w=1u l=4.60u        ; code 4 at 49.75 kohm
-xr2  t2   t4   VSS rppd w=1u l=4.77u        ; code 2 at 51.05 kohm
-xr0  top  t2   VSS rppd w=1u l=4.84u        ; code 0 at 52.36 kohm
+xr1  t1   BOT  VSS rppd w=1u l=173.13u      ; code 1 at 44.57 kohm
+xr7  t7   t1   VSS rppd w=1u l=2.24u        ; code 7 at 45.21 kohm
+xr3  t3   t7   VSS rppd w=1u l=1.07u        ; codes 3 and 5 at 45.56 kohm
+xr6  t6   t3   VSS rppd w=1u l=14.60u       ; code 6 at 49.38 kohm
+xr4  t4   t6   VSS rppd w=1u l=4.80u        ; code 4 at 50.68 kohm
+xr2  t2   t4   VSS rppd w=1u l=4.95u        ; code 2 at 52.02 kohm
+xr0  top  t2   VSS rppd w=1u l=4.94u        ; code 0 at 53.36 kohm
 
 * ----------------------------------------------------------------------------
 * Tap gates

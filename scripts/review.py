@@ -21,6 +21,10 @@ LOOP    = LEAVES + ["cells/boglpf_replica.spice", "cells/boglpf_tapsel.spice",
 WHOLE   = LOOP + ["cells/boglpf_erramp.spice", "cells/boglpf_raildrv.spice"]
 CORNERS   = ["typ", "slow_cold", "fast_hot"]
 CROSSINGS = ["ss_wcs_hot", "ff_bcs_cold"]
+
+# The rail window: least overdrive at slow_cold and at ff with wcs passives at
+# 0 C, highest rail at fast_hot and at ss with bcs passives at 85 C.
+WINDOW    = ["slow_cold", "ff_wcs_cold", "fast_hot", "ss_bcs_hot"]
 SEEDS     = range(1, 11)
 FIGURE  = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+at=\s*\S+)?\s*$", re.M)
 
@@ -42,6 +46,16 @@ CODE_ONE_CASES = {
     "step_7_to_1":   {"code": 7, "code_to": 1, "t_code": "3u"},
 }
 CODE_ONE_COMMON = {"i_ref": "20u", "t_iref": "0", "t_en": "0.2u", "ramp": "0", "tstop": "6u"}
+
+
+def table(title, columns, rows):
+    """Print a titled table; columns are (heading, format) pairs."""
+    print(f"\n{title}")
+    widths = [max(len(heading), 8) for heading, _ in columns]
+    print("  ".join(f"{heading:>{width}}" for (heading, _), width in zip(columns, widths)))
+    for row in rows:
+        print("  ".join(f"{value:>{width}{form}}"
+                        for value, (_, form), width in zip(row, columns, widths)))
 
 
 def run(name, deck, corner, cells, params, seed=0, post=None):
@@ -67,13 +81,14 @@ def main():
     args = parser.parse_args()
     pool = ThreadPoolExecutor(args.jobs)
 
-    # replica sweep, DR2 and DR3
+    # replica sweep at every code, DR2, DR3 and DR4
+    sweep_corners = CORNERS + [corner for corner in WINDOW if corner not in CORNERS]
     sweeps = {(corner, code): pool.submit(run, f"replica_{corner}_code{code}",
                                           "benches/review/replica_sweep.cir", corner, LOOP,
                                           {"code": code})
-              for corner in CORNERS for code in (0, 7)}
+              for corner in sweep_corners for code in range(8)}
 
-    # start-up faults, DR8
+    # start-up faults, DR8, and code 1
     starts = {case: pool.submit(run, f"startup_{case}", "benches/review/startup_faults.cir",
                                 "fast_hot", WHOLE, dict(params, code=7, **STARTUP_STEADY))
               for case, params in STARTUP_CASES.items()}
@@ -93,7 +108,7 @@ def main():
 
     sweep = {key: future.result() for key, future in sweeps.items()}
 
-    # integrator at the code 7 lock rail, DR1 and DR10
+    # node capacitance at the code 7 lock rail, DR1 and DR10
     integrators = {corner: pool.submit(run, f"integrator_{corner}", "benches/review/integrator.cir",
                                        corner, LEAVES,
                                        {"rail": sweep[(corner, 7)]["lock_rail_v"]})
@@ -104,22 +119,37 @@ def main():
                              "slow_cold", LOOP,
                              {"code": 0, "rail": sweep[("slow_cold", 0)]["lock_rail_v"]})
 
-    print("DR2, DR3: replica sweep of VRAIL from 0 to 1.3 V, schematic (make review)")
-    print(f"{'corner':<10} {'code':>4} {'error at 0 V':>13} {'crossings':>10} {'lock rail V':>12} "
-          f"{'g M R_tap':>10}")
-    for (corner, code), figures in sweep.items():
-        count = "one" if figures["last_crossing_v"] == figures["lock_rail_v"] else "several"
-        print(f"{corner:<10} {code:>4} {figures['err_at_zero_v']:>13.4f} {count:>10} "
-              f"{figures['lock_rail_v']:>12.4f} {figures['lock_product']:>10.4f}")
+    rows = []
+    for corner in CORNERS:
+        for code in (0, 7):
+            figures = sweep[(corner, code)]
+            count = "one" if figures["last_crossing_v"] == figures["lock_rail_v"] else "several"
+            rows.append([corner, code, figures["err_at_zero_v"], count, figures["lock_rail_v"],
+                         1e3 * figures["sense_v"], figures["lock_product"]])
+    table("DR2, DR3: replica sweep of VRAIL from 0 to 1.3 V, schematic (make review)",
+          [("corner", ""), ("code", "d"), ("error at 0 V", ".4f"), ("crossings", ""),
+           ("lock rail V", ".4f"), ("sense mV", ".1f"), ("g M R_tap", ".4f")], rows)
 
-    print("\nDR1, DR10: one-unit integrator at the code 7 lock rail, schematic (make review)")
-    print(f"{'corner':<10} {'g mS':>6} {'GBW MHz':>8} {'C_side pF':>10} {'MIM pF':>7} "
-          f"{'device+wire pF':>15} {'GBW/(g/2pi 1.21p)':>18}")
+    table("DR4: rail window, lock rail and overdrive of each device at the trip point, "
+          "schematic (make review)",
+          [("corner", ""), ("code", "d"), ("lock rail V", ".4f"), ("NMOS Vov V", ".4f"),
+           ("PMOS Vov V", ".4f")],
+          [[corner, code, sweep[(corner, code)]["lock_rail_v"], sweep[(corner, code)]["vov_n_v"],
+            sweep[(corner, code)]["vov_p_v"]] for corner in WINDOW for code in range(8)])
+
+    rows = []
     for corner, future in integrators.items():
         figures = future.result()
-        print(f"{corner:<10} {1e3 * figures['g_s']:>6.3f} {figures['gbw_hz'] / 1e6:>8.1f} "
-              f"{1e12 * figures['c_side_f']:>10.3f} {1e12 * figures['c_mim_side_f']:>7.3f} "
-              f"{1e12 * figures['c_other_f']:>15.3f} {figures['gbw_ratio']:>18.4f}")
+        for node, target in ((1, 1.21), (2, 0.59), (3, 1.21)):
+            other = figures[f"c{node}_other_f"]
+            rows.append([corner, node, 1e12 * figures[f"c{node}_side_f"], target,
+                         1e12 * figures[f"c{node}_mim_f"], 1e12 * other,
+                         100 * other / figures[f"c{node}_side_f"], figures[f"ratio{node}"]])
+    table("DR1, DR10: node capacitance per side at the code 7 lock rail, each node driven by "
+          "one unit, schematic (make review); device and wire exclude the 200 fF ADC load",
+          [("corner", ""), ("node", "d"), ("C_side pF", ".3f"), ("target pF", ".2f"),
+           ("MIM pF", ".3f"), ("device and wire pF", ".3f"), ("share %", ".1f"),
+           ("target/C_side", ".4f")], rows)
 
     figures = compliance.result()
     print("\nDR7: tap string feed at slow_cold, code 0, schematic (make review)")
@@ -127,40 +157,35 @@ def main():
           f"{figures['string_at_363_ua']:.4f} uA at 3.63 V, "
           f"knee (1 % down) at {figures['knee_vdd_v']:.3f} V, margin {figures['margin_v']:.3f} V")
 
-    print("\nDR8: start-up faults at fast_hot, code 7, whole circuit, schematic (make review)")
-    print(f"{'case':<14} {'rail peak V':>12} {'rail end V':>11} {'SA peak V':>10} "
-          f"{'SB peak V':>10} {'tap peak V':>11} {'VCM peak V':>11}")
-    for case, future in starts.items():
-        figures = future.result()
-        print(f"{case:<14} {figures['rail_peak_v']:>12.4f} {figures['rail_end_v']:>11.4f} "
-              f"{figures['sa_peak_v']:>10.4f} {figures['sb_peak_v']:>10.4f} "
-              f"{figures['tap_peak_v']:>11.4f} {figures['vcm_peak_v']:>11.4f}")
+    names = ["rail_peak_v", "rail_end_v", "sa_peak_v", "sb_peak_v", "tap_peak_v", "vcm_peak_v"]
+    table("DR8: start-up faults at fast_hot, code 7, whole circuit, schematic (make review)",
+          [("case", "")] + [(name, ".4f") for name in names],
+          [[case] + [future.result()[name] for name in names] for case, future in starts.items()])
 
-    print("\nDR9: ac bench at the crossings, whole circuit, schematic (make review)")
-    print(f"{'corner':<12} {'code':>4} {'fc error %':>11} {'ripple dB':>10} {'rejection dB':>13}")
-    for (corner, code), future in crossings.items():
-        figures = future.result()
-        print(f"{corner:<12} {code:>4} {figures['fc_error_pct']:>11.2f} {figures['ripple_db']:>10.2f} "
-              f"{figures['rejection_db']:>13.2f}")
+    names = ["fc_error_pct", "ripple_db", "rejection_db"]
+    table("DR9: ac bench at the crossings, whole circuit, schematic (make review)",
+          [("corner", ""), ("code", "d")] + [(name, ".2f") for name in names],
+          [[corner, code] + [future.result()[name] for name in names]
+           for (corner, code), future in crossings.items()])
 
-    print("\nDR11: ac bench under mismatch, seeds 1 to 10, whole circuit, schematic (make review)")
-    print(f"{'corner':<10} {'code':>4} {'fc error % min':>15} {'max':>7} {'sigma':>7} "
-          f"{'ripple dB max':>14}")
+    rows = []
     for corner in CORNERS:
         for code in (0, 7):
             runs = [samples[(corner, code, seed)].result() for seed in SEEDS]
             errors = [figures["fc_error_pct"] for figures in runs]
             mean = sum(errors) / len(errors)
             sigma = (sum((error - mean) ** 2 for error in errors) / (len(errors) - 1)) ** 0.5
-            print(f"{corner:<10} {code:>4} {min(errors):>15.2f} {max(errors):>7.2f} {sigma:>7.2f} "
-                  f"{max(figures['ripple_db'] for figures in runs):>14.2f}")
+            rows.append([corner, code, min(errors), max(errors), sigma,
+                         max(figures["ripple_db"] for figures in runs)])
+    table("DR11: ac bench under mismatch, seeds 1 to 10, whole circuit, schematic (make review)",
+          [("corner", ""), ("code", "d"), ("fc error % min", ".2f"), ("max", ".2f"),
+           ("sigma", ".2f"), ("ripple dB max", ".2f")], rows)
 
-    print("\nRail at code 1: start-up from EN at 0.2 us, and a step from code 7 to 1 at 3 us, "
-          "whole circuit, schematic (make review)")
-    print(f"{'case':<14} {'corner':<10} {'rail peak V':>12} {'rail end V':>11}")
-    for (case, corner), future in code_one.items():
-        figures = future.result()
-        print(f"{case:<14} {corner:<10} {figures['rail_peak_v']:>12.4f} {figures['rail_end_v']:>11.4f}")
+    table("Rail at code 1: start-up from EN at 0.2 us, and a step from code 7 to 1 at 3 us, "
+          "whole circuit, schematic (make review)",
+          [("case", ""), ("corner", ""), ("rail_peak_v", ".4f"), ("rail_end_v", ".4f")],
+          [[case, corner, future.result()["rail_peak_v"], future.result()["rail_end_v"]]
+           for (case, corner), future in code_one.items()])
     pool.shutdown()
 
 

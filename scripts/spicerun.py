@@ -27,6 +27,8 @@ CROSSINGS = {
     "fast_hot_low": {"process": "ff", "vdd": 2.97, "temp": 85, "res": "bcs", "cap": "bcs", "dvdd": 1.08},
     "ss_bcs_cold":  {"process": "ss", "vdd": 2.97, "temp": 0,  "res": "bcs", "cap": "bcs", "dvdd": 1.08},
     "ff_wcs_hot":   {"process": "ff", "vdd": 3.63, "temp": 85, "res": "wcs", "cap": "wcs", "dvdd": 1.32},
+    "ff_wcs_cold":  {"process": "ff", "vdd": 3.63, "temp": 0,  "res": "wcs", "cap": "wcs", "dvdd": 1.32},
+    "ss_bcs_hot":   {"process": "ss", "vdd": 2.97, "temp": 85, "res": "bcs", "cap": "bcs", "dvdd": 1.08},
 }
 
 
