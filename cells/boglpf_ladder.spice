@@ -73,7 +73,7 @@ xc2b  n2n  n2p  cap_cmim w=6.23u  l=6.23u   ; anti-parallel half
 xc3a  OUTP OUTN cap_cmim w=9.80u  l=9.80u   ; 146 fF, C3 less devices and ADC
 xc3b  OUTN OUTP cap_cmim w=9.80u  l=9.80u   ; anti-parallel half
 
-* estimated wire load
+* estimated wire load, 75 um of node wiring per side at 0.2 fF/um
 cw1p  n1p  VSS 15f
 cw1n  n1n  VSS 15f
 cw2p  n2p  VSS 15f

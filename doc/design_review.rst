@@ -29,8 +29,9 @@ here are ``make review`` (outside CI, results in the README) and the rows of
      - Every figure is per side. C1_side = C3_side = 1.21 pF and C2_side =
        0.59 pF at g = 2 mS, built as floating cmim halves in anti-parallel,
        sized from the measured device share.
-     - ``make review``: one-unit integrator, gain-bandwidth product against
-       g/(2 pi x 1.21 pF) at three corners. Rows fc_error at code 7.
+     - ``make review``: each node driven by one unit, C_side from g times
+       1/H at 30 MHz against 1.21 pF and 0.59 pF at three corners. Rows
+       fc_error at code 7.
    * - DR2
      - The fixed-current, one-sided replica could not lock at code 0. At
        fast_hot the sense needed 120 mV but gave at most 101 mV, so the rail
@@ -56,9 +57,11 @@ here are ``make review`` (outside CI, results in the README) and the rows of
      - critical
      - CODE[2:1] selects 5, 7, 9 or 11 of 11 sub-units in every unit and ring.
        The sub-units use L = 0.3 um.
-     - Rows rail_level and hd3 at the three corners. The crossings ss at
-       85 C with bcs passives and ff at 0 C with wcs passives are not run
-       yet and are listed in signoff/pending.
+     - ``make review``: replica sweep at every code at slow_cold, fast_hot,
+       ss at 85 C with bcs passives and ff at 0 C with wcs passives, giving
+       the lock rail and the overdrive of each device at the trip point.
+       Rows rail_level and hd3 at the three corners. The least overdrive
+       misses 0.10 V by 1 mV at ff, 0 C, wcs, which is listed.
    * - DR5
      - The loop gain spread 12 to 15:1 over codes and corners, so one end
        crossed at 13.5 MHz with 14 to 18 degrees of margin.
@@ -79,7 +82,7 @@ here are ``make review`` (outside CI, results in the README) and the rows of
      - A 20 kohm string at the 110 uA sense current dropped over 2 V.
      - major
      - The string carries 1.375 uA from a cascoded hv PMOS feed and is sized
-       from the lock rule, about 44 to 52 kohm. Each code has its own tap.
+       from the lock rule, about 45 to 53 kohm. Each code has its own tap.
      - ``make review``: operating point and VDD sweep of the feed at
        slow_cold, code 0. Rows fc_error at code 7, fast_hot.
    * - DR8
@@ -108,8 +111,9 @@ here are ``make review`` (outside CI, results in the README) and the rows of
      - The cmim values are set from the measured device share at each node.
        The sub-units that a bank turns off load the nodes with less gate
        capacitance, so every code has its own tap.
-     - ``make review``: node capacitance report of the integrator at three
-       corners.
+     - ``make review``: capacitance of each of the three nodes, rebuilt with
+       its loads and driven by one unit, at three corners. Node 2 is about
+       60 % device capacitance at typ.
    * - DR11
      - A 3 mV amplifier offset and 4.4 mV of replica trip mismatch against a
        50 mV sense give 6 to 14 % cutoff spread.
@@ -134,9 +138,9 @@ here are ``make review`` (outside CI, results in the README) and the rows of
        crossing.
      - major
      - With a 45 mV sense, ten seeds reached +21.7 % at fast_hot and
-       -19.3 % at slow_cold. The sense was raised to 62 mV, and the same
-       seeds now stay within -17.6 % and +17.8 %. The crossings stay within
-       -15.4 % and +12.8 %.
+       -19.3 % at slow_cold. The sense was raised to about 62 mV at typ,
+       and the same seeds now stay within -17.5 % and +17.5 %. The
+       crossings stay within -15.4 % and +12.7 %.
      - Project row fc_mismatch (ten seeds, codes 0 and 7, three corners).
        ``make review`` runs the crossings.
    * - SR2
@@ -145,6 +149,6 @@ here are ``make review`` (outside CI, results in the README) and the rows of
        rises, but the start-up rows run only codes 0 and 7.
      - major
      - None needed. The rail peaks at 1.247 V from enable at code 1 and at
-       1.273 V after the step from code 7, both at slow_cold.
+       1.266 V after the step from code 7, both at slow_cold.
      - Project rows rail_peak_code1, rail_settle_code1, step_peak_code1 and
        step_settle_code1 at three corners.

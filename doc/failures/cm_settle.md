@@ -14,7 +14,7 @@ The attempts so far are recorded below, each with the cm bench at typ, code 0, r
 
 | attempt | change | settle |
 |---|---|---|
-| design as built | 51 pF of rail decoupling | 152 ns |
+| design at the time of the attempts | 51 pF of rail decoupling | 152 ns (147 ns in the final signoff run) |
 | 1 | decoupling cut to 12.6 pF | the droop came faster but no smaller, and the output undershot by 2.7 mV after 25 ns (60 ns bench) |
 | 2 | an NMOS from the rail to ground beside each input-cell inverter, gated by the input, k times the inverter's NMOS, to draw a current that rises with the input common mode | 167 ns (k = 1), 186 ns (k = 2), 229 ns (k = 4) |
 
