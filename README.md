@@ -179,4 +179,4 @@ code  f_nom MHz  f-3dB MHz  error %  ripple dB  rej 2fc dB  HD3 dBc  VRAIL V  so
 
 ## 6 CI time
 
-On a clean clone with an empty HOME, `.ci/run` took 327 s of wall time on this machine's 8 cores, of which `signoff run` took 314 s. It ended SIGNOFF OPEN, with every failing item on the pending list. `make review` takes about 8 minutes on the same cores, outside CI.
+On a clean clone with an empty HOME, `.ci/run` took 354 s of wall time on this machine's 8 cores, of which the spec check of `signoff run` took 339 s. It ended SIGNOFF OPEN, with every failing item on the pending list. `make review` takes about 8 minutes on the same cores, outside CI.
