@@ -199,10 +199,14 @@ class Run:
     def code(self):
         if self.code_text is None:
             raise MeasurementError("SIGNOFF_CODE is not set and --code is not given")
+        # signoff passes a code of 7 as '7.0', so a whole float is taken as the integer.
         try:
-            code = int(self.code_text)
+            value = float(self.code_text)
         except ValueError:
-            raise MeasurementError(f"code '{self.code_text}' is not an integer") from None
+            raise MeasurementError(f"code '{self.code_text}' is not a number") from None
+        if not (math.isfinite(value) and value == int(value)):
+            raise MeasurementError(f"code '{self.code_text}' is not a whole number")
+        code = int(value)
         if code not in CODES:
             raise MeasurementError(f"code {code} lies outside 0 to 7")
         return code

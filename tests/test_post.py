@@ -109,6 +109,21 @@ def test_ac_without_code(ac_folder):
     assert "SIGNOFF_CODE" in result.stderr
 
 
+@pytest.mark.parametrize("text", ["3.0", "3"])
+def test_ac_code_whole_float(ac_folder, text):
+    folder, _ = ac_folder
+    figures = _figures(_post("ac", folder, code=text))
+    assert figures["fc_error_pct"] == pytest.approx(5.0, abs=0.2)
+
+
+@pytest.mark.parametrize("text", ["3.5", "three", "nan", "inf"])
+def test_ac_code_not_whole(ac_folder, text):
+    folder, _ = ac_folder
+    result = _post("ac", folder, code=text)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "code" in result.stderr
+
+
 def test_ac_code_out_of_range(ac_folder):
     folder, _ = ac_folder
     result = _post("ac", folder, code=8)
