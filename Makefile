@@ -20,7 +20,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODE        ?= all
 JOBS        ?= 8
 
-.PHONY: all deps ctrl typ test signoff check review clean
+.PHONY: all deps ctrl typ corners mc test signoff check review clean
 
 all: ctrl
 
@@ -44,6 +44,20 @@ typ: $(DEPS) ctrl
 	    echo "make typ: CODE must be 0 to 7 or left out for all eight, not '$(CODE)'" >&2; \
 	    exit 2; fi
 	$(PY) scripts/typ.py --code $(CODE) --jobs $(JOBS)
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI, results recorded in the README
+# ----------------------------------------------------------------------------
+# Both print their tables even when a row fails, and then exit with signoff's
+# status, so that a failure is recorded and still seen.
+corners: $(DEPS) ctrl
+	$(PYTHON_BASE) scripts/corners_toml.py -o build/sweeps/corners.toml
+	signoff run build/sweeps/corners.toml -j $(JOBS); status=$$?; \
+	    cat build/signoff/corners/spec/table.md; exit $$status
+
+mc: $(DEPS) ctrl
+	signoff run sweeps/mc.toml -j $(JOBS); status=$$?; \
+	    $(PY) scripts/mc_table.py; exit $$status
 
 # ----------------------------------------------------------------------------
 # Design review runs, results recorded in the README

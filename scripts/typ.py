@@ -1,35 +1,51 @@
 #!/usr/bin/env python3
 # ============================================================================
-# typ.py  filter figures at the typical corner, schematic
+# typ.py  filter figures at the typical corner
 # ============================================================================
 
-"""Run the ac and hd3 benches at typ for the chosen codes and print a table."""
+"""Run the ac and hd3 benches at typ through signoff sim and print one line a code."""
 
 import argparse
-import os
+import csv
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT  = Path(__file__).resolve().parent.parent
-CELLS = ["cells/boglpf_gm.spice", "cells/boglpf_ring.spice", "cells/boglpf_replica.spice", "cells/boglpf_tapsel.spice", "cells/boglpf_erramp.spice",
-         "cells/boglpf_raildrv.spice", "build/ctrl/boglpf_ctrl.spice",
-         "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+ROOT   = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/boglpf.toml"
+WHERE  = re.compile(r"^(?P<corner>\w+) code=(?P<code>\d+)(?:\.0)?$")
 
 
-def run(bench, code, corner):
-    folder = ROOT / "build" / "typ" / f"{bench}_{corner}_code{code}"
-    command = [sys.executable, str(ROOT / "scripts" / "spicerun.py"), f"benches/{bench}.cir",
-               "--corner", corner, "--param", f"code={code}", "--dir", str(folder),
-               "--post", f"{sys.executable} -m boglpf_meas.post {bench}", "--cells"]
-    command += [str(Path(cell.replace("$PDK_ROOT", os.environ["PDK_ROOT"]))) for cell in CELLS]
+def nominal_mhz(code):
+    return 250 + 50 * code
+
+
+def simulate(bench, codes, corner, jobs):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+               "--at", "code=" + ",".join(str(code) for code in codes), "-j", str(jobs)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
-        raise RuntimeError(f"{bench} at code {code} failed:\n{result.stdout[-2000:]}{result.stderr}")
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+        sys.exit(f"typ: {' '.join(command)} failed\n{result.stdout[-3000:]}{result.stderr}")
+
+    values = ROOT / "build" / "signoff" / f"{Path(CONFIG).stem}.sim.{bench}" / "spec" / "values.csv"
+    if not values.is_file():
+        sys.exit(f"typ: {values} was not written")
+    table = {}
+    with open(values, newline="") as handle:
+        for record in csv.DictReader(handle):
+            match = WHERE.match(record["where"])
+            if not match or match["corner"] != corner:
+                sys.exit(f"typ: unexpected run '{record['where']}' in {values}")
+            table[(record["row"], int(match["code"]))] = (float(record["value"]),
+                                                           record["netlist"])
+    return table
+
+
+def figure(table, row, code):
+    if (row, code) not in table:
+        sys.exit(f"typ: row {row} has no value at code {code}")
+    return table[(row, code)]
 
 
 def main():
@@ -46,28 +62,19 @@ def main():
     else:
         sys.exit(f"typ: CODE must be 0 to 7, not '{args.code}'")
 
-    jobs = [(bench, code) for code in codes for bench in ("ac", "hd3")]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        futures = {job: pool.submit(run, *job, args.corner) for job in jobs}
-        figures = {}
-        failed = False
-        for job, future in futures.items():
-            try:
-                figures[job] = future.result()
-            except RuntimeError as error:
-                print(error, file=sys.stderr)
-                failed = True
-    if failed:
-        sys.exit(1)
+    ac = simulate("ac", codes, args.corner, args.jobs)
+    hd3 = simulate("hd3", codes, args.corner, args.jobs)
 
-    print(f"boglpf at {args.corner}, whole circuit with the loop closed, schematic")
+    print(f"boglpf at {args.corner}, whole circuit with the loop closed")
     print(f"{'code':>4} {'f_nom MHz':>10} {'f-3dB MHz':>10} {'error %':>8} {'ripple dB':>10} "
           f"{'rej 2fc dB':>11} {'HD3 dBc':>8} {'VRAIL V':>8}  source")
     for code in codes:
-        ac, hd3 = figures[("ac", code)], figures[("hd3", code)]
-        print(f"{code:>4} {250 + 50 * code:>10} {ac['f3db_mhz']:>10.1f} {ac['fc_error_pct']:>8.2f} "
-              f"{ac['ripple_db']:>10.2f} {ac['rejection_db']:>11.2f} {hd3['hd3_dbc']:>8.1f} "
-              f"{ac['vrail_v']:>8.4f}  schematic")
+        error, source = figure(ac, "fc_error", code)
+        sources = {source, figure(hd3, "hd3", code)[1]}
+        print(f"{code:>4} {nominal_mhz(code):>10} {nominal_mhz(code) * (1 + error / 100):>10.1f} "
+              f"{error:>8.2f} {figure(ac, 'ripple', code)[0]:>10.2f} "
+              f"{figure(ac, 'rejection', code)[0]:>11.2f} {figure(hd3, 'hd3', code)[0]:>8.1f} "
+              f"{figure(ac, 'rail_level', code)[0]:>8.4f}  {'/'.join(sorted(sources))}")
 
 
 if __name__ == "__main__":
