@@ -7,35 +7,37 @@
 * ----------------------------------------------------------------------------
 * The always-on sub-units keep their switches, gated on, so that every
 * sub-unit sees the same switch drop as the replica.
-.subckt boglpf_unit INP INN OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 scale=1
-xs0  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm scale={scale}
-xs1  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm scale={scale}
-xs2  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm scale={scale}
-xs3  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm scale={scale}
-xs4  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm scale={scale}
-xs5  INP INN OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_gm scale={scale}
-xs6  INP INN OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_gm scale={scale}
-xs7  INP INN OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_gm scale={scale}
-xs8  INP INN OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_gm scale={scale}
-xs9  INP INN OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_gm scale={scale}
-xs10 INP INN OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_gm scale={scale}
+.subckt boglpf_unit INP INN OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2
++ wn=0.75u wp=1.9u wh=8u wf=4u
+xs0  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm wn={wn} wp={wp} wh={wh} wf={wf}
+xs1  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm wn={wn} wp={wp} wh={wh} wf={wf}
+xs2  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm wn={wn} wp={wp} wh={wh} wf={wf}
+xs3  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm wn={wn} wp={wp} wh={wh} wf={wf}
+xs4  INP INN OUTP OUTN VRAIL VSS VRAIL VSS boglpf_gm wn={wn} wp={wp} wh={wh} wf={wf}
+xs5  INP INN OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_gm wn={wn} wp={wp} wh={wh} wf={wf}
+xs6  INP INN OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_gm wn={wn} wp={wp} wh={wh} wf={wf}
+xs7  INP INN OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_gm wn={wn} wp={wp} wh={wh} wf={wf}
+xs8  INP INN OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_gm wn={wn} wp={wp} wh={wh} wf={wf}
+xs9  INP INN OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_gm wn={wn} wp={wp} wh={wh} wf={wf}
+xs10 INP INN OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_gm wn={wn} wp={wp} wh={wh} wf={wf}
 .ends boglpf_unit
 
 * ----------------------------------------------------------------------------
 * Ring bank: eleven ring sub-units, banked like the units
 * ----------------------------------------------------------------------------
-.subckt boglpf_ringbank OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 kd=1 kc=1
-xr0  OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_ring kd={kd} kc={kc}
-xr1  OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_ring kd={kd} kc={kc}
-xr2  OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_ring kd={kd} kc={kc}
-xr3  OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_ring kd={kd} kc={kc}
-xr4  OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_ring kd={kd} kc={kc}
-xr5  OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_ring kd={kd} kc={kc}
-xr6  OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_ring kd={kd} kc={kc}
-xr7  OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_ring kd={kd} kc={kc}
-xr8  OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_ring kd={kd} kc={kc}
-xr9  OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_ring kd={kd} kc={kc}
-xr10 OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_ring kd={kd} kc={kc}
+.subckt boglpf_ringbank OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2
++ wnd=0.75u wpd=1.9u wnc=0.75u wpc=1.9u
+xr0  OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_ring wnd={wnd} wpd={wpd} wnc={wnc} wpc={wpc}
+xr1  OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_ring wnd={wnd} wpd={wpd} wnc={wnc} wpc={wpc}
+xr2  OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_ring wnd={wnd} wpd={wpd} wnc={wnc} wpc={wpc}
+xr3  OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_ring wnd={wnd} wpd={wpd} wnc={wnc} wpc={wpc}
+xr4  OUTP OUTN VRAIL VSS VRAIL VSS     boglpf_ring wnd={wnd} wpd={wpd} wnc={wnc} wpc={wpc}
+xr5  OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_ring wnd={wnd} wpd={wpd} wnc={wnc} wpc={wpc}
+xr6  OUTP OUTN VRAIL VSS BANK0 BANK_N0 boglpf_ring wnd={wnd} wpd={wpd} wnc={wnc} wpc={wpc}
+xr7  OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_ring wnd={wnd} wpd={wpd} wnc={wnc} wpc={wpc}
+xr8  OUTP OUTN VRAIL VSS BANK1 BANK_N1 boglpf_ring wnd={wnd} wpd={wpd} wnc={wnc} wpc={wpc}
+xr9  OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_ring wnd={wnd} wpd={wpd} wnc={wnc} wpc={wpc}
+xr10 OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_ring wnd={wnd} wpd={wpd} wnc={wnc} wpc={wpc}
 .ends boglpf_ringbank
 
 * ----------------------------------------------------------------------------
@@ -47,8 +49,11 @@ xr10 OUTP OUTN VRAIL VSS BANK2 BANK_N2 boglpf_ring kd={kd} kc={kc}
 .subckt boglpf_ladder INP INN OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2
 
 * input cell, two units widened by the terminations' excess damping for 0 dB
-xin1  INP INN n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit scale=1.11
-xin2  INP INN n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit scale=1.11
+* The widths are 1.11 times a sub-unit's, rounded to the 5 nm grid.
+xin1  INP INN n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit
++ wn=0.835u wp=2.11u wh=8.88u wf=4.44u
+xin2  INP INN n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit
++ wn=0.835u wp=2.11u wh=8.88u wf=4.44u
 
 * gyrator
 x12   n1p  n1n  n2p  n2n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_unit
@@ -58,9 +63,14 @@ x32   OUTP OUTN n2n  n2p  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 bo
 
 * rings, terminations unbalanced by one unit and damped a further 10 % to
 * offset the Q enhancement of the inverters' excess phase at the top code
-xring1 n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=1.90 kc=1
-xring2 n2p  n2n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=0.5 kc=0.61
-xring3 OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank kd=1.97 kc=1
+* The self-loaded widths are 1.90, 0.5 and 1.97 sub-units and the cross-coupled
+* 1, 0.61 and 1, rounded to the 5 nm grid.
+xring1 n1p  n1n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank
++ wnd=1.425u wpd=3.61u  wnc=0.75u wpc=1.9u
+xring2 n2p  n2n  VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank
++ wnd=0.375u wpd=0.95u  wnc=0.46u wpc=1.16u
+xring3 OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ringbank
++ wnd=1.48u  wpd=3.745u wnc=0.75u wpc=1.9u
 
 * node capacitors
 * Sized from the integrator bench at the code 7 lock rail, typ, which finds
@@ -72,13 +82,5 @@ xc2a  n2p  n2n  cap_cmim w=6.23u  l=6.23u   ; 59 fF, C2 less devices
 xc2b  n2n  n2p  cap_cmim w=6.23u  l=6.23u   ; anti-parallel half
 xc3a  OUTP OUTN cap_cmim w=9.80u  l=9.80u   ; 146 fF, C3 less devices and ADC
 xc3b  OUTN OUTP cap_cmim w=9.80u  l=9.80u   ; anti-parallel half
-
-* estimated wire load, 75 um of node wiring per side at 0.2 fF/um
-cw1p  n1p  VSS 15f
-cw1n  n1n  VSS 15f
-cw2p  n2p  VSS 15f
-cw2n  n2n  VSS 15f
-cw3p  OUTP VSS 15f
-cw3n  OUTN VSS 15f
 
 .ends boglpf_ladder
