@@ -73,14 +73,15 @@ xring3 OUTP OUTN VRAIL VSS BANK0 BANK1 BANK2 BANK_N0 BANK_N1 BANK_N2 boglpf_ring
 + wnd=1.48u  wpd=3.745u wnc=0.75u wpc=1.9u
 
 * node capacitors
-* Sized from the integrator bench at the code 7 lock rail, typ, which finds
-* 464, 337 and 413 fF of device capacitance per side at nodes 1, 2 and 3,
-* plus the 15 fF wire estimate and at node 3 the ADC load.
-xc1a  n1p  n1n  cap_cmim w=10.99u l=10.99u  ; 183 fF, C1 less devices
-xc1b  n1n  n1p  cap_cmim w=10.99u l=10.99u  ; anti-parallel half
-xc2a  n2p  n2n  cap_cmim w=6.23u  l=6.23u   ; 59 fF, C2 less devices
-xc2b  n2n  n2p  cap_cmim w=6.23u  l=6.23u   ; anti-parallel half
-xc3a  OUTP OUTN cap_cmim w=9.80u  l=9.80u   ; 146 fF, C3 less devices and ADC
-xc3b  OUTN OUTP cap_cmim w=9.80u  l=9.80u   ; anti-parallel half
+* Sized so that the extracted core, with its wiring and no wire estimate,
+* gives the cutoff, ripple and rejection that this schematic gave with a
+* 15 fF wire estimate per node side (code 7, typ). The wiring adds most at
+* node 2, where the devices already hold about 60 % of the node.
+xc1a  n1p  n1n  cap_cmim w=9.925u l=9.925u  ; 149 fF, C1 less devices and wiring
+xc1b  n1n  n1p  cap_cmim w=9.925u l=9.925u  ; anti-parallel half
+xc2a  n2p  n2n  cap_cmim w=3.56u  l=3.56u   ; 20 fF, C2 less devices and wiring
+xc2b  n2n  n2p  cap_cmim w=3.56u  l=3.56u   ; anti-parallel half
+xc3a  OUTP OUTN cap_cmim w=9.265u l=9.265u  ; 130 fF, C3 less devices, wiring and ADC
+xc3b  OUTN OUTP cap_cmim w=9.265u l=9.265u  ; anti-parallel half
 
 .ends boglpf_ladder

@@ -343,12 +343,12 @@ for net in CONTROL:
 # ----------------------------------------------------------------------------
 # (top plate, bottom plate, side in um, lower edge in um)
 CAPACITORS = [
-    ("n1p",  "n1n",  10.99, HEIGHT - 16.0),
-    ("n1n",  "n1p",  10.99, HEIGHT - 31.0),
-    ("n2p",  "n2n",  6.23,  ROW_PITCH * 4.5 + 1.5),
-    ("n2n",  "n2p",  6.23,  ROW_PITCH * 4.5 - 8.5),
-    ("OUTP", "OUTN", 9.80,  19.0),
-    ("OUTN", "OUTP", 9.80,  4.0),
+    ("n1p",  "n1n",  9.925, HEIGHT - 16.0),
+    ("n1n",  "n1p",  9.925, HEIGHT - 31.0),
+    ("n2p",  "n2n",  3.56,  ROW_PITCH * 4.5 + 1.5),
+    ("n2n",  "n2p",  3.56,  ROW_PITCH * 4.5 - 8.5),
+    ("OUTP", "OUTN", 9.265, 19.0),
+    ("OUTN", "OUTP", 9.265, 4.0),
 ]
 CAP_X = spine_x[NODES[-1]] + 4.0
 
@@ -359,7 +359,9 @@ def reach(net, low, high):
 
 
 for top_net, bottom_net, side, y in CAPACITORS:
-    place(top, device("cmim", w=f"{side:.3f}u", l=f"{side:.3f}u"), CAP_X, y)
+    cmim = device("cmim", w=f"{side:.3f}u", l=f"{side:.3f}u")
+    place(top, cmim, CAP_X, y)
+    plate = cmim.dbbox_per_layer(LAYER["TopMetal1"]).moved(pya.DVector(CAP_X, y))
 
     # bottom plate out on Metal5 to its spine
     x = spine_x[bottom_net]
@@ -368,11 +370,12 @@ for top_net, bottom_net, side, y in CAPACITORS:
     for dy in (0.25, 0.75):
         square(top, "Via4", x, y + dy, 0.095)
 
-    # top plate out on TopMetal1, down through Metal5 to its spine
+    # top plate out on TopMetal1, flush with the plate's top edge, down
+    # through Metal5 to its spine
     x = spine_x[top_net]
-    y_strap = y + side - 1.1
+    y_strap = plate.top - 1.0
     reach(top_net, y_strap - 0.45, y_strap + 0.45)
-    rect(top, "TopMetal1", x - 0.9, y_strap - 1.0, CAP_X + 1.0, y_strap + 1.0)
+    rect(top, "TopMetal1", x - 0.9, y_strap - 1.0, plate.left + 1.0, plate.top)
     square(top, "TopVia1", x, y_strap, 0.21)
     rect(top, "Metal5", x - 0.31, y_strap - 0.45, x + 0.31, y_strap + 0.45)
     for dy in (-0.25, 0.25):
