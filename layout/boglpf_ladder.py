@@ -57,7 +57,6 @@ TRACK       = 0.28
 NODE_TRACK = {"OUTP": 4.90, "OUTN": 5.90, "INP": 6.90, "INN": 7.90}
 FOOT_TRACK = {"VRAIL": 1.00, "BANK0": 1.70, "BANK1": 2.40, "BANK2": 3.10}
 HEAD_TRACK = {"VSS": 10.10, "BANK_N0": 10.80, "BANK_N1": 11.50, "BANK_N2": 12.20}
-SIGNALS = tuple(NODE_TRACK)
 
 
 # ----------------------------------------------------------------------------
@@ -94,7 +93,7 @@ def riser(cell, x, y_from, y_to):
 # Tile: two or four inverters round a header over a footer
 # ----------------------------------------------------------------------------
 # Each inverter is an nmos below a pmos of L = 0.3 um, one finger, with its
-# drain column on the side marked D. The header and footer have L = 0.13 um.
+# drain column on the outer side. The header and footer have L = 0.13 um.
 COLUMN = (0.15, 0.83)    # contact columns of a one-finger L = 0.3 um device
 GATE   = (0.34, 0.64)
 ACTIV  = 0.98
@@ -143,7 +142,7 @@ def inverter(cell, x0, wn, wp, drain_side, gate_net, drain_net, dummy):
 
 
 def switches(cell, x0, wh, ngh, wf, ngf, head_net, foot_net, dummy):
-    """Header over footer, gates contacted on bars toward the middle band."""
+    """Header over footer, gates contacted on bars facing the gap."""
     head = device("pmos", w=f"{wh:.3f}u", l="0.13u", ng=ngh)
     foot = device("nmos", w=f"{wf:.3f}u", l="0.13u", ng=ngf)
     place(cell, head, x0, P_ROW)
@@ -341,7 +340,8 @@ for net in CONTROL:
 # ----------------------------------------------------------------------------
 # Node capacitors, each floating cmim as two halves in anti-parallel
 # ----------------------------------------------------------------------------
-# (top plate, bottom plate, side in um, lower edge in um)
+# (top plate, bottom plate, side in um, lower edge in um), sides as in the
+# schematic
 CAPACITORS = [
     ("n1p",  "n1n",  9.925, HEIGHT - 16.0),
     ("n1n",  "n1p",  9.925, HEIGHT - 31.0),
