@@ -12,4 +12,6 @@ All twelve lines of a row (four node lines, six bank lines and two rails for the
 
 The bank lines moved to Metal4 over the footers and headers that they drive, the dummy devices tie their gates to their own rail columns, and only the four node lines cross the gap, at a 1 um pitch. The gap between the nmos and pmos fell from 8.8 um to 5.7 um. The rows are aligned on the right, next to the node spines, and each node spine spans only its own rows. The extracted wiring then came to about 230, 220 and 160 fF per side at nodes 1, 2 and 3, coupling counted twice.
 
-The capacitors were re-centred on the extracted core at code 7, typ. Three runs with each capacitor half 10 fF larger gave the sensitivity of the cutoff, ripple and rejection, and the halves were set to 149, 20 and 130 fF (9.925, 3.56 and 9.265 um square). The extracted core then gave 585.6 MHz, a ripple of 1.29 dB and a rejection of 25.73 dB, against 585.2 MHz, 1.30 dB and 25.66 dB from the schematic with its wire estimate (`signoff sim signoff/ladder.toml ac --corner typ --at code=7 --samples 0`, extracted, and the same bench on signoff/boglpf.toml before the ladder was drawn).
+The capacitors were re-centred on the extracted core at code 7, typ. Three runs with each capacitor half 10 fF larger gave the sensitivity of the cutoff, ripple and rejection, and the halves were set to 149, 20 and 130 fF (9.925, 3.56 and 9.265 um square). The extracted core then gave 585.5 MHz, a ripple of 1.29 dB and a rejection of 25.73 dB at code 7, typ (`signoff sim signoff/boglpf.toml ac --corner typ --at code=7 --samples 0`, extracted core), against 585.2 MHz, 1.30 dB and 25.66 dB from the same bench on the schematic with the grid-rounded widths and the wire estimate, before the ladder was drawn. Over the eight codes and three corners the extracted core gave a cutoff error from -13.2 % to +8.6 %, a ripple of at most 1.50 dB and a rejection of at least 22.2 dB (`signoff sim signoff/boglpf.toml ac hd3 -j 2 --samples 0`).
+
+The ladder's schematic, with these capacitors and no wire estimate, now gives 739 MHz at code 7, typ (`--schematic`), so only the extracted core stands for the ladder in simulation.
