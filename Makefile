@@ -25,6 +25,7 @@ JOBS        ?= 8
 all: ctrl
 
 include mk/ctrl.mk
+include mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -39,7 +40,7 @@ deps: $(DEPS)
 # ----------------------------------------------------------------------------
 # Benches at the typical corner
 # ----------------------------------------------------------------------------
-typ: $(DEPS) ctrl
+typ: $(DEPS) ctrl layout
 	@if [ "$(CODE)" != all ] && ! [[ "$(CODE)" =~ ^[0-7]$$ ]]; then \
 	    echo "make typ: CODE must be 0 to 7 or left out for all eight, not '$(CODE)'" >&2; \
 	    exit 2; fi
@@ -50,19 +51,19 @@ typ: $(DEPS) ctrl
 # ----------------------------------------------------------------------------
 # Both print their tables even when a row fails, and then exit with signoff's
 # status, so that a failure is recorded and still seen.
-corners: $(DEPS) ctrl
+corners: $(DEPS) ctrl layout
 	$(PYTHON_BASE) scripts/corners_toml.py -o build/sweeps/corners.toml
 	signoff run build/sweeps/corners.toml -j $(JOBS); status=$$?; \
 	    cat build/signoff/corners/spec/table.md; exit $$status
 
-mc: $(DEPS) ctrl
+mc: $(DEPS) ctrl layout
 	signoff run sweeps/mc.toml -j $(JOBS); status=$$?; \
 	    $(PY) scripts/mc_table.py; exit $$status
 
 # ----------------------------------------------------------------------------
 # Design review runs, results recorded in the README
 # ----------------------------------------------------------------------------
-review: $(DEPS) ctrl
+review: $(DEPS) ctrl layout
 	$(PY) -u scripts/review.py --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
@@ -71,7 +72,7 @@ review: $(DEPS) ctrl
 test: $(DEPS) ctrl
 	$(PY) -m pytest -q tests
 
-signoff: $(DEPS) ctrl
+signoff: $(DEPS) ctrl layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
