@@ -9,11 +9,13 @@ boglpf node capacitance of ladder nodes 1 and 2 against g/(2 pi C_side)
 * Each node is rebuilt with its loads as in the ladder and driven by one
 * unit, so it is an integrator g/(G + sC). At 30 MHz, far below the excess
 * phase of the inverters, g times 1/H gives G and sC apart. Node 1 carries
-* the two input units (scale 1.11), the x21 output, the x12 input, ring 1 and
-* the C1 halves. Node 2 carries the x12 and x32 outputs, the x21 and x23
-* inputs, ring 2 and the C2 halves. Node 3 carries the x23 output, the x32
-* input, ring 3, the C3 halves and the 200 fF ADC load. Copies of the driving units with their
-* outputs held at the common mode give g.
+* the two input units (1.11 times a sub-unit), the x21 output, the x12
+* input, ring 1 and the C1 halves. Node 2 carries the x12 and x32 outputs,
+* the x21 and x23 inputs, ring 2 and the C2 halves. Node 3 carries the x23
+* output, the x32 input, ring 3, the C3 halves and the 200 fF ADC load.
+* Copies of the driving units with their outputs held at the common mode
+* give g. The wire loads are the drawn core's extracted wiring per side,
+* coupling between the sides counted twice.
 .param f_meas = 30e6
 
 vdd   vdd   0 {vdd}
@@ -35,40 +37,40 @@ rsp   srcp inp 50
 rsn   srcn inn 50
 
 * node 1
-xd1   inp inn n1p n1n vrail 0 hi hi hi lo lo lo boglpf_unit scale=1.11
-xl1in vcm vcm n1p n1n vrail 0 hi hi hi lo lo lo boglpf_unit scale=1.11
+xd1   inp inn n1p n1n vrail 0 hi hi hi lo lo lo boglpf_unit wn=0.835u wp=2.11u wh=8.88u wf=4.44u
+xl1in vcm vcm n1p n1n vrail 0 hi hi hi lo lo lo boglpf_unit wn=0.835u wp=2.11u wh=8.88u wf=4.44u
 xl121 vcm vcm n1n n1p vrail 0 hi hi hi lo lo lo boglpf_unit
 xl112 n1p n1n snk snk vrail 0 hi hi hi lo lo lo boglpf_unit
-xr1   n1p n1n vrail 0 hi hi hi lo lo lo boglpf_ringbank kd=1.90 kc=1
-xc1a  n1p n1n cap_cmim w=10.99u l=10.99u
-xc1b  n1n n1p cap_cmim w=10.99u l=10.99u
-cw1p  n1p 0 15f
-cw1n  n1n 0 15f
+xr1   n1p n1n vrail 0 hi hi hi lo lo lo boglpf_ringbank wnd=1.425u wpd=3.61u wnc=0.75u wpc=1.9u
+xc1a  n1p n1n cap_cmim w=9.925u l=9.925u
+xc1b  n1n n1p cap_cmim w=9.925u l=9.925u
+cw1p  n1p 0 230f
+cw1n  n1n 0 230f
 
 * node 2
 xd2   inp inn n2p n2n vrail 0 hi hi hi lo lo lo boglpf_unit
 xl232 vcm vcm n2n n2p vrail 0 hi hi hi lo lo lo boglpf_unit
 xl221 n2p n2n snk snk vrail 0 hi hi hi lo lo lo boglpf_unit
 xl223 n2p n2n snk snk vrail 0 hi hi hi lo lo lo boglpf_unit
-xr2   n2p n2n vrail 0 hi hi hi lo lo lo boglpf_ringbank kd=0.5 kc=0.61
-xc2a  n2p n2n cap_cmim w=6.23u l=6.23u
-xc2b  n2n n2p cap_cmim w=6.23u l=6.23u
-cw2p  n2p 0 15f
-cw2n  n2n 0 15f
+xr2   n2p n2n vrail 0 hi hi hi lo lo lo boglpf_ringbank wnd=0.375u wpd=0.95u wnc=0.46u wpc=1.16u
+xc2a  n2p n2n cap_cmim w=3.56u l=3.56u
+xc2b  n2n n2p cap_cmim w=3.56u l=3.56u
+cw2p  n2p 0 220f
+cw2n  n2n 0 220f
 
 * node 3, the output with the ADC load
 xd3   inp inn n3p n3n vrail 0 hi hi hi lo lo lo boglpf_unit
 xl332 n3p n3n snk snk vrail 0 hi hi hi lo lo lo boglpf_unit
-xr3   n3p n3n vrail 0 hi hi hi lo lo lo boglpf_ringbank kd=1.97 kc=1
-xc3a  n3p n3n cap_cmim w=9.80u l=9.80u
-xc3b  n3n n3p cap_cmim w=9.80u l=9.80u
-cw3p  n3p 0 15f
-cw3n  n3n 0 15f
+xr3   n3p n3n vrail 0 hi hi hi lo lo lo boglpf_ringbank wnd=1.48u wpd=3.745u wnc=0.75u wpc=1.9u
+xc3a  n3p n3n cap_cmim w=9.265u l=9.265u
+xc3b  n3n n3p cap_cmim w=9.265u l=9.265u
+cw3p  n3p 0 160f
+cw3n  n3n 0 160f
 cadp  n3p 0 200f
 cadn  n3n 0 200f
 
 * transconductance copies, outputs held at the common mode
-xg1   inp inn g1p g1n vrail 0 hi hi hi lo lo lo boglpf_unit scale=1.11
+xg1   inp inn g1p g1n vrail 0 hi hi hi lo lo lo boglpf_unit wn=0.835u wp=2.11u wh=8.88u wf=4.44u
 xg2   inp inn g2p g2n vrail 0 hi hi hi lo lo lo boglpf_unit
 egx   gx   0 vcm 0 1
 vg1p  g1p  gx 0
@@ -77,11 +79,11 @@ vg2p  g2p  gx 0
 vg2n  g2n  gx 0
 
 * cmim halves alone, for the share of each node that is MIM
-xm1   m1 0 cap_cmim w=10.99u l=10.99u
+xm1   m1 0 cap_cmim w=9.925u l=9.925u
 vm1   m1 0 dc 0 ac 1
-xm2   m2 0 cap_cmim w=6.23u l=6.23u
+xm2   m2 0 cap_cmim w=3.56u l=3.56u
 vm2   m2 0 dc 0 ac 1
-xm3   m3 0 cap_cmim w=9.80u l=9.80u
+xm3   m3 0 cap_cmim w=9.265u l=9.265u
 vm3   m3 0 dc 0 ac 1
 
 .control
