@@ -2,12 +2,13 @@
 * boglpf_core.spice  filter, tuning loop and control logic
 * ============================================================================
 
-* The amplifier's output reaches the pass gate outside this cell (AMPOUT to
-* GATE), so that the loop bench can break the loop there. Both amplifier
-* inputs carry loop signal, because the trip point of the replica moves with
-* the rail, so the loop can only be broken at a point that carries all of it.
+* Two pin pairs are joined outside this cell, so that the loop benches can
+* break either loop there: AMPOUT to REF for the replica loop, and DRIVE to
+* GATE for the rail driver's local loop. Both amplifier inputs carry loop
+* signal, because the trip point of the replica moves with the rail, so the
+* replica loop can only be broken at a point that carries all of it.
 .subckt boglpf_core VDD DVDD VSS IREF EN CODE0 CODE1 CODE2 INP INN OUTP OUTN VCM
-+ AMPOUT GATE
++ AMPOUT REF DRIVE GATE
 
 * ----------------------------------------------------------------------------
 * Control logic
@@ -27,8 +28,9 @@ xladder INP INN OUTP OUTN vrail VSS bank0 bank1 bank2 bankn0 bankn1 bankn2 boglp
 xrep  sa sb VCM IREF pb pc ibias idet vrail VDD DVDD VSS boglpf_replica
 xtap  sb tap sa sense sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 pb pc VDD DVDD VSS boglpf_tapsel
-xamp  tap sense AMPOUT enh ibias VDD VSS boglpf_erramp
-xdrv  GATE vrail enbuf idet enh VDD DVDD VSS boglpf_raildrv
+* REF up asks for more rail, so the sense node is the non-inverting input.
+xamp  sense tap AMPOUT enh ibias VDD VSS boglpf_erramp
+xdrv  REF DRIVE GATE vrail enbuf idet enh VDD DVDD VSS boglpf_raildrv
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -52,6 +52,9 @@ xcc    zero   OUT    cap_cmim w=34u l=34u                           ; 1.7 pF for
 * ----------------------------------------------------------------------------
 xip    enh_n  ENH    VDD    VDD  sg13_hv_pmos w=1u   l=0.45u        ; enable inverter
 xin    enh_n  ENH    VSS    VSS  sg13_hv_nmos w=1u   l=0.45u        ; enable inverter
-xpark  stage  enh_n  VSS    VSS  sg13_hv_nmos w=2u   l=0.45u        ; sinks the 20 uA tail
+* The output drives the rail driver's reference, where low asks for no rail,
+* so the park pulls OUT down and leaves the first stage free. On release OUT
+* then rises at the amplifier's own slew rate.
+xpark  OUT    enh_n  VSS    VSS  sg13_hv_nmos w=2u   l=0.45u        ; sinks the output load, about 1 mA at full drive
 
 .ends boglpf_erramp

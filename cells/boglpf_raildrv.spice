@@ -1,19 +1,32 @@
 * ============================================================================
-* boglpf_raildrv.spice  rail pass device, enable and clamp
+* boglpf_raildrv.spice  rail driver with local loop, enable and clamp
 * ============================================================================
 
-* The clamp trip is set by the sense NMOS at about 25 uA per square, near its
-* zero-temperature-coefficient density. Its reference comes from PMOS with
-* the gate at VSS, whose current rises with VDD and at the fast corner and so
-* offsets the lower threshold there. Keep the sense device and the reference
-* stack together when either is resized.
-.subckt boglpf_raildrv GATE VRAIL EN IDET ENH VDD DVDD VSS
+.subckt boglpf_raildrv REF DRIVE GATE VRAIL EN IDET ENH VDD DVDD VSS
 
 * ----------------------------------------------------------------------------
-* Pass device and decoupling
+* Pass device
 * ----------------------------------------------------------------------------
-xpass  VRAIL GATE  VDD   VDD  sg13_hv_pmos w=120u l=0.45u ng=24  ; 5 mA at 1.7 V, the amplifier is sized for it
+xpass  VRAIL GATE  VDD   VDD  sg13_hv_pmos w=300u l=0.45u ng=60  ; gm for the local loop
 
+* ----------------------------------------------------------------------------
+* Local loop
+* ----------------------------------------------------------------------------
+* The sense device is common-gate with its source on the rail, so its drain
+* current folds the rail error up onto DRIVE, far above the rail. Its current
+* leaves into the rail and replaces part of the pass current.
+xsen   DRIVE REF   VRAIL VSS  sg13_hv_nmos w=160u l=0.9u  ng=32  ; sense, long for its output resistance
+xrg    VDD   DRIVE VSS   rppd w=1u l=30u                         ; 7.7 kohm, sets the second pole
+
+* The current source carries most of the sense current, so that xrg can be
+* large for gain while DRIVE stays one pass-device Vsg below VDD.
+xpbr   pb    VSS   VSS   rppd w=1u l=440u                        ; 20 uA at 3.3 V
+xpbd   pb    pb    VDD   VDD  sg13_hv_pmos w=2u   l=0.45u        ; bias diode
+xpcs   DRIVE pb    VDD   VDD  sg13_hv_pmos w=20u  l=0.45u ng=4   ; 10:1, 0.2 mA
+
+* ----------------------------------------------------------------------------
+* Decoupling
+* ----------------------------------------------------------------------------
 xcd1   VRAIL VSS   cap_cmim w=65u l=65u    ; 6.3 pF each, 50.7 pF in all
 xcd2   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
 xcd3   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
@@ -23,14 +36,22 @@ xcd6   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
 xcd7   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
 xcd8   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
 
-* ----------------------------------------------------------------------------
-* Weak pull-ups
-* ----------------------------------------------------------------------------
-* gate hold
-xgw1   gw1   VSS   VDD   VDD  sg13_hv_pmos w=0.3u l=10u  ; two in series for 1.2 to 1.7 uA
-xgw2   GATE  VSS   gw1   VDD  sg13_hv_pmos w=0.3u l=10u  ; as xgw1
+xmd1   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; 62 pF each in inversion
+xmd2   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd3   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd4   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd5   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd6   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd7   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd8   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd9   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd10  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd11  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd12  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
 
-* reference detect
+* ----------------------------------------------------------------------------
+* Reference detect pull-up
+* ----------------------------------------------------------------------------
 xdw1   dw1   VSS   VDD   VDD  sg13_hv_pmos w=0.3u l=10u  ; six in series for 0.4 to 0.55 uA
 xdw2   dw2   VSS   dw1   VDD  sg13_hv_pmos w=0.3u l=10u  ; as xdw1
 xdw3   dw3   VSS   dw2   VDD  sg13_hv_pmos w=0.3u l=10u  ; as xdw1
@@ -59,7 +80,7 @@ xlsp2  lvl   lvl_n VDD   VDD  sg13_hv_pmos w=0.5u l=1u     ; as xlsp1
 xlsw   lvl_n VSS   VDD   VDD  sg13_hv_pmos w=0.3u l=10u  ; 3 uA
 
 * ----------------------------------------------------------------------------
-* Enable gate and drivers
+* Enable gate and park
 * ----------------------------------------------------------------------------
 * ENH is EN and not IDET. The NOR is static, so a high IDET holds ENH low
 * whatever state the shifter comes up in. Every stage is skewed towards the
@@ -77,13 +98,21 @@ xpkn   park  run   VSS   VSS  sg13_hv_nmos w=0.5u l=0.45u  ; skewed high
 xohp   ENH   park  VDD   VDD  sg13_hv_pmos w=2u   l=0.45u  ; amplifier park input and wiring
 xohn   ENH   park  VSS   VSS  sg13_hv_nmos w=2u   l=0.45u  ; skewed low
 
-* gate pull-up and rail discharge
-xpark  GATE  run   VDD   VDD  sg13_hv_pmos w=8u   l=0.45u  ; holds a 50 uA sink within 45 mV of VDD
-xdis   VRAIL park  VSS   VSS  sg13_hv_nmos w=4u   l=0.45u  ; 60 pF below 0.1 V in 70 ns at a 0.4 mA load
+* The reference is parked at VSS, the level that asks for no rail. xrg then
+* holds the pass device off on its own, and xpark makes sure of it.
+xrpk   REF   park  VSS   VSS  sg13_hv_nmos w=2u   l=0.45u  ; beats the amplifier's output load
+xpark  DRIVE run   VDD   VDD  sg13_hv_pmos w=4u   l=0.45u  ; gate pull-up
+xdis   VRAIL park  VSS   VSS  sg13_hv_nmos w=8u   l=0.45u  ; discharges the decoupling
 
 * ----------------------------------------------------------------------------
 * Rail clamp
 * ----------------------------------------------------------------------------
+* The clamp trip is set by the sense NMOS at about 25 uA per square, near its
+* zero-temperature-coefficient density. Its reference comes from PMOS with
+* the gate at VSS, whose current rises with VDD and at the fast corner and so
+* offsets the lower threshold there. Keep the sense device and the reference
+* stack together when either is resized.
+
 * reference current, 2.7 uA
 xcr1   cr1   VSS   VDD   VDD  sg13_hv_pmos w=0.6u l=10u  ; gate at VSS, no start-up needed
 xcr2   cref  VSS   cr1   VDD  sg13_hv_pmos w=0.6u l=10u  ; as xcr1
@@ -96,8 +125,7 @@ xcpm   csen  cbias VDD   VDD  sg13_hv_pmos w=4u   l=2u   ; sense load, 1:1
 xcsn   csen  VRAIL VSS   VSS  sg13_hv_nmos w=1u   l=10u  ; trip 1.30 to 1.34 V over the corners
 
 * The comparator node would idle at VDD, a full threshold from turning the
-* pull-up on. The absorber stops it one xcb1 drop below VDD instead, with
-* about 0.3 uA left in the pull-up at a 1.25 V rail.
+* pull-up on. The absorber stops it one xcb1 drop below VDD instead.
 xcbn   cb    cref  VSS   VSS  sg13_hv_nmos w=0.5u l=10u  ; 0.13 uA
 xcb1   cb1   cb1   VDD   VDD  sg13_hv_pmos w=32u  l=0.45u ; sets the idle pull-up current
 xcb2   cb    cb    cb1   VDD  sg13_hv_pmos w=0.45u l=0.45u ; matches xcab at the same density
@@ -105,19 +133,16 @@ xcab   VSS   cb    csen  VDD  sg13_hv_pmos w=4u   l=0.45u  ; absorber
 
 * rate path
 * A fast rise of the rail is coupled into a 70 nA mirror, which then pulls
-* the comparator node down before the sense NMOS has moved it. Slower rises,
-* as at start-up, stay below the reference current.
+* the comparator node down before the sense NMOS has moved it.
 xcdp   cd    cbias VDD   VDD  sg13_hv_pmos w=0.3u l=8u   ; 70 nA standing
 xcdd   cd    cd    VSS   VSS  sg13_hv_nmos w=1u   l=1u   ; rate diode
 xcdm   csen  cd    VSS   VSS  sg13_hv_nmos w=8u   l=1u   ; 8:1, 0.5 uA standing
-xcdc   VRAIL cd    cap_cmim w=6u l=6u      ; 54 fF, 4.5 uA at 10 V/us, below the trip on a normal start-up
+xcdc   VRAIL cd    cap_cmim w=6u l=6u      ; 54 fF
 
-* pull-up and compensation
-* The gate node integrates the amplifier's sink, so the clamp loop has two
-* integrators. The Miller branch makes it a PI loop with its zero near
-* 5 MHz. Above it the branch looks like 100 kohm to the amplifier.
-xclamp GATE  csen  VDD   VDD  sg13_hv_pmos w=24u  l=0.45u ng=4  ; 2.7 mA or more with csen low
-xcmr   csen  cmz   VSS   rppd w=1u l=389u                      ; 100 kohm
-xcmc   cmz   GATE  cap_cmim w=14u l=14u    ; 0.29 pF
+* reference pull-down
+* The clamp acts on REF, which the local loop follows within nanoseconds.
+xclp   cpull csen  VDD   VDD  sg13_hv_pmos w=4u   l=0.45u  ; comparator output
+xcld   cpull cpull VSS   VSS  sg13_hv_nmos w=1u   l=0.45u  ; mirror diode
+xclm   REF   cpull VSS   VSS  sg13_hv_nmos w=8u   l=0.45u  ; 8:1 onto REF
 
 .ends boglpf_raildrv
