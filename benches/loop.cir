@@ -1,16 +1,17 @@
-boglpf tuning loop gain, broken at the pass gate for ac only
+boglpf tuning loop gain, broken at the rail driver's reference for ac only
 
 * ============================================================================
-* loop.cir  loop gain by voltage injection at the pass gate
+* loop.cir  loop gain by injection at the rail driver's reference
 * ============================================================================
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/cells/boglpf_ladder.spice
 .include $ROOT/cells/boglpf_core.spice
 
-* The loop is broken between the amplifier's output and the pass gate. A
-* voltage injection and then a current injection at that point give the loop
-* gain without the error of the impedance ratio there.
+* The loop is broken between the amplifier's output and the rail driver's
+* reference, with the driver's local loop closed. A voltage injection and
+* then a current injection at that point give the loop gain without the
+* error of the impedance ratio there.
 .param inject_v=1 inject_i=0
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
@@ -18,10 +19,12 @@ xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={cod
 xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
 vsp   srcp cm 0
 vsn   srcn cm 0
-xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm ret fwd boglpf_core
+xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm ret fwd gate gate
++ boglpf_core
 vinj  fwd ret dc 0 ac {inject_v}
 iinj  0   ret dc 0 ac {inject_i}
-cwgate fwd 0 50f   ; amplifier output to the pass gate, as in boglpf_top
+cwref  fwd  0 50f   ; as in boglpf_top
+cwgate gate 0 10f
 
 .control
 set num_threads=1

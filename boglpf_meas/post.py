@@ -15,7 +15,8 @@ import numpy as np
 from .errors import MeasurementError
 from .loop import combined_loop_gain, phase_margin
 from .raw import find_plot, read_raw
-from .response import F_PASS, f3db, rejection_db, ripple_db
+from .checks import sweep
+from .response import F_PASS, f3db, gain_db_at, rejection_db, ripple_db
 from .settle import peak, settle_time
 from .tone import hd3_dbc, mean_power, tone_amplitude, tone_gain_db
 
@@ -44,6 +45,9 @@ JOB_STOP_FACTOR   = 2         # stop tone at 2 x f_nom
 
 CM_STEP           = 10e-9     # s
 CM_BAND           = 2e-3      # V
+
+ZRAIL_LOW_BAND    = (1e3, 20e6)     # Hz
+ZRAIL_HIGH_BAND   = (20e6, 200e6)   # Hz
 
 
 def nominal_cutoff(code):
@@ -85,18 +89,28 @@ def bench_hd3(run):
 
 
 def bench_loop(run):
-    voltage = run.plot("loop.raw", ["frequency", "v(ret)", "v(fwd)"])
-    current = run.plot("loop.raw", ["frequency", "i(i_ret)", "i(i_fwd)"])
-    if not np.array_equal(voltage["frequency"], current["frequency"]):
-        raise MeasurementError("the voltage and current injections were swept at different "
-                               "frequencies")
-    t_voltage = -voltage["v(ret)"] / _nonzero(voltage["v(fwd)"], "v(fwd)")
-    t_current = current["i(i_ret)"] / _nonzero(current["i(i_fwd)"], "i(i_fwd)")
-
-    margin = phase_margin(voltage["frequency"], combined_loop_gain(t_voltage, t_current))
+    margin = _injected_margin(run, "loop.raw")
     return [
         ("pm_deg",  margin.pm_deg),
         ("ugf_mhz", margin.crossover_hz / 1e6),
+    ]
+
+
+def bench_localloop(run):
+    margin = _injected_margin(run, "localloop.raw")
+    return [
+        ("pm_deg",  margin.pm_deg),
+        ("ugf_mhz", margin.crossover_hz / 1e6),
+    ]
+
+
+def bench_zrail(run):
+    plot = run.plot("zrail.raw", ["frequency", "v(zrail)"])
+    freq = plot["frequency"]
+    z = plot["v(zrail)"]
+    return [
+        ("zlow_ohm",  band_peak(freq, z, *ZRAIL_LOW_BAND)),
+        ("zhigh_ohm", band_peak(freq, z, *ZRAIL_HIGH_BAND)),
     ]
 
 
@@ -155,14 +169,41 @@ def bench_cm(run):
 
 
 BENCHES = {
-    "ac":      bench_ac,
-    "hd3":     bench_hd3,
-    "loop":    bench_loop,
-    "startup": bench_startup,
-    "codestep": bench_codestep,
-    "job":     bench_job,
-    "cm":      bench_cm,
+    "ac":        bench_ac,
+    "hd3":       bench_hd3,
+    "loop":      bench_loop,
+    "localloop": bench_localloop,
+    "zrail":     bench_zrail,
+    "startup":   bench_startup,
+    "codestep":  bench_codestep,
+    "job":       bench_job,
+    "cm":        bench_cm,
 }
+
+
+def _injected_margin(run, file_name):
+    voltage = run.plot(file_name, ["frequency", "v(ret)", "v(fwd)"])
+    current = run.plot(file_name, ["frequency", "i(i_ret)", "i(i_fwd)"])
+    if not np.array_equal(voltage["frequency"], current["frequency"]):
+        raise MeasurementError("the voltage and current injections were swept at different "
+                               "frequencies")
+    t_voltage = -voltage["v(ret)"] / _nonzero(voltage["v(fwd)"], "v(fwd)")
+    t_current = current["i(i_ret)"] / _nonzero(current["i(i_fwd)"], "i(i_fwd)")
+    return phase_margin(voltage["frequency"], combined_loop_gain(t_voltage, t_current))
+
+
+def band_peak(freq, h, f_low, f_high):
+    """Highest |H| over [f_low, f_high], with the band edges interpolated."""
+    freq, level_db = sweep(freq, h)
+    if not f_low < f_high:
+        raise MeasurementError(f"band {f_low:.6g} to {f_high:.6g} Hz is empty")
+    if f_low < freq[0] or f_high > freq[-1]:
+        raise MeasurementError(f"band {f_low:.6g} to {f_high:.6g} Hz is not inside the "
+                               f"sweep, {freq[0]:.6g} to {freq[-1]:.6g} Hz")
+
+    within = (freq > f_low) & (freq < f_high)
+    edges = [gain_db_at(freq, h, f) for f in (f_low, f_high)]
+    return float(10 ** (max(edges + list(level_db[within])) / 20))
 
 
 def _nonzero(vector, name):

@@ -1,0 +1,42 @@
+boglpf rail driver local loop gain, broken at the pass gate for ac only
+
+* ============================================================================
+* localloop.cir  local loop gain by injection at the pass gate
+* ============================================================================
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/boglpf_ladder.spice
+.include $ROOT/cells/boglpf_core.spice
+
+* The local loop is broken between the sense drain (DRIVE) and the pass gate,
+* with the tuning loop closed through the joined REF pins. The voltage and
+* then the current injection are combined as in the tuning loop bench.
+.param inject_v=1 inject_i=0
+vdd  vdd   0 {vdd}
+vdv  dvdd  0 {dvdd}
+xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
+xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
+vsp   srcp cm 0
+vsn   srcn cm 0
+xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm ref ref ret fwd
++ boglpf_core
+vinj  fwd ret dc 0 ac {inject_v}
+iinj  0   ret dc 0 ac {inject_i}
+cwref  ref  0 50f   ; as in boglpf_top
+cwgate fwd  0 10f
+
+.control
+set num_threads=1
+set appendwrite
+ac dec 50 1e3 2e9
+write localloop.raw v(ret) v(fwd)
+alterparam inject_v=0
+alterparam inject_i=1
+reset
+ac dec 50 1e3 2e9
+let i_fwd = -i(vinj)
+let i_ret = 1 - i_fwd
+settype current i_ret i_fwd
+write localloop.raw i_ret i_fwd
+.endc
+.end

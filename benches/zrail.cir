@@ -1,0 +1,33 @@
+boglpf rail output impedance with both loops closed
+
+* ============================================================================
+* zrail.cir  rail impedance by an ac current into VRAIL
+* ============================================================================
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/cells/boglpf_ladder.spice
+.include $ROOT/cells/boglpf_core.spice
+.include $ROOT/cells/boglpf_top.spice
+
+* A 1 A ac current into the rail, with no dc part, makes v(vrail) the
+* impedance in ohms. The tuning loop and the local loop are both closed.
+vdd  vdd   0 {vdd}
+vdv  dvdd  0 {dvdd}
+xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
+xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
+vsp   srcp cm 0
+vsn   srcn cm 0
+xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
+iz    0 xdut.xcore.vrail dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let vrail_v = v(xdut.xcore.vrail)
+let ipass_ma = -i(vdd)*1e3
+print vrail_v ipass_ma
+ac dec 50 1e3 1e9
+let zrail = v(xdut.xcore.vrail)
+write zrail.raw zrail
+.endc
+.end
