@@ -195,6 +195,74 @@ def test_loop(tmp_path, write_raw):
     assert figures["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.005)
 
 
+def test_localloop_reads_its_own_file(tmp_path, write_raw):
+    # poles at 10 kHz and 10 MHz under a gain of 1000, crossing near 7.9 MHz with about 52 deg,
+    # broken between 8 kohm and 0.6 pF as at the pass gate
+    freq = np.logspace(3, 9, 301)
+    t = 1000 / ((1 + 1j * freq / 1e4) * (1 + 1j * freq / 1e7))
+    ratio = 8e3 * 2j * np.pi * freq * 0.6e-12
+    forward = np.full(freq.size, 1 + 0j)
+    write_raw(tmp_path / "localloop.raw", [
+        ("AC Analysis", {"frequency": freq + 0j, "v(ret)": -(t * (1 + ratio) + ratio) * forward,
+                         "v(fwd)": forward}),
+        ("AC Analysis", {"frequency": freq + 0j, "i(i_ret)": (t * (1 + 1 / ratio) + 1 / ratio) * forward,
+                         "i(i_fwd)": forward})])
+
+    a, b = 1e-22, 1e-8 + 1e-14
+    crossover = math.sqrt((-b + math.sqrt(b * b + 4 * a * (1e6 - 1))) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossover / 1e4) + math.atan(crossover / 1e7))
+
+    figures = _figures(_post("localloop", tmp_path, code=0))
+    assert list(figures) == ["pm_deg", "ugf_mhz"]
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.005)
+
+    # the tuning loop's file is not read in its place
+    assert _post("loop", tmp_path, code=0).returncode != 0
+
+
+# ============================================================================
+# zrail
+# ============================================================================
+
+def _zrail(tmp_path, write_raw, z):
+    freq = np.logspace(3, 9, 601)
+    write_raw(tmp_path / "zrail.raw", [("AC Analysis", {
+        "frequency": freq + 0j, "v(zrail)": z(freq)})])
+    return _figures(_post("zrail", tmp_path, code=7))
+
+
+def test_zrail_capacitor(tmp_path, write_raw):
+    # 1 nF alone: 7.96 ohm at 20 MHz, the top of the low band and the bottom of the high one
+    figures = _zrail(tmp_path, write_raw, lambda f: 1 / (2j * np.pi * f * 1e-9))
+    assert list(figures) == ["zlow_ohm", "zhigh_ohm"]
+    assert figures["zlow_ohm"] > 1e5
+    assert figures["zhigh_ohm"] == pytest.approx(1 / (2 * math.pi * 20e6 * 1e-9), rel=0.002)
+
+
+@pytest.mark.parametrize("low_peak, high_peak", [(3e6, 60e6), (60e6, 3e6)])
+def test_zrail_peaks_by_band(tmp_path, write_raw, low_peak, high_peak):
+    # resonances of 4 ohm and 9 ohm, each placed in one band and then in the other
+    def resonance(f, f0, height):
+        return height / (1 + 4j * (f / f0 - f0 / f))
+
+    figures = _zrail(tmp_path, write_raw,
+                     lambda f: resonance(f, low_peak, 4.0) + resonance(f, high_peak, 9.0))
+    expect_low = 4.0 if low_peak < 20e6 else 9.0
+    expect_high = 9.0 if high_peak > 20e6 else 4.0
+    assert figures["zlow_ohm"] == pytest.approx(expect_low, rel=0.01)
+    assert figures["zhigh_ohm"] == pytest.approx(expect_high, rel=0.01)
+
+
+def test_zrail_sweep_short_of_the_band(tmp_path, write_raw):
+    freq = np.logspace(3, 8, 101)
+    write_raw(tmp_path / "zrail.raw", [("AC Analysis", {
+        "frequency": freq + 0j, "v(zrail)": np.ones(freq.size, dtype=complex)})])
+    result = _post("zrail", tmp_path, code=7)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "not inside the sweep" in result.stderr
+
+
 # ============================================================================
 # startup
 # ============================================================================
@@ -292,7 +360,8 @@ def test_cm(tmp_path, write_raw):
 # Missing and garbled inputs
 # ============================================================================
 
-@pytest.mark.parametrize("bench", ["ac", "hd3", "loop", "startup", "codestep", "job", "cm"])
+@pytest.mark.parametrize("bench", ["ac", "hd3", "loop", "localloop", "zrail", "startup",
+                                   "codestep", "job", "cm"])
 def test_missing_raw_file(tmp_path, bench):
     result = _post(bench, tmp_path, code=2, vdd=3.3)
     assert result.returncode != 0

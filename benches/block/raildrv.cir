@@ -1,4 +1,5 @@
 raildrv  rail driver enable, park, discharge, clamp and supply ramp
+
 * ============================================================================
 * raildrv.cir  rail driver block testbench
 * ============================================================================
@@ -7,21 +8,8 @@ raildrv  rail driver enable, park, discharge, clamp and supply ramp
 .param t_off   = 8u
 .param t_fault = 4u
 .param t_ramp  = 10u
-.param c_amp   = 2.4p
-
-* ----------------------------------------------------------------------------
-* Amplifier stand-in
-* ----------------------------------------------------------------------------
-* Integrator into a 20 kohm output, limited to 50 uA either way. While ENH
-* is low it pulls OUT to VDD and presets the integrator to VDD - 0.7 V, where
-* the pass device is still off. From t_fault on, OUT is a constant 50 uA sink.
-.subckt amp_model OUT FB ENH VDD VSS vref=1.25 ki=2e6 t_fault=1
-cint   int    VSS   1n
-rint   int    VSS   1g
-bint   VSS    int   i = v(ENH) > 0.5*v(VDD) ? 1n*ki*(v(FB) - vref) : v(VDD) - 0.7 - v(int)
-bout   VSS    OUT   i = time < t_fault ? min(max(((v(ENH) > 0.5*v(VDD) ?
-+                   min(max(v(int), 0), v(VDD)) : v(VDD)) - v(OUT))/20e3, -50e-6), 50e-6) : -50e-6
-.ends amp_model
+.param r_amp   = 20k
+.param v_ref   = 2.1
 
 * ----------------------------------------------------------------------------
 * Supplies and IREF detect mirror
@@ -47,96 +35,88 @@ venl   el_src 0     0
 rel    el_src en_lo 1k
 
 * ----------------------------------------------------------------------------
-* Closed loop, heavy load, enable then disable
+* Reference sources
 * ----------------------------------------------------------------------------
-xrun   gate_run rail_run en idet_run enh_run vdd dvdd 0 boglpf_raildrv
-xarun  gate_run rail_run enh_run vdd 0 amp_model ki=2e6
+* The error amplifier's output is an hv stage of about 50 uA, so each
+* reference comes through r_amp. A steady reference sits at v_ref, which asks
+* for about 1 V of rail. The fault reference steps to VDD at t_fault with a
+* 1 ns edge, which is the amplifier stuck high.
+vref   ref_src 0    {v_ref}
+vflt   flt_src 0    pwl(0 {v_ref} {t_fault} {v_ref} {t_fault + 1n} {vdd})
+
+* ----------------------------------------------------------------------------
+* Enable then disable, heavy load
+* ----------------------------------------------------------------------------
+xrun   ref_run gate_run gate_run rail_run en idet_run enh_run vdd dvdd 0 boglpf_raildrv
+rarun  ref_src ref_run {r_amp}
 xdrun  idet_run iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlrun  rail_run 0   300
 clrun  rail_run 0   10p
-cgrun  gate_run 0   50f
 
 * ----------------------------------------------------------------------------
-* Closed loop, light load
+* Enable then disable, light load
 * ----------------------------------------------------------------------------
-xlit   gate_lit rail_lit en idet_lit enh_lit vdd dvdd 0 boglpf_raildrv
-xalit  gate_lit rail_lit enh_lit vdd 0 amp_model ki=5e5
+xlit   ref_lit gate_lit gate_lit rail_lit en idet_lit enh_lit vdd dvdd 0 boglpf_raildrv
+ralit  ref_src ref_lit {r_amp}
 xdlit  idet_lit iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
-rllit  rail_lit 0   3.3k
+rllit  rail_lit 0   2k
 cllit  rail_lit 0   10p
-cglit  gate_lit 0   50f
 
 * ----------------------------------------------------------------------------
-* Gate sink fault from t_fault, bare gate
+* Reference stuck high from t_fault, heavy and light load
 * ----------------------------------------------------------------------------
-xflt   gate_flt rail_flt en_on idet_flt enh_flt vdd dvdd 0 boglpf_raildrv
-xaflt  gate_flt rail_flt enh_flt vdd 0 amp_model ki=2e6 t_fault={t_fault}
+xflt   ref_flt gate_flt gate_flt rail_flt en_on idet_flt enh_flt vdd dvdd 0 boglpf_raildrv
+raflt  flt_src ref_flt {r_amp}
 xdflt  idet_flt iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlflt  rail_flt 0   300
 clflt  rail_flt 0   10p
-cgflt  gate_flt 0   50f
 
-* ----------------------------------------------------------------------------
-* Gate sink fault, light load
-* ----------------------------------------------------------------------------
-xfll   gate_fll rail_fll en_on idet_fll enh_fll vdd dvdd 0 boglpf_raildrv
-xafll  gate_fll rail_fll enh_fll vdd 0 amp_model ki=5e5 t_fault={t_fault}
+xfll   ref_fll gate_fll gate_fll rail_fll en_on idet_fll enh_fll vdd dvdd 0 boglpf_raildrv
+rafll  flt_src ref_fll {r_amp}
 xdfll  idet_fll iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
-rlfll  rail_fll 0   3.3k
+rlfll  rail_fll 0   2k
 clfll  rail_fll 0   10p
-cgfll  gate_fll 0   50f
 
 * ----------------------------------------------------------------------------
-* Gate sink fault with the amplifier's Miller capacitor on the gate
+* IREF absent, EN high, reference pulled to VDD
 * ----------------------------------------------------------------------------
-* c_amp stands for the amplifier's compensation capacitor, taken to VSS. It
-* slows the gate to about 18 V/us, against 150 V/us on the bare gate.
-xfla   gate_fla rail_fla en_on idet_fla enh_fla vdd dvdd 0 boglpf_raildrv
-xafla  gate_fla rail_fla enh_fla vdd 0 amp_model ki=2e6 t_fault={t_fault}
-xdfla  idet_fla iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
-rlfla  rail_fla 0   300
-clfla  rail_fla 0   10p
-cgfla  gate_fla 0   {c_amp + 50f}
-
-* ----------------------------------------------------------------------------
-* IREF absent, EN high
-* ----------------------------------------------------------------------------
-xabs   gate_abs rail_abs en_hi idet_abs enh_abs vdd dvdd 0 boglpf_raildrv
+xabs   ref_abs gate_abs gate_abs rail_abs en_hi idet_abs enh_abs vdd dvdd 0 boglpf_raildrv
+raabs  vdd ref_abs  {r_amp}
 xdabs  idet_abs 0   0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlabs  rail_abs 0   300
 clabs  rail_abs 0   10p
-cgabs  gate_abs 0   50f
 
 * ----------------------------------------------------------------------------
-* EN low with a 50 uA gate sink still on
+* EN low, reference pulled to VDD
 * ----------------------------------------------------------------------------
-xpk    gate_pk  rail_pk  en_lo idet_pk enh_pk vdd dvdd 0 boglpf_raildrv
+xpk    ref_pk  gate_pk  gate_pk  rail_pk  en_lo idet_pk enh_pk vdd dvdd 0 boglpf_raildrv
+rapk   vdd ref_pk   {r_amp}
 xdpk   idet_pk  iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
-ipk    gate_pk  0   50u
 rlpk   rail_pk  0   300
 clpk   rail_pk  0   10p
 
 * ----------------------------------------------------------------------------
-* VDD ramp, EN high, IREF absent, gate left to the cell
+* VDD ramp, EN high, IREF absent, reference pulled to the ramp
 * ----------------------------------------------------------------------------
-xrp    gate_rp  rail_rp  en_hi idet_rp enh_rp vdd_rp dvdd 0 boglpf_raildrv
+xrp    ref_rp  gate_rp  gate_rp  rail_rp  en_hi idet_rp enh_rp vdd_rp dvdd 0 boglpf_raildrv
+rarp   vdd_rp ref_rp    {r_amp}
 xdrp   idet_rp  0   0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlrp   rail_rp  0   300
 clrp   rail_rp  0   10p
-cgrp   gate_rp  0   50f
 
 * ----------------------------------------------------------------------------
-* Clamp with forced rail and gate
+* Clamp with forced rail and reference
 * ----------------------------------------------------------------------------
-xcl    gate_cl  rail_cl  en_hi idet_cl enh_cl vdd dvdd 0 boglpf_raildrv
+xcl    ref_cl  gate_cl  gate_cl  rail_cl  en_hi idet_cl enh_cl vdd dvdd 0 boglpf_raildrv
 xdcl   idet_cl  iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
 vrcl   rail_cl  0   1.25
-vgcl   gate_cl  0   {vdd - 1.7}
+vfcl   ref_cl   0   {v_ref}
 
 * ----------------------------------------------------------------------------
-* Quiescent current, enabled, pass device off
+* Quiescent current, enabled, reference at VSS
 * ----------------------------------------------------------------------------
-xq     gate_q   rail_q   en_hi idet_q enh_q vdd_q dvdd 0 boglpf_raildrv
+xq     ref_q   gate_q   gate_q   rail_q   en_hi idet_q enh_q vdd_q dvdd 0 boglpf_raildrv
+raq    ref_q   0    {r_amp}
 xdq    idet_q   iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlq    rail_q   0   300
 
@@ -144,8 +124,8 @@ rlq    rail_q   0   300
 
 .control
 set num_threads=1
-save all @n.xcl.xclamp.nsg13_hv_pmos[ids] @n.xpk.xpass.nsg13_hv_pmos[ids]
-+ @n.xcl.xgw2.nsg13_hv_pmos[ids] @n.xq.xdw6.nsg13_hv_pmos[ids]
+save all @n.xcl.xclm.nsg13_hv_nmos[ids] @n.xpk.xpass.nsg13_hv_pmos[ids]
++ @n.xq.xdw6.nsg13_hv_pmos[ids]
 
 * operating point
 op
@@ -157,18 +137,18 @@ let vsupply      = v(vdd)
 set supply       = "$&vsupply"
 let enh_abs_op_v = v(enh_abs)
 let gate_park_v  = v(gate_pk)
+let ref_park_v   = v(ref_pk)
 let park_pass_ua = @n.xpk.xpass.nsg13_hv_pmos[ids]*1e6
 let idd_quiet_ua = -i(vddq)*1e6
 let idet_low_v   = v(idet_q)
 let idet_high_v  = v(idet_abs)
-let gate_pullup_ua = @n.xcl.xgw2.nsg13_hv_pmos[ids]*1e6
 let idet_pullup_ua = @n.xq.xdw6.nsg13_hv_pmos[ids]*1e6
-print enh_abs_op_v gate_park_v park_pass_ua idd_quiet_ua
-print gate_pullup_ua idet_pullup_ua idet_low_v idet_high_v
+print enh_abs_op_v gate_park_v ref_park_v park_pass_ua idd_quiet_ua
+print idet_pullup_ua idet_low_v idet_high_v
 
 * clamp against the rail
 dc vrcl 1.0 1.6 1m
-let clamp_ua = @n.xcl.xclamp.nsg13_hv_pmos[ids]*1e6
+let clamp_ua = @n.xcl.xclm.nsg13_hv_nmos[ids]*1e6
 let clamp_current_ua = -999
 let clamp_1ua_v      = -999
 let clamp_trip_v     = -999
@@ -176,12 +156,6 @@ meas dc clamp_current_ua find clamp_ua at=1.25
 meas dc clamp_1ua_v      when clamp_ua=1
 meas dc clamp_trip_v     when clamp_ua=50
 print clamp_current_ua clamp_1ua_v clamp_trip_v
-
-* rail current with the pass device off
-alter vgcl dc=$supply
-op
-let rail_leak_ua = -i(vrcl)*1e6
-print rail_leak_ua
 
 * transient
 tran 1n 12u 0 2n
@@ -191,15 +165,20 @@ let gate_run_v  = -999
 let enh_low_v   = -999
 let enh_abs_max = -999
 let rail_start  = -999
-meas tran enh_high_v  find v(enh_run)  at=7.9u
-meas tran rail_run_v  find v(rail_run) at=7.9u
-meas tran gate_run_v  find v(gate_run) at=7.9u
+let t_ref_lo    = -999
+let t_ref_hi    = -999
+meas tran enh_high_v  find v(enh_run)  at=3.9u
+meas tran rail_run_v  find v(rail_run) at=3.9u
+meas tran gate_run_v  find v(gate_run) at=3.9u
 meas tran enh_low_v   find v(enh_abs)  at=7.9u
 meas tran enh_abs_max max  v(enh_abs)  from=0 to=12u
 meas tran rail_start  max  v(rail_run) from=0 to=7.9u
+meas tran t_ref_lo    when v(ref_run)=0.5 rise=1
+meas tran t_ref_hi    when v(ref_run)=1.5 rise=1
 let gate_run_vsg      = $supply - gate_run_v
 let rail_start_peak_v = rail_start
-print enh_high_v rail_run_v gate_run_vsg rail_start_peak_v enh_low_v enh_abs_max
+let ref_release_v_us  = 1/((t_ref_hi - t_ref_lo)*1e6)
+print enh_high_v rail_run_v gate_run_vsg rail_start_peak_v ref_release_v_us enh_low_v enh_abs_max
 
 * disable and discharge
 let rail_lit_v = -999
@@ -215,26 +194,27 @@ let rail_discharge_light_ns = (t_dis_lit - 8u - 50p)*1e9
 let gate_off_drop_mv        = ($supply - gate_off_v)*1e3
 print rail_lit_v rail_discharge_ns rail_discharge_light_ns gate_off_drop_mv
 
-* gate sink faults
+* reference stuck high
 let rail_pre_v         = -999
-let clamp_peak_v       = -999
+let clamp_peak_heavy_v = -999
 let clamp_rail_v       = -999
 let clamp_ripple       = -999
 let clamp_peak_light_v = -999
 let clamp_rail_light_v = -999
-let clamp_peak_amp_v   = -999
-let clamp_rail_amp_v   = -999
+let rail_abs_peak_v    = -999
+let rail_park_peak_v   = -999
 meas tran rail_pre_v         find v(rail_flt) at=3.9u
-meas tran clamp_peak_v       max  v(rail_flt) from=4u  to=12u
+meas tran clamp_peak_heavy_v max  v(rail_flt) from=4u  to=12u
 meas tran clamp_rail_v       avg  v(rail_flt) from=11u to=12u
 meas tran clamp_ripple       pp   v(rail_flt) from=11u to=12u
 meas tran clamp_peak_light_v max  v(rail_fll) from=4u  to=12u
 meas tran clamp_rail_light_v avg  v(rail_fll) from=11u to=12u
-meas tran clamp_peak_amp_v   max  v(rail_fla) from=4u  to=12u
-meas tran clamp_rail_amp_v   avg  v(rail_fla) from=11u to=12u
+meas tran rail_abs_peak_v    max  v(rail_abs) from=0   to=12u
+meas tran rail_park_peak_v   max  v(rail_pk)  from=0   to=12u
 let clamp_ripple_mv = clamp_ripple*1e3
-print rail_pre_v clamp_peak_v clamp_rail_v clamp_ripple_mv
-print clamp_peak_light_v clamp_rail_light_v clamp_peak_amp_v clamp_rail_amp_v
+let clamp_peak_v    = (clamp_peak_heavy_v + clamp_peak_light_v + abs(clamp_peak_heavy_v - clamp_peak_light_v))/2
+print rail_pre_v clamp_peak_heavy_v clamp_rail_v clamp_ripple_mv
+print clamp_peak_light_v clamp_rail_light_v clamp_peak_v rail_abs_peak_v rail_park_peak_v
 
 * supply ramp
 * VDD is above 1 V from 3.4 us at every corner

@@ -9,14 +9,20 @@ boglpf rail under a missing or late reference and a supply ramp
 .include $ROOT/cells/boglpf_core.spice
 .include $ROOT/cells/boglpf_top.spice
 
-* The case is set from the command line: i_ref and t_iref for the bench
-* reference, t_en for the enable edge (zero for high from the start), ramp
-* for the time VDD takes to rise from zero (zero for a steady supply), and
-* code_to and t_code for a code step.
+* The fault selects the case at code {code}: 1 for IREF at zero with EN at
+* 0.2 us, 2 for IREF arriving 1 us after EN, 3 for VDD ramped from zero over
+* 10 us with EN high from the start.
+.param fault  = 1
+.param i_ref  = {fault == 1 ? 0 : 20u}
+.param t_iref = {fault == 2 ? 1.2u : 0}
+.param t_en   = {fault == 3 ? 0 : 0.2u}
+.param ramp   = {fault == 3 ? 10u : 0}
+.param tstop  = {fault == 3 ? 14u : 5u}
+
 vdd   vdd   0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})
 vdv   dvdd  0 {dvdd}
 xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins t_en={t_en} code_a={code}
-+ code_b={code_to} t_code={t_code} t_iref={t_iref} i_ref={i_ref}
++ code_b={code} t_code=1 t_iref={t_iref} i_ref={i_ref}
 xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
 vsp   srcp cm 0
 vsn   srcn cm 0
