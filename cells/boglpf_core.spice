@@ -30,7 +30,7 @@ xtap  sb tap sa sense sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 pb pc VDD DVDD VSS boglpf_tapsel
 * REF up asks for more rail, so the sense node is the non-inverting input.
 xamp  sense tap AMPOUT enh ibias VDD VSS boglpf_erramp
-xdrv  REF DRIVE GATE vrail enbuf idet enh VDD DVDD VSS boglpf_raildrv
+xdrv  REF DRIVE GATE vrail enbuf idet enh ibias VDD DVDD VSS boglpf_raildrv
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

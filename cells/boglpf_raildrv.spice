@@ -2,7 +2,7 @@
 * boglpf_raildrv.spice  rail driver with local loop, enable and clamp
 * ============================================================================
 
-.subckt boglpf_raildrv REF DRIVE GATE VRAIL EN IDET ENH VDD DVDD VSS
+.subckt boglpf_raildrv REF DRIVE GATE VRAIL EN IDET ENH IBIAS VDD DVDD VSS
 
 * ----------------------------------------------------------------------------
 * Pass device
@@ -15,7 +15,7 @@ xpass  VRAIL GATE  VDD   VDD  sg13_hv_pmos w=300u l=0.45u ng=60  ; gm for the lo
 * The sense device is common-gate with its source on the rail, so its drain
 * current folds the rail error up onto DRIVE, far above the rail. Its current
 * leaves into the rail and replaces part of the pass current.
-xsen   DRIVE REF   VRAIL VSS  sg13_hv_nmos w=160u l=0.9u  ng=32  ; sense, long for its output resistance
+xsen   DRIVE REF   senm  VSS  sg13_hv_nmos w=160u l=0.9u  ng=32  ; sense, long for its output resistance
 xrg    VDD   DRIVE VSS   rppd w=1u l=30u                         ; 7.7 kohm, sets the second pole
 
 * The current source carries most of the sense current, so that xrg can be
@@ -107,42 +107,25 @@ xdis   VRAIL park  VSS   VSS  sg13_hv_nmos w=8u   l=0.45u  ; discharges the deco
 * ----------------------------------------------------------------------------
 * Rail clamp
 * ----------------------------------------------------------------------------
-* The clamp trip is set by the sense NMOS at about 25 uA per square, near its
-* zero-temperature-coefficient density. Its reference comes from PMOS with
-* the gate at VSS, whose current rises with VDD and at the fast corner and so
-* offsets the lower threshold there. Keep the sense device and the reference
-* stack together when either is resized.
+* xclg sits in series with the sense device, so the lower of REF and vclamp
+* sets the rail. In use it is in triode, 0.3 V or more above the gate drive
+* that the sense current needs. With REF stuck high it becomes the sense
+* device and holds the rail at vclamp less its Vgs, which the stack below
+* sets to the gate voltage of an hv NMOS at about 22 uA per square, near its
+* zero-temperature-coefficient density. The clamp draws no current of its
+* own, and nothing in the rail loop is added.
+xclg   senm  vclamp VRAIL VSS  sg13_hv_nmos w=300u l=0.45u ng=60  ; 35 ohm in triode at a 1 V rail
 
-* reference current, 2.7 uA
-xcr1   cr1   VSS   VDD   VDD  sg13_hv_pmos w=0.6u l=10u  ; gate at VSS, no start-up needed
-xcr2   cref  VSS   cr1   VDD  sg13_hv_pmos w=0.6u l=10u  ; as xcr1
-xcnd   cref  cref  VSS   VSS  sg13_hv_nmos w=2u   l=2u   ; 0.83 V diode
-xcnm   cbias cref  VSS   VSS  sg13_hv_nmos w=2u   l=2u   ; 1:1
-xcpd   cbias cbias VDD   VDD  sg13_hv_pmos w=4u   l=2u   ; reference diode
-xcpm   csen  cbias VDD   VDD  sg13_hv_pmos w=4u   l=2u   ; sense load, 1:1
+* reference current
+* The stack takes its current from the error amplifier's bias diode, which
+* IREF feeds, so the clamp level does not follow VDD. Without IREF the stack
+* has no current and xclg cuts the sense path, which holds the pass device
+* off. Keep xcpm at the density of the amplifier's bias diode.
+xcpm   vclamp IBIAS VDD   VDD  sg13_hv_pmos w=8u   l=2u   ng=2  ; 10 uA into the stack
 
-* sense
-xcsn   csen  VRAIL VSS   VSS  sg13_hv_nmos w=1u   l=10u  ; trip 1.30 to 1.34 V over the corners
-
-* The comparator node would idle at VDD, a full threshold from turning the
-* pull-up on. The absorber stops it one xcb1 drop below VDD instead.
-xcbn   cb    cref  VSS   VSS  sg13_hv_nmos w=0.5u l=10u  ; 0.13 uA
-xcb1   cb1   cb1   VDD   VDD  sg13_hv_pmos w=32u  l=0.45u ; sets the idle pull-up current
-xcb2   cb    cb    cb1   VDD  sg13_hv_pmos w=0.45u l=0.45u ; matches xcab at the same density
-xcab   VSS   cb    csen  VDD  sg13_hv_pmos w=4u   l=0.45u  ; absorber
-
-* rate path
-* A fast rise of the rail is coupled into a 70 nA mirror, which then pulls
-* the comparator node down before the sense NMOS has moved it.
-xcdp   cd    cbias VDD   VDD  sg13_hv_pmos w=0.3u l=8u   ; 70 nA standing
-xcdd   cd    cd    VSS   VSS  sg13_hv_nmos w=1u   l=1u   ; rate diode
-xcdm   csen  cd    VSS   VSS  sg13_hv_nmos w=8u   l=1u   ; 8:1, 0.5 uA standing
-xcdc   VRAIL cd    cap_cmim w=6u l=6u      ; 54 fF
-
-* reference pull-down
-* The clamp acts on REF, which the local loop follows within nanoseconds.
-xclp   cpull csen  VDD   VDD  sg13_hv_pmos w=4u   l=0.45u  ; comparator output
-xcld   cpull cpull VSS   VSS  sg13_hv_nmos w=1u   l=0.45u  ; mirror diode
-xclm   REF   cpull VSS   VSS  sg13_hv_nmos w=8u   l=0.45u  ; 8:1 onto REF
+* clamp level
+xctr   ctrip ctrip VSS   VSS  sg13_hv_nmos w=4.5u l=10u  ; about 22 uA per square
+xclr   vclamp vclamp ctrip VSS  sg13_hv_nmos w=9u   l=0.45u ; a little above xclg's density at 0.4 mA
+xccl   vclamp VSS   cap_cmim w=89u l=89u    ; 12 pF, holds the gate against xclg's Cgd on a fast rise
 
 .ends boglpf_raildrv

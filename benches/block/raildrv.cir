@@ -22,6 +22,14 @@ vddq   vdd_q  0     {vdd}
 iref   vdd    iref  20u
 xnref  iref   iref  0     0    sg13_hv_nmos w=10u l=2u ng=5
 
+* amplifier bias diodes as in boglpf_erramp, 10 uA from the reference mirror
+* as in boglpf_replica, and unfed where IREF is absent
+xnb    ibias    iref     0      0      sg13_hv_nmos w=5u l=2u ng=2
+xpb    ibias    ibias    vdd    vdd    sg13_hv_pmos w=8u l=2u ng=2
+xnbq   ibias_q  iref     0      0      sg13_hv_nmos w=5u l=2u ng=2
+xpbq   ibias_q  ibias_q  vdd_q  vdd_q  sg13_hv_pmos w=8u l=2u ng=2
+xpbr   ibias_rp ibias_rp vdd_rp vdd_rp sg13_hv_pmos w=8u l=2u ng=2
+
 * ----------------------------------------------------------------------------
 * EN sources, 100 ps edges through 1 kohm
 * ----------------------------------------------------------------------------
@@ -47,7 +55,7 @@ vflt   flt_src 0    pwl(0 {v_ref} {t_fault} {v_ref} {t_fault + 1n} {vdd})
 * ----------------------------------------------------------------------------
 * Enable then disable, heavy load
 * ----------------------------------------------------------------------------
-xrun   ref_run gate_run gate_run rail_run en idet_run enh_run vdd dvdd 0 boglpf_raildrv
+xrun   ref_run  gate_run  gate_run  rail_run  en     idet_run  enh_run  ibias     vdd     dvdd  0 boglpf_raildrv
 rarun  ref_src ref_run {r_amp}
 xdrun  idet_run iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlrun  rail_run 0   300
@@ -56,7 +64,7 @@ clrun  rail_run 0   10p
 * ----------------------------------------------------------------------------
 * Enable then disable, light load
 * ----------------------------------------------------------------------------
-xlit   ref_lit gate_lit gate_lit rail_lit en idet_lit enh_lit vdd dvdd 0 boglpf_raildrv
+xlit   ref_lit  gate_lit  gate_lit  rail_lit  en     idet_lit  enh_lit  ibias     vdd     dvdd  0 boglpf_raildrv
 ralit  ref_src ref_lit {r_amp}
 xdlit  idet_lit iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
 rllit  rail_lit 0   2k
@@ -65,13 +73,13 @@ cllit  rail_lit 0   10p
 * ----------------------------------------------------------------------------
 * Reference stuck high from t_fault, heavy and light load
 * ----------------------------------------------------------------------------
-xflt   ref_flt gate_flt gate_flt rail_flt en_on idet_flt enh_flt vdd dvdd 0 boglpf_raildrv
+xflt   ref_flt  gate_flt  gate_flt  rail_flt  en_on  idet_flt  enh_flt  ibias     vdd     dvdd  0 boglpf_raildrv
 raflt  flt_src ref_flt {r_amp}
 xdflt  idet_flt iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlflt  rail_flt 0   300
 clflt  rail_flt 0   10p
 
-xfll   ref_fll gate_fll gate_fll rail_fll en_on idet_fll enh_fll vdd dvdd 0 boglpf_raildrv
+xfll   ref_fll  gate_fll  gate_fll  rail_fll  en_on  idet_fll  enh_fll  ibias     vdd     dvdd  0 boglpf_raildrv
 rafll  flt_src ref_fll {r_amp}
 xdfll  idet_fll iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlfll  rail_fll 0   2k
@@ -80,7 +88,8 @@ clfll  rail_fll 0   10p
 * ----------------------------------------------------------------------------
 * IREF absent, EN high, reference pulled to VDD
 * ----------------------------------------------------------------------------
-xabs   ref_abs gate_abs gate_abs rail_abs en_hi idet_abs enh_abs vdd dvdd 0 boglpf_raildrv
+xabs   ref_abs  gate_abs  gate_abs  rail_abs  en_hi  idet_abs  enh_abs  ibias_abs vdd     dvdd  0 boglpf_raildrv
+xpba   ibias_abs ibias_abs vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 raabs  vdd ref_abs  {r_amp}
 xdabs  idet_abs 0   0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlabs  rail_abs 0   300
@@ -89,7 +98,7 @@ clabs  rail_abs 0   10p
 * ----------------------------------------------------------------------------
 * EN low, reference pulled to VDD
 * ----------------------------------------------------------------------------
-xpk    ref_pk  gate_pk  gate_pk  rail_pk  en_lo idet_pk enh_pk vdd dvdd 0 boglpf_raildrv
+xpk    ref_pk   gate_pk   gate_pk   rail_pk   en_lo  idet_pk   enh_pk   ibias     vdd     dvdd  0 boglpf_raildrv
 rapk   vdd ref_pk   {r_amp}
 xdpk   idet_pk  iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlpk   rail_pk  0   300
@@ -98,24 +107,24 @@ clpk   rail_pk  0   10p
 * ----------------------------------------------------------------------------
 * VDD ramp, EN high, IREF absent, reference pulled to the ramp
 * ----------------------------------------------------------------------------
-xrp    ref_rp  gate_rp  gate_rp  rail_rp  en_hi idet_rp enh_rp vdd_rp dvdd 0 boglpf_raildrv
+xrp    ref_rp   gate_rp   gate_rp   rail_rp   en_hi  idet_rp   enh_rp   ibias_rp  vdd_rp  dvdd  0 boglpf_raildrv
 rarp   vdd_rp ref_rp    {r_amp}
 xdrp   idet_rp  0   0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlrp   rail_rp  0   300
 clrp   rail_rp  0   10p
 
 * ----------------------------------------------------------------------------
-* Clamp with forced rail and reference
+* Clamp level against the load, reference pulled to VDD
 * ----------------------------------------------------------------------------
-xcl    ref_cl  gate_cl  gate_cl  rail_cl  en_hi idet_cl enh_cl vdd dvdd 0 boglpf_raildrv
+xcl    ref_cl   gate_cl   gate_cl   rail_cl   en_hi  idet_cl   enh_cl   ibias     vdd     dvdd  0 boglpf_raildrv
+racl   vdd ref_cl   {r_amp}
 xdcl   idet_cl  iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
-vrcl   rail_cl  0   1.25
-vfcl   ref_cl   0   {v_ref}
+ilcl   rail_cl  0   1m
 
 * ----------------------------------------------------------------------------
 * Quiescent current, enabled, reference at VSS
 * ----------------------------------------------------------------------------
-xq     ref_q   gate_q   gate_q   rail_q   en_hi idet_q enh_q vdd_q dvdd 0 boglpf_raildrv
+xq     ref_q    gate_q    gate_q    rail_q    en_hi  idet_q    enh_q    ibias_q   vdd_q   dvdd  0 boglpf_raildrv
 raq    ref_q   0    {r_amp}
 xdq    idet_q   iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
 rlq    rail_q   0   300
@@ -124,8 +133,7 @@ rlq    rail_q   0   300
 
 .control
 set num_threads=1
-save all @n.xcl.xclm.nsg13_hv_nmos[ids] @n.xpk.xpass.nsg13_hv_pmos[ids]
-+ @n.xq.xdw6.nsg13_hv_pmos[ids]
+save all @n.xpk.xpass.nsg13_hv_pmos[ids] @n.xq.xdw6.nsg13_hv_pmos[ids]
 
 * operating point
 op
@@ -146,16 +154,11 @@ let idet_pullup_ua = @n.xq.xdw6.nsg13_hv_pmos[ids]*1e6
 print enh_abs_op_v gate_park_v ref_park_v park_pass_ua idd_quiet_ua
 print idet_pullup_ua idet_low_v idet_high_v
 
-* clamp against the rail
-dc vrcl 1.0 1.6 1m
-let clamp_ua = @n.xcl.xclm.nsg13_hv_nmos[ids]*1e6
-let clamp_current_ua = -999
-let clamp_1ua_v      = -999
-let clamp_trip_v     = -999
-meas dc clamp_current_ua find clamp_ua at=1.25
-meas dc clamp_1ua_v      when clamp_ua=1
-meas dc clamp_trip_v     when clamp_ua=50
-print clamp_current_ua clamp_1ua_v clamp_trip_v
+* clamp level from 0.3 to 10 mA of load
+dc ilcl 0.3m 10m 0.1m
+let clamp_level_max_v = vecmax(v(rail_cl))
+let clamp_level_min_v = vecmin(v(rail_cl))
+print clamp_level_max_v clamp_level_min_v
 
 * transient
 tran 1n 12u 0 2n
