@@ -16,7 +16,7 @@ xpass  VRAIL GATE  VDD   VDD  sg13_hv_pmos w=300u l=0.45u ng=60  ; gm for the lo
 * current folds the rail error up onto DRIVE, far above the rail. Its current
 * leaves into the rail and replaces part of the pass current.
 xsen   DRIVE REF   senm  VSS  sg13_hv_nmos w=160u l=0.9u  ng=32  ; sense, long for its output resistance
-xrg    VDD   DRIVE VSS   rppd w=1u l=30u                         ; 7.7 kohm, sets the second pole
+xrg    VDD   DRIVE VSS   rppd w=1u l=36u                         ; 9.2 kohm, sets the second pole
 
 * The current source carries most of the sense current, so that xrg can be
 * large for gain while DRIVE stays one pass-device Vsg below VDD.
