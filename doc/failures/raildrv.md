@@ -1,34 +1,86 @@
 # boglpf_raildrv design failures
 
-## 1. Clamp
+## 1. Design
 
-The clamp senses VRAIL on the gate of an hv NMOS (1u/10u) against a 2.7 uA reference and pulls GATE up through a 24u/0.45u hv PMOS. The trip lies between 1.30 V and 1.34 V over the three corners.
+The rail is held by a fast local loop around the hv PMOS pass device (300u/0.45u). A common-gate hv NMOS (160u/0.9u) has its source on the rail and its gate on REF, the error amplifier's output. Its drain current is folded up onto DRIVE, which is joined to the pass gate outside the core, and is loaded there by 9.2 kohm of rppd in parallel with a 0.2 mA PMOS current source. The sense current, 0.3 to 0.8 mA, leaves into the rail. A rise of REF asks for more rail, so the amplifier's inputs were swapped in boglpf_core. The rail is decoupled by 51 pF of cap_cmim and about 1.5 nF of sg13_lv NMOS capacitors.
 
-The first version drove the pull-up directly from the comparator node. With the gate pulled down by a 50 uA sink, the rail went into a relaxation oscillation with peaks of 2.2 V, because the gate node integrates the sink current and the rail capacitor integrates the pass current. Three changes were made:
+The cell's ports are listed below.
 
-- A Miller branch (0.29 pF in series with 100 kohm of rppd) from GATE to the comparator node turns the clamp loop into a PI loop. The fault rail now settles without ripple.
-- An absorber holds the idle comparator node 0.3 V to 0.5 V below VDD instead of at VDD, so that the pull-up is close to conduction. It leaves about 0.3 uA in the pull-up at a 1.25 V rail.
-- A rate path couples fast rail rises through 96 fF into an 8:1 NMOS mirror on the comparator node.
+| port | description |
+|---|---|
+| REF | reference from the error amplifier, joined to AMPOUT outside the core |
+| DRIVE, GATE | sense drain and pass gate, joined outside the core |
+| VRAIL | the rail |
+| EN, IDET, ENH | enable from the control logic, IREF detect, enable to the amplifier's park |
+| IBIAS | the amplifier's bias diode, which feeds the clamp |
 
-The sense current could not be raised further. With 4 or 8 times the current, the same Miller branch gave a sustained oscillation, and a larger branch disturbed the normal loop. A stronger rate path shifted the trip or clipped the start-up of the bench loop.
+With EN low, or while IREF is absent, REF is parked at VSS by the driver and by the amplifier, DRIVE is pulled to VDD and the rail is discharged. The gate load holds the pass device off whenever REF is less than one threshold above the rail. On EN, REF rises at the amplifier's own slew rate.
 
-## 2. Remaining failure
+An hv NMOS (300u/0.45u) sits in series with the sense device. In use its gate is 1.1 V or more above the rail, so it is in triode. With REF stuck high it becomes the sense device, and the rail settles at its gate voltage less its Vgs, which a stack of two hv NMOS diodes sets to 1.24 to 1.37 V. The stack takes 10 uA from the amplifier's bias diode. It therefore has no current while IREF is absent, and the series device then cuts the sense path. The clamp draws no current from the rail, and no loop is added.
 
-The settled rail in the fault meets the 1.4 V limit at every corner, but the transient peak after the sink is switched on does not. The figures below are from benches/block/raildrv.cir. A 2.4 pF capacitor on GATE stands for the error amplifier's Miller capacitor.
+## 2. Figures
 
-| figure | typ | slow_cold | fast_hot |
-| --- | --- | --- | --- |
-| clamp_rail_v (V) | 1.330 | 1.305 | 1.335 |
-| clamp_peak_v, bare gate (V) | 1.64 | 1.61 | 1.67 |
-| clamp_peak_amp_v, 2.4 pF on gate (V) | 1.55 | 1.52 | 1.55 |
-| clamp_current_ua at 1.25 V (uA) | 0.25 | 0.25 | 0.31 |
+The table below gives the driver's rows and the rows that it moves, from `signoff run signoff/boglpf.toml -j 2` (schematic) with a 7.7 kohm gate load. The rows marked with a star were run again with the final 9.2 kohm load by `signoff sim` at each corner and code.
 
-On the bare gate the sink slews GATE at about 150 V/us, and a 60 mV drop of GATE raises the rail by 150 mV at a 300 ohm load. The clamp would have to act within about 2 ns to hold 1.4 V. A hard short of GATE to VSS cannot be clamped by a gate pull-up at all.
+| row | limit | typ code 0 | typ code 7 | slow_cold code 0 | slow_cold code 7 | fast_hot code 0 | fast_hot code 7 |
+|---|---|---|---|---|---|---|---|
+| local_loop_pm (deg) * | at least 50 | 76.7 | 61.7 | 77.8 | 62.7 | 78.9 | 61.1 |
+| rail_z_low (ohm) * | at most 5 | 13.2 | 5.75 | 16.1 | 6.83 | 11.7 | 5.24 |
+| rail_z_high (ohm) * | at most 20 | 6.09 | 5.58 | 6.30 | 6.00 | 5.90 | 5.28 |
+| cm_settle (ns) * | at most 20 | 2.7 | 1.3 | 2.9 | 23.4 | 2.5 | 1.2 |
+| rail_settle (us) | at most 2 | 0.30 | 0.23 | 0.49 | 0.33 | 0.30 | 0.25 |
+| rail_peak (V) | at most 1.3 | 1.033 | 1.042 | 1.149 | 1.155 | 0.943 | 0.953 |
 
-## 3. Enable at low VDD
+The tuning loop's margin (loop_pm) is 53.2 deg at worst, at slow_cold and code 0, and 53.9 deg there with the final load. Power at typ and code 7 is 9.80 mW. The step from code 7 to code 1 peaks at 1.155 V and never leaves the 1 % band. At ss with bcs passives, 85 C, 2.97 V (DVDD 1.08 V), a scratch configuration with that corner gives a start-up and step from code 7 to code 0 that peaks at 1.193 V and settles in 0.24 us, and from code 0 to code 7 1.181 V and 0.35 us.
 
-In the first version ENH followed VDD up to 1 V during a VDD ramp with IREF absent, because the IDET pull-up conducts only above about 1 V of VDD. A 96 fF capacitor from VDD to IDET and gates skewed towards the disabled state were added. ENH now peaks at 0.43 V while VDD is near 0.55 V, below the hv thresholds, and stays below 4 uV once VDD exceeds 1 V.
+The clamp's figures from the block bench are listed below (raildrv bench, `signoff sim`, schematic, final cell). The level is the settled rail with REF pulled to VDD through 20 kohm, over loads of 0.3 to 10 mA.
 
-## 4. Rate path against start-up
+| corner | first-rise peak | level |
+|---|---|---|
+| typ | 1.325 V | 1.28 to 1.30 V |
+| slow_cold | 1.363 V | 1.28 to 1.34 V |
+| fast_hot | 1.292 V | 1.24 to 1.27 V |
+| ss, bcs passives, 85 C, 2.97 V | 1.394 V | 1.25 to 1.37 V |
 
-With 96 fF in the rate path, a normal start-up at slow_cold, code 7 crossed the rate threshold when the rail first rose. The pull-up then held GATE against the amplifier while the comparator node recovered at about 1 V/us, and the rail crept 0.1 V above its lock before the loop took it back, so it settled in 2.02 us against the 2 us limit (`signoff run signoff/boglpf.toml`, row rail_settle, schematic). The rate capacitor was cut to 54 fF, which keeps a normal start-up below the rate threshold. Start-up then settled within 1.64 us at slow_cold and typ, codes 0 and 7, with peaks at most 1.27 V (startup bench, schematic). The fault peak of the clamp bench rose to 1.53 to 1.71 V, which stays open.
+On EN the amplifier's output rises at 13.5 V/us (typ, code 7), which is its own slew rate.
+
+## 3. Rail impedance below 20 MHz
+
+The low band misses at every corner, worst at code 0, where the ladder draws only about 0.8 mA from the rail. The local loop's transconductance is gm(pass) x gm(sense) x R(DRIVE), and both devices run at low current there. At code 7 at typ the peak fell from 13.8 ohm to 5.5 ohm over the steps below, each run by `signoff sim signoff/boglpf.toml zrail --corner typ --at code=7` (schematic).
+
+| step | change | low band | high band | local margin |
+|---|---|---|---|---|
+| 1 | 400u pass, 40u/0.45u sense, 2.5 kohm load, 0.55 nF | 13.8 ohm | 9.3 ohm | 93 deg |
+| 2 | 80u sense, 4.9 kohm load and a 0.6 mA source | 7.1 ohm | 7.9 ohm | 63 deg |
+| 3 | 160u/0.9u sense for its output resistance, 1.05 nF | 6.8 ohm | 7.2 ohm | 57 deg |
+| 4 | 300u pass, smaller source device | 6.7 ohm | 6.5 ohm | 64 deg |
+| 5 | 1.55 nF, 7.7 kohm load | 5.5 ohm | 5.5 ohm | 60 deg |
+| 6 | source cut to 0.2 mA, for code 0 | 6.1 ohm | 5.4 ohm | 66 deg |
+
+A lag network in the gate load (half of it bypassed by 9.6 pF) raised the gain below 6 MHz but gave 7.0 ohm at the crossover. A 12 kohm load gave 5.8 ohm at code 7 and 11.1 ohm at code 0, with the local margin down to 52 deg, and the final cell takes 9.2 kohm. A second lag network in series with 7.7 kohm, with its zero at 3.4 MHz, cut the sense current and raised slow_cold code 7 to 8.1 ohm. The replica grown to about 128 sub-units adds 2 to 5 mA of rail load, which raises both gm terms at code 0.
+
+## 4. Clamp
+
+The first clamp of this driver kept the comparator of the earlier design (an hv NMOS 1u/10u on the rail against a 2.7 uA reference) and pulled REF down through an 8:1 NMOS mirror. On the block bench, with REF pulled to VDD through 20 kohm from 4 us, the clamp loop did not settle, because the comparator node and REF are both high-impedance nodes in it (raildrv bench, `signoff sim signoff/boglpf.toml raildrv --corner typ --samples 0`, schematic).
+
+| change | peak | ripple |
+|---|---|---|
+| comparator onto REF | 1.402 V | 161 mV |
+| and 2 pF from REF to VSS | 1.399 V | 231 mV |
+| and 0.29 pF on the comparator node instead | 1.546 V | 326 mV |
+
+The series clamp of section 1 replaced it. Its first version set the stack from the old 2.7 uA reference of a PMOS with the gate at VSS, and gave 1.25 to 1.35 V at the three corners but 1.18 to 1.23 V at ss with bcs passives, 85 C and 2.97 V, below that corner's 1.19 V lock. The reference current falls with VDD and at the slow corner. A self-biased reference, the trip voltage over 123 kohm of rppd, was tried next. The block bench did not finish within 10 minutes at typ, and gave 1.25 to 1.45 V at the crossing. The stack is now fed from the amplifier's bias, which IREF sets.
+
+## 5. Start-up faults
+
+The start-up faults at fast_hot, code 7 (benches/review/startup_faults.cir, `signoff sim` on a scratch bench entry with fault = 1, 2 and 3, schematic, 7.7 kohm gate load) give the peaks below. Every lv device stays within 1.5 V.
+
+| case | rail peak | SA peak | SB peak | tap peak | VCM peak |
+|---|---|---|---|---|---|
+| IREF at zero, EN at 0.2 us | 0.000 V | 0.142 V | 0.001 V | 0.002 V | 0.000 V |
+| IREF 1 us after EN | 1.169 V | 0.555 V | 0.519 V | 0.575 V | 0.537 V |
+| VDD ramped over 10 us, EN high | 1.045 V | 0.500 V | 0.456 V | 0.512 V | 0.478 V |
+
+## 6. Remaining failures
+
+The rail impedance below 20 MHz of section 3 stays open, and with it cm_settle at slow_cold and code 7. At fast_hot the clamp level is 1.24 V at a 10 mA load, so it would act on a 1.25 V rail there, where the rail locks at 0.95 V or less.
