@@ -36,7 +36,7 @@ xcd6   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
 xcd7   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
 xcd8   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
 
-xmd1   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; 62 pF each in inversion
+xmd1   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; 124 pF each in inversion, 1.5 nF in all
 xmd2   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
 xmd3   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
 xmd4   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
