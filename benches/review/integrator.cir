@@ -4,6 +4,7 @@ boglpf node capacitance of ladder nodes 1 and 2 against g/(2 pi C_side)
 * integrator.cir  nodes 1 and 2 of the ladder, each driven by one unit
 * ============================================================================
 
+.include $ROOT/cells/boglpf_ring.spice
 .include $ROOT/cells/boglpf_ladder.spice
 
 * Each node is rebuilt with its loads as in the ladder and driven by one
