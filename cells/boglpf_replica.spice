@@ -10,16 +10,148 @@
 .subckt boglpf_replica SA SB VCM IREF PB PC IBIAS IDET VRAIL VDD DVDD VSS
 
 * ----------------------------------------------------------------------------
-* Replica, M = 8 sub-units
+* Replica, M = 128 sub-units
 * ----------------------------------------------------------------------------
-xm0  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm1  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm2  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm3  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm4  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm5  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm6  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm7  SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+* Every sub-unit is its own instance so that each draws its own mismatch.
+* The trip offset between SA and SB then falls as 1/sqrt(M).
+xm000 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm001 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm002 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm003 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm004 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm005 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm006 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm007 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm008 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm009 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm010 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm011 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm012 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm013 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm014 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm015 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm016 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm017 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm018 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm019 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm020 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm021 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm022 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm023 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm024 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm025 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm026 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm027 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm028 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm029 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm030 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm031 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm032 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm033 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm034 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm035 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm036 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm037 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm038 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm039 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm040 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm041 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm042 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm043 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm044 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm045 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm046 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm047 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm048 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm049 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm050 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm051 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm052 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm053 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm054 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm055 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm056 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm057 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm058 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm059 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm060 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm061 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm062 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm063 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm064 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm065 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm066 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm067 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm068 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm069 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm070 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm071 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm072 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm073 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm074 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm075 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm076 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm077 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm078 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm079 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm080 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm081 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm082 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm083 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm084 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm085 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm086 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm087 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm088 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm089 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm090 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm091 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm092 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm093 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm094 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm095 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm096 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm097 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm098 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm099 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm100 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm101 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm102 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm103 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm104 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm105 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm106 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm107 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm108 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm109 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm110 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm111 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm112 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm113 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm114 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm115 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm116 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm117 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm118 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm119 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm120 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm121 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm122 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm123 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm124 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm125 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm126 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+xm127 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+
+* gds cancellation
+* A shorted inverter conducts gm + gds, while the ladder's rings cancel gds
+* at every node. Five sub-units cross-coupled between SA and SB take back
+* about 3.9 % of the sense conductance, so the loop locks gm alone.
+xx0  SB SA SB SA VRAIL VSS DVDD VSS boglpf_gm
+xx1  SB SA SB SA VRAIL VSS DVDD VSS boglpf_gm
+xx2  SB SA SB SA VRAIL VSS DVDD VSS boglpf_gm
+xx3  SB SA SB SA VRAIL VSS DVDD VSS boglpf_gm
+xx4  SB SA SB SA VRAIL VSS DVDD VSS boglpf_gm
 
 * common-mode reference, trip point of a shorted sub-unit
 xcm  VCM VCM VCM VCM VRAIL VSS DVDD VSS boglpf_gm
@@ -28,10 +160,9 @@ xcm  VCM VCM VCM VCM VRAIL VSS DVDD VSS boglpf_gm
 * NMOS mirrors from IREF, 4 uA per 2 um finger
 * ----------------------------------------------------------------------------
 xnref  IREF  IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA, pin near 0.9 V
-xnpb   pbm   IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA into the PMOS reference
-xnpbc  PB    ncas pbm VSS sg13_hv_nmos w=10u l=2u ng=5   ; cascode, so PB does not follow VDD
+xnpb   pbm   IREF VSS VSS sg13_hv_nmos w=11u l=2u ng=5   ; 22 uA, four PMOS units
+xnpbc  PB    ncas pbm VSS sg13_hv_nmos w=11u l=2u ng=5   ; cascode, so PB does not follow VDD
 xnpc   PC    IREF VSS VSS sg13_hv_nmos w=2u  l=2u ng=1   ; 4 uA cascode bias leg
-xnsb   SB    IREF VSS VSS sg13_hv_nmos w=22.7u l=2u ng=5 ; 45.4 uA, I plus the string current
 xnamp  IBIAS IREF VSS VSS sg13_hv_nmos w=5u  l=2u ng=2   ; 10 uA amplifier bias
 xndet  IDET  IREF VSS VSS sg13_hv_nmos w=1u  l=2u ng=1   ; 2 uA reference detect
 
@@ -42,12 +173,41 @@ xncas1 ncas  ncas ncasm VSS sg13_hv_nmos w=1u  l=2u  ng=1  ; upper diode
 xncas2 ncasm ncasm VSS  VSS sg13_hv_nmos w=1u  l=2u  ng=1  ; lower diode
 
 * ----------------------------------------------------------------------------
-* PMOS wide-swing cascode mirror, 4 uA per 4 um finger
+* PMOS unit mirror, 5.5 uA per 5.5u/2u finger
 * ----------------------------------------------------------------------------
-xppc   PC    PC   VDD   VDD sg13_hv_pmos w=1u  l=2u ng=1   ; quarter width sets the cascode bias
-xpref  pmid  PB   VDD   VDD sg13_hv_pmos w=20u l=2u ng=5   ; 20 uA reference
-xprefc PB    PC   pmid  VDD sg13_hv_pmos w=20u l=2u ng=5   ; reference cascode
-xpsa   samid PB   VDD   VDD sg13_hv_pmos w=44u l=2u ng=11  ; 44 uA into SA, 62 mV of sense
-xpsac  SA    PC   samid VDD sg13_hv_pmos w=44u l=2u ng=11  ; cascode for the 2.8 V drop
+* The string feed in the tap block is four of these units and each sense
+* source 128, so the ratio of the sense current to the string current is set
+* by unit count alone. The sink on SB is folded through an NMOS mirror of
+* one unit size, so no NMOS-to-PMOS ratio enters the lock.
+xppc   PC    PC   VDD   VDD sg13_hv_pmos w=1u   l=2u ng=1    ; quarter width sets the cascode bias
+xpref  pmid  PB   VDD   VDD sg13_hv_pmos w=22u  l=2u ng=4    ; 22 uA reference, 4 units
+xprefc PB    PC   pmid  VDD sg13_hv_pmos w=22u  l=2u ng=4    ; reference cascode
+
+* SA source, 128 units in eight instances, 704 uA for 62 mV of sense
+xpsa0  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; 16 units
+xpsa1  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa2  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa3  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa4  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa5  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa6  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa7  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsac  SA    PC   samid VDD sg13_hv_pmos w=704u l=2u ng=128  ; cascode for the 2.8 V drop
+
+* SB sink reference, 33 units, a quarter of the sense current plus the string's
+xpsk0  skmid PB   VDD   VDD sg13_hv_pmos w=60.5u  l=2u ng=11 ; 11 units
+xpsk1  skmid PB   VDD   VDD sg13_hv_pmos w=60.5u  l=2u ng=11 ; as xpsk0
+xpsk2  skmid PB   VDD   VDD sg13_hv_pmos w=60.5u  l=2u ng=11 ; as xpsk0
+xpskc  sk    PC   skmid VDD sg13_hv_pmos w=181.5u l=2u ng=33 ; cascode
+
+* ----------------------------------------------------------------------------
+* SB sink, NMOS 1:4 of 5.5 uA per 2.75u/2u finger
+* ----------------------------------------------------------------------------
+* 726 uA, the sense current plus the string current that enters SB.
+xnsk   sk    sk   VSS   VSS sg13_hv_nmos w=90.75u l=2u ng=33 ; diode, 33 units
+xnsb0  SB    sk   VSS   VSS sg13_hv_nmos w=90.75u l=2u ng=33 ; 33 units
+xnsb1  SB    sk   VSS   VSS sg13_hv_nmos w=90.75u l=2u ng=33 ; as xnsb0
+xnsb2  SB    sk   VSS   VSS sg13_hv_nmos w=90.75u l=2u ng=33 ; as xnsb0
+xnsb3  SB    sk   VSS   VSS sg13_hv_nmos w=90.75u l=2u ng=33 ; as xnsb0
 
 .ends boglpf_replica

@@ -3,29 +3,37 @@
 * ============================================================================
 
 * The string sits on the replica's low sense node, so tap k lies I_s x R(k)
-* above it. With 1.375 uA in the string and 44 uA in each replica half, the
-* loop sets the sub-unit g to 8/R(k). Every code has its own tap because the
-* sub-units that a bank turns off still load the nodes, with less gate
-* capacitance than when on, so f-3dB does not scale with the bank count.
+* above it. With 22 uA in the string and 704 uA in each half of the
+* 128-unit replica, the loop sets the sub-unit g to 1/(2 R(k)). Every code
+* has its own tap because the sub-units that a bank turns off still load
+* the nodes, with less gate capacitance than when on, so f-3dB does not
+* scale with the bank count.
 .subckt boglpf_tapsel BOT TAP SENSE SENSE_OUT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 + SEL_N0 SEL_N1 SEL_N2 SEL_N3 SEL_N4 SEL_N5 SEL_N6 SEL_N7 PB PC VDD DVDD VSS
 
 * ----------------------------------------------------------------------------
-* String feed, cascoded from VDD
+* String feed, four replica mirror units, cascoded from VDD
 * ----------------------------------------------------------------------------
-xpfeed  fmid  PB VDD  VDD sg13_hv_pmos w=2.75u l=4u ng=1 ; 1.375 uA, made long for matching
-xpfeedc top   PC fmid VDD sg13_hv_pmos w=1.4u l=2u ng=1 ; cascode, compliance to VDD - 0.6 V
+* Each unit is its own instance, because the kit draws length mismatch once
+* per instance and this feed sets the cutoff directly.
+xpfeed0 fmid  PB VDD  VDD sg13_hv_pmos w=5.5u l=2u ng=1 ; 5.5 uA, the replica's unit
+xpfeed1 fmid  PB VDD  VDD sg13_hv_pmos w=5.5u l=2u ng=1 ; as xpfeed0
+xpfeed2 fmid  PB VDD  VDD sg13_hv_pmos w=5.5u l=2u ng=1 ; as xpfeed0
+xpfeed3 fmid  PB VDD  VDD sg13_hv_pmos w=5.5u l=2u ng=1 ; as xpfeed0
+xpfeedc top   PC fmid VDD sg13_hv_pmos w=22u  l=2u ng=4 ; cascode, compliance to VDD - 0.6 V
 
 * ----------------------------------------------------------------------------
-* rppd string, R = 70 + 257 x L ohm at W = 1 um
+* rppd string, R = 7.0 + 25.97 x L ohm at W = 10 um
 * ----------------------------------------------------------------------------
-xr1  t1   BOT  VSS rppd w=1u l=173.13u      ; code 1 at 44.57 kohm
-xr7  t7   t1   VSS rppd w=1u l=2.24u        ; code 7 at 45.21 kohm
-xr3  t3   t7   VSS rppd w=1u l=1.07u        ; codes 3 and 5 at 45.56 kohm
-xr6  t6   t3   VSS rppd w=1u l=14.60u       ; code 6 at 49.38 kohm
-xr4  t4   t6   VSS rppd w=1u l=4.80u        ; code 4 at 50.68 kohm
-xr2  t2   t4   VSS rppd w=1u l=4.95u        ; code 2 at 52.02 kohm
-xr0  top  t2   VSS rppd w=1u l=4.94u        ; code 0 at 53.36 kohm
+* The width keeps the shortest step above the 0.5 um minimum length and
+* gives the long segment about 1000 um2 for matching.
+xr1  t1   BOT  VSS rppd w=10u l=108.4u      ; code 1 at 2822 ohm
+xr7  t7   t1   VSS rppd w=10u l=1.32u       ; code 7 at 2863 ohm
+xr3  t3   t7   VSS rppd w=10u l=0.555u      ; codes 3 and 5 at 2885 ohm
+xr6  t6   t3   VSS rppd w=10u l=9.065u      ; code 6 at 3127 ohm
+xr4  t4   t6   VSS rppd w=10u l=2.895u      ; code 4 at 3209 ohm
+xr2  t2   t4   VSS rppd w=10u l=2.975u      ; code 2 at 3293 ohm
+xr0  top  t2   VSS rppd w=10u l=3.025u      ; code 0 at 3379 ohm
 
 * ----------------------------------------------------------------------------
 * Tap gates

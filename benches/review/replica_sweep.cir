@@ -39,7 +39,9 @@ op
 let sense_v = v(sa) - v(sb)
 let i_sa = @n.xs.xrep.xpsac.nsg13_hv_pmos[ids]
 let i_string = @n.xs.xtap.xpfeedc.nsg13_hv_pmos[ids]
-let i_sb = @n.xs.xrep.xnsb.nsg13_hv_nmos[ids] - i_string
+let i_sink = @n.xs.xrep.xnsb0.nsg13_hv_nmos[ids] + @n.xs.xrep.xnsb1.nsg13_hv_nmos[ids]
++ + @n.xs.xrep.xnsb2.nsg13_hv_nmos[ids] + @n.xs.xrep.xnsb3.nsg13_hv_nmos[ids]
+let i_sb = i_sink - i_string
 let r_equiv = sense_v / (i_sa + i_sb)
 print sense_v i_sa i_sb i_string r_equiv
 let vov_n_v = v(vcm) - v(xs.xrep.xcm.gnd_local) - @n.xs.xrep.xcm.xn1.nsg13_lv_nmos[vth]
@@ -48,7 +50,7 @@ print vov_n_v vov_p_v
 ac lin 1 1e3 1e3
 let g_sub = mag(i(vgp) - i(vgn))
 print g_sub
-let lock_product = g_sub * 8 * op1.r_equiv
+let lock_product = g_sub * 128 * op1.r_equiv
 print lock_product
 .endc
 .end
