@@ -27,13 +27,13 @@ xpfeedc top   PC fmid VDD sg13_hv_pmos w=22u  l=2u ng=4 ; cascode, compliance to
 * ----------------------------------------------------------------------------
 * The width keeps the shortest step above the 0.5 um minimum length and
 * gives the long segment about 1000 um2 for matching.
-xr1  t1   BOT  VSS rppd w=10u l=108.4u      ; code 1 at 2822 ohm
-xr7  t7   t1   VSS rppd w=10u l=1.32u       ; code 7 at 2863 ohm
-xr3  t3   t7   VSS rppd w=10u l=0.555u      ; codes 3 and 5 at 2885 ohm
-xr6  t6   t3   VSS rppd w=10u l=9.065u      ; code 6 at 3127 ohm
-xr4  t4   t6   VSS rppd w=10u l=2.895u      ; code 4 at 3209 ohm
-xr2  t2   t4   VSS rppd w=10u l=2.975u      ; code 2 at 3293 ohm
-xr0  top  t2   VSS rppd w=10u l=3.025u      ; code 0 at 3379 ohm
+xr1  t1   BOT  VSS rppd w=10u l=107.955u    ; code 1 at 2810 ohm
+xr7  t7   t1   VSS rppd w=10u l=1.315u      ; code 7 at 2852 ohm
+xr3  t3   t7   VSS rppd w=10u l=0.55u       ; codes 3 and 5 at 2873 ohm
+xr6  t6   t3   VSS rppd w=10u l=9.025u      ; code 6 at 3114 ohm
+xr4  t4   t6   VSS rppd w=10u l=2.88u       ; code 4 at 3196 ohm
+xr2  t2   t4   VSS rppd w=10u l=2.96u       ; code 2 at 3280 ohm
+xr0  top  t2   VSS rppd w=10u l=3.01u       ; code 0 at 3365 ohm
 
 * ----------------------------------------------------------------------------
 * Tap gates
