@@ -1,4 +1,4 @@
-# Cutoff beyond 20 % under mismatch (fixed)
+# Cutoff beyond 20 % under mismatch
 
 ## 1. Symptom
 
@@ -11,3 +11,34 @@ The loop locks the replica's sense voltage to the tap, so any offset in the sens
 ## 3. Attempts
 
 The first design used 32 uA in each replica half and 1 uA in the string, for a 45 mV sense. The second raised them to 44 uA and 1.375 uA, for 62 mV, which keeps the excursion of each sense node near 31 mV, within a third of the per-device overdrive at code 0, slow_cold. The taps kept their resistance, because the ratio of the currents is unchanged. Eight seeds at fast_hot, code 7, then gave +4.1 % to +17.7 % against +2.3 % to +21.7 % before (ac bench, `scripts/spicerun.py --seed`, schematic). The row fc_mismatch in the project's configuration holds every sample to 20 %, and ten seeds at codes 0 and 7 at three corners then gave -17.49 % to +17.50 % (`signoff run signoff/boglpf.toml`, schematic), a spread of 2.3 % to 4.4 % at one sigma (`make review`), after the node capacitors were brought to their design values.
+
+## 4. Second symptom
+
+The ten-seed row passed only because seeds 1 to 10 happened to stay inside. Thirty seeds of the ac bench at codes 0 and 7 gave a cutoff sigma of 3.9 to 4.3 % at typ, 3.2 to 3.5 % at slow_cold and 4.8 to 5.3 % at fast_hot, and 4 of the 60 samples at fast_hot lay above +20 %, up to +24.5 % (schematic).
+
+## 5. Cause
+
+With 8 replica sub-units the trip mismatch of one inverter, about 4.4 mV at one sigma, left about 2.2 mV between the two sense nodes, and the amplifier added 0.9 mV. Against the 62 mV sense that is about 4 % of cutoff at one sigma. The current ratio that sets g x R came from a 4 um feed and 2 um sources of another mirror family, which added a tracking term of its own.
+
+## 6. Fix
+
+The replica now has 128 sub-units, each its own instance so that each draws its own mismatch, and the sense current was raised from 44 uA to 704 uA to keep the sense voltage. The string current went from 1.375 uA to 22 uA, keeping the ratio of 32, so the string was re-cut at W = 10 um from 53 kohm to 3.4 kohm. Every current in the ratio is a 5.5u/2u PMOS unit (see the note on the string supply). The amplifier's pair went from 80 um2 to 480 um2 per side (see the note on the error amplifier). Five cross-coupled sub-units cancel the gds of the shorted inverters, so the loop locks gm, and the product g x M x R_tap moved from the range 0.959 to 0.968 into 0.995 to 1.005. The taps were then set for 0.975 of the nominal cutoff at typ.
+
+The table gives 30 fixed seeds of the ac bench at codes 0 and 7 (`signoff sim` of benches/ac.cir with `--samples 30`, whole circuit, schematic, loop closed).
+
+| Corner    | Code | Nominal  | Mean     | Sigma  | Lowest   | Highest  | Mean - 3 sigma | Mean + 3 sigma |
+|-----------|------|----------|----------|--------|----------|----------|----------------|----------------|
+| typ       | 0    | -2.49 %  | -2.39 %  | 1.03 % | -4.60 %  | -0.66 %  | -5.48 %        | +0.70 %        |
+| typ       | 7    | -2.50 %  | -2.26 %  | 1.15 % | -4.92 %  | +0.02 %  | -5.71 %        | +1.18 %        |
+| slow_cold | 0    | -13.34 % | -13.26 % | 0.87 % | -15.13 % | -11.58 % | -15.88 %       | -10.64 %       |
+| slow_cold | 7    | -13.13 % | -12.90 % | 0.98 % | -15.16 % | -11.02 % | -15.85 %       | -9.94 %        |
+| fast_hot  | 0    | +9.94 %  | +10.01 % | 1.20 % | +7.44 %  | +12.19 % | +6.41 %        | +13.62 %       |
+| fast_hot  | 7    | +9.45 %  | +9.67 %  | 1.32 % | +6.66 %  | +12.36 % | +5.70 %        | +13.63 %       |
+
+The ripple under mismatch stays at or below 1.73 dB (slow_cold, code 7).
+
+## 7. Open
+
+Sample 6 at slow_cold, code 0, finds no operating point. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all fail, after about 8 minutes, so the row has 29 values there. Every other sample needs dynamic gmin stepping too. A nodeset of 1.0 V on the rail in a copy of that deck converged at once to a rail of 1.077 V, in line with the other samples, and a mirror load of the earlier size also converged. The operating point is therefore marginal, not absent, and the deck needs a start that does not depend on the draw.
+
+The excursion of each sense node at code 0, slow_cold, is 41 mV, against a third of the 0.103 V overdrive of the NMOS (34 mV). The lock product there is 1.003, so the chord error that this excursion brings stays inside the product's spread.
