@@ -17,6 +17,10 @@ vsp   srcp cm dc 0 ac 0.5
 vsn   srcn cm dc 0 ac 0.5 180
 xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 
+* Start the operating point near the lock, because a few mismatch samples at
+* slow_cold find no operating point from a rail at zero.
+.nodeset v(xdut.xcore.vrail)=1.0
+
 .control
 set num_threads=1
 op

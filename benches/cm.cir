@@ -20,6 +20,10 @@ vsp   srcp cm pwl(0 0 10n 0 10.1n 0.1)
 vsn   srcn cm pwl(0 0 10n 0 10.1n 0.1)
 xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 
+* Start the operating point near the lock, because a few mismatch samples at
+* slow_cold find no operating point from a rail at zero.
+.nodeset v(xdut.xcore.vrail)=1.0
+
 .option reltol=1e-4 method=gear
 .control
 set num_threads=1

@@ -21,6 +21,10 @@ vsp   srcp cm 0
 vsn   srcn cm 0
 xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm ret fwd gate gate
 + boglpf_core
+
+* Start the operating point near the lock, because a few mismatch samples at
+* slow_cold find no operating point from a rail at zero.
+.nodeset v(xdut.vrail)=1.0
 vinj  fwd ret dc 0 ac {inject_v}
 iinj  0   ret dc 0 ac {inject_i}
 cwref  fwd  0 50f   ; as in boglpf_top

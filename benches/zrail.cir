@@ -18,6 +18,10 @@ xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
 vsp   srcp cm 0
 vsn   srcn cm 0
 xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
+
+* Start the operating point near the lock, because a few mismatch samples at
+* slow_cold find no operating point from a rail at zero.
+.nodeset v(xdut.xcore.vrail)=1.0
 iz    0 xdut.xcore.vrail dc 0 ac 1
 
 .control
