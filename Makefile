@@ -64,7 +64,8 @@ mc: $(DEPS) ctrl layout
 # Design review runs, results recorded in the README
 # ----------------------------------------------------------------------------
 review: $(DEPS) ctrl layout
-	$(PY) -u scripts/review.py --jobs $(JOBS)
+	signoff run sweeps/review.toml -j $(JOBS); status=$$?; \
+	    cat build/signoff/review/spec/table.md; exit $$status
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -6,10 +6,14 @@ boglpf design review
 ==========
 
 The plan was reviewed before design work, from the specification and the plan
-alone, and a second review of the plan later added the cases SR1 and SR2. The
+alone, and a second review of the plan later added the cases SR1 and SR2.
+The first whole circuit was then run outside the locked corners and with
+more mismatch samples (LR1 to LR6), and the revised plan of a two-loop rail
+and a larger replica was reviewed again (RR1 to RR5). The
 table gives each finding with its failing case, its severity, the
 fix taken into the design and the test or run that covers it. The runs named
-here are ``make review`` (outside CI, results in the README) and the rows of
+here are ``make review`` (outside CI, results in the README), the rows of
+``signoff run signoff/crossings.toml`` (in CI) and the rows of
 ``signoff run signoff/boglpf.toml`` (in CI).
 
 .. list-table::
@@ -152,3 +156,92 @@ here are ``make review`` (outside CI, results in the README) and the rows of
        1.266 V after the step from code 7, both at slow_cold.
      - Project rows rail_peak_code1, rail_settle_code1, step_peak_code1 and
        step_settle_code1 at three corners.
+   * - LR1
+     - At ss with bcs passives, 85 C, 2.97 V, a step of CODE from 7 to 0 threw
+       VRAIL from 1.219 V to 1.406 V within about 10 ns, because the
+       pass device was a current source at those speeds.
+     - critical
+     - A fast local loop around the hv PMOS pass device, with a common-gate hv
+       NMOS sense device on the rail folding the error onto the pass
+       gate, and about 1.5 nF of lv MOS decoupling. The amplifier's
+       output is the local loop's reference.
+     - Crossings rows rail_peak_crossing, rail_settle_crossing,
+       step_peak_crossing and step_settle_crossing at that corner. Rows
+       rail_z_low and rail_z_high at codes 0 and 7 at three corners.
+   * - LR2
+     - The output common mode followed the rail's 15 to 35 mV droop after a 100
+       mV input common-mode step and settled in 147 to 434 ns against 20
+       ns.
+     - critical
+     - As LR1. This is the third recorded attempt on cm_settle.
+     - Row cm_settle at codes 0 and 7 at three corners, and the rail impedance
+       rows.
+   * - LR3
+     - Thirty seeds gave a cutoff sigma of 3.2 to 5.3 %, and 4 of 60 samples at
+       fast_hot lay above +20 %, while the ten-seed row passed.
+     - critical
+     - 128 replica sub-units with the sense current scaled to 704 uA, five
+       cross-coupled sub-units cancelling gds, and an amplifier pair of
+       480 um2 per side.
+     - Project rows fc_mismatch (30 samples, every sample) and
+       fc_mismatch_3sigma (mean plus or minus 3 sigma) at codes 0 and 7
+       at three corners. make mc adds ss with wcs passives at 85 C.
+   * - LR4
+     - The string feed and the sense sources had different lengths, so their
+       current ratio moved with process, temperature and drain voltage.
+     - minor
+     - Every current of the ratio comes from one hv PMOS unit (5.5u/2u): 128
+       units for each sense source and 4 for the string.
+     - Rows fc_error at three corners and the crossings rows, and the mismatch
+       rows of LR3.
+   * - LR5
+     - ff with wcs passives at 0 C, 3.63 V, code 0 gave -38.5 dBc, inside the
+       binding limit and outside the stretch.
+     - minor
+     - None needed for the binding row.
+     - Crossings row hd3_crossing.
+   * - LR6
+     - make review wrote its own corner header for the crossings beside the
+       sign-off command.
+     - minor
+     - The runner is gone. The crossings are signoff/crossings.toml, and make
+       review and make corners run configurations through signoff.
+     - signoff/crossings.toml in CI.
+   * - RR1
+     - A plain flipped voltage follower cannot drive a pass gate near 2.0 to
+       2.7 V from a sense device on a rail near 1 V.
+     - critical
+     - The sense device is a common-gate hv NMOS with its source on the rail
+       and its drain on the pass gate, loaded by 9.2 kohm and a 0.2 mA
+       source from VDD.
+     - Rows local_loop_pm, rail_z_low and rail_z_high at codes 0 and 7 at three
+       corners.
+   * - RR2
+     - Behind the local loop, the amplifier's old park level at VDD would ask
+       for the highest rail on enable.
+     - critical
+     - With ENH low the reference is held at VSS by both the amplifier and the
+       driver, the pass gate is pulled to VDD and the rail discharged.
+       The reference then rises at the amplifier's slew rate, about 13.5
+       V/us, faster than the few V/us planned, which is listed.
+     - Rows rail_peak and rail_settle at three corners and the crossings, row
+       clamp_first_rise, and make review's start-up faults.
+   * - RR3
+     - Thirty-two replica sub-units leave about 1.4 mV of offset, 2.1 % of
+       cutoff at the crossing with the lowest cutoff.
+     - major
+     - 128 sub-units and six times the amplifier's first pair area.
+     - Rows fc_mismatch and fc_mismatch_3sigma. make mc at the crossing.
+   * - RR4
+     - A larger amplifier pair behind a 45 to 53 kohm string puts the tap's
+       pole into the loop.
+     - major
+     - The string current is scaled with the sense current to 22 uA and the
+       string re-cut at W = 10 um, about 2.8 to 3.4 kohm.
+     - Row loop_pm at all eight codes and three corners.
+   * - RR5
+     - A flat 20 ohm rail gives the whole common-mode band to the rail.
+     - major
+     - At most 5 ohm to 20 MHz and 20 ohm to 200 MHz are project rows. The low
+       band is missed and listed.
+     - Rows rail_z_low, rail_z_high and cm_settle.

@@ -33,6 +33,8 @@ let err = v(so) - v(tap)
 meas dc err_at_zero_v find err at=0
 meas dc lock_rail_v when err=0 cross=1
 meas dc last_crossing_v when err=0 cross=last
+let extra_crossing_v = last_crossing_v - lock_rail_v
+print extra_crossing_v
 let rail = lock_rail_v
 alter vr dc = $&rail
 op
