@@ -73,12 +73,21 @@ review: $(DEPS) ctrl layout
 test: $(DEPS) ctrl
 	$(PY) -m pytest -q tests
 
+# The configurations run side by side, so that the short ones fill the cores
+# that the long one leaves idle near its end. Each log is printed whole once
+# all have ended, and any failure fails the target.
 signoff: $(DEPS) ctrl layout
-	@for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	@echo "signoff/pending:"; cat signoff/pending
+	@mkdir -p build/signoff-logs; pids=(); \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/signoff-logs/$$name.log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 check: test signoff
 

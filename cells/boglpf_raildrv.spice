@@ -24,6 +24,10 @@ xpbr   pb    VSS   VSS   rppd w=1u l=440u                        ; 20 uA at 3.3 
 xpbd   pb    pb    VDD   VDD  sg13_hv_pmos w=2u   l=0.45u        ; bias diode
 xpcs   DRIVE pb    VDD   VDD  sg13_hv_pmos w=20u  l=0.45u ng=4   ; 10:1, 0.2 mA
 
+* A fixed bleed keeps the pass device's current, and so its gm, up at code 0,
+* where the ladder draws least. It costs about 6.6 mW from VDD.
+xbl    VRAIL VSS   VSS   rppd w=4u l=8u                          ; 0.5 kohm, 2 mA at a 1 V rail
+
 * ----------------------------------------------------------------------------
 * Decoupling
 * ----------------------------------------------------------------------------
@@ -36,7 +40,7 @@ xcd6   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
 xcd7   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
 xcd8   VRAIL VSS   cap_cmim w=65u l=65u    ; as xcd1
 
-xmd1   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; 124 pF each in inversion, 1.5 nF in all
+xmd1   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; 124 pF each in inversion, 3.0 nF in all
 xmd2   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
 xmd3   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
 xmd4   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
@@ -48,6 +52,18 @@ xmd9   VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
 xmd10  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
 xmd11  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
 xmd12  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd13  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd14  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd15  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd16  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd17  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd18  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd19  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd20  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd21  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd22  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd23  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
+xmd24  VSS   VRAIL VSS   VSS  sg13_lv_nmos w=1000u l=10u ng=100 ; as xmd1
 
 * ----------------------------------------------------------------------------
 * Reference detect pull-up

@@ -106,8 +106,9 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - The crossings are stated in the budget. The rppd temperature
        coefficient is not cancelled. The device capacitance, about a third
        of each node, tracks the MOS corner and takes up part of the spread.
-     - ``make review``: the ac bench at both crossings, codes 0 and 7. The
-       other crossing corners are listed in signoff/pending.
+     - Row fc_error_crossing of signoff/crossings.toml, codes 0 and 7 at
+       both crossings, in CI. ``make corners`` runs the ac bench over every
+       combination of corners.
    * - DR10
      - Device capacitance may be 30 to 60 % of C2_side, not the 10 % the
        budget assumed, and it moves with corner and rail.
@@ -122,13 +123,11 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - A 3 mV amplifier offset and 4.4 mV of replica trip mismatch against a
        50 mV sense give 6 to 14 % cutoff spread.
      - minor
-     - The amplifier's input pair is split into four instances per side,
-       but is held to 80 um2 per side to keep the tap pole out of the loop,
-       so its offset is about 2.4 mV at 3 sigma against a 62 mV sense.
-     - ``make review``: ten seeds of the ac bench at codes 0 and 7 at three
-       corners, cutoff spread recorded in the README and listed as open.
-       Row ripple_mismatch runs ten seeds at codes 0 and 7. make mc is not
-       built yet.
+     - The replica has 128 sub-units and the amplifier's pair 480 um2 per
+       side (RR rows below).
+     - Rows fc_mismatch and fc_mismatch_3sigma (30 samples, codes 0 and 7,
+       three corners) and ripple_mismatch. ``make mc`` adds ss with wcs
+       passives at 85 C, with its table in the README.
    * - DR12
      - The CPU budget left out the job transients.
      - minor
@@ -145,8 +144,8 @@ here are ``make review`` (outside CI, results in the README), the rows of
        -19.3 % at slow_cold. The sense was raised to about 62 mV at typ,
        and the same seeds now stay within -17.5 % and +17.5 %. The
        crossings stay within -15.4 % and +12.7 %.
-     - Project row fc_mismatch (ten seeds, codes 0 and 7, three corners).
-       ``make review`` runs the crossings.
+     - Project row fc_mismatch, now 30 samples at codes 0 and 7 at three
+       corners, and row fc_error_crossing of signoff/crossings.toml.
    * - SR2
      - A second review found that code 1 locks the highest rail, and that a
        step from code 7 to code 1 sheds 6/11 of the load while the target
@@ -163,7 +162,7 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - critical
      - A fast local loop around the hv PMOS pass device, with a common-gate hv
        NMOS sense device on the rail folding the error onto the pass
-       gate, and about 1.5 nF of lv MOS decoupling. The amplifier's
+       gate, and about 3.0 nF of lv MOS decoupling and a bleed. The amplifier's
        output is the local loop's reference.
      - Crossings rows rail_peak_crossing, rail_settle_crossing,
        step_peak_crossing and step_settle_crossing at that corner. Rows
@@ -213,7 +212,8 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - critical
      - The sense device is a common-gate hv NMOS with its source on the rail
        and its drain on the pass gate, loaded by 9.2 kohm and a 0.2 mA
-       source from VDD.
+       source from VDD. 3 nF of lv MOS decoupling holds the local crossover
+       at 10 to 17 MHz with the replica's load on the rail.
      - Rows local_loop_pm, rail_z_low and rail_z_high at codes 0 and 7 at three
        corners.
    * - RR2
@@ -242,6 +242,8 @@ here are ``make review`` (outside CI, results in the README), the rows of
    * - RR5
      - A flat 20 ohm rail gives the whole common-mode band to the rail.
      - major
-     - At most 5 ohm to 20 MHz and 20 ohm to 200 MHz are project rows. The low
-       band is missed and listed.
+     - At most 5 ohm to 20 MHz and 20 ohm to 200 MHz are project rows. The
+       low band is met after the decoupling was doubled to 3 nF and a 2 mA
+       bleed was put on the rail, which keeps the pass device's gm up at
+       code 0.
      - Rows rail_z_low, rail_z_high and cm_settle.

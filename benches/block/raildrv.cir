@@ -154,11 +154,46 @@ let idet_pullup_ua = @n.xq.xdw6.nsg13_hv_pmos[ids]*1e6
 print enh_abs_op_v gate_park_v ref_park_v park_pass_ua idd_quiet_ua
 print idet_pullup_ua idet_low_v idet_high_v
 
-* clamp level from 0.3 to 10 mA of load
-dc ilcl 0.3m 10m 0.1m
-let clamp_level_max_v = vecmax(v(rail_cl))
-let clamp_level_min_v = vecmin(v(rail_cl))
+* clamp level from 0.3 to 10 mA of load, on top of the cell's own bleed.
+* One operating point for each load: a dc sweep of ilcl finds no first point
+* at slow_cold with the bleed in the cell (trouble at node iref).
+alter ilcl dc = 0.3m
+op
+let level = v(rail_cl)
+set level0 = "$&level"
+alter ilcl dc = 0.5m
+op
+let level = v(rail_cl)
+set level1 = "$&level"
+alter ilcl dc = 1m
+op
+let level = v(rail_cl)
+set level2 = "$&level"
+alter ilcl dc = 2m
+op
+let level = v(rail_cl)
+set level3 = "$&level"
+alter ilcl dc = 3m
+op
+let level = v(rail_cl)
+set level4 = "$&level"
+alter ilcl dc = 5m
+op
+let level = v(rail_cl)
+set level5 = "$&level"
+alter ilcl dc = 7m
+op
+let level = v(rail_cl)
+set level6 = "$&level"
+alter ilcl dc = 10m
+op
+let level = v(rail_cl)
+set level7 = "$&level"
+compose clamp_levels values $level0 $level1 $level2 $level3 $level4 $level5 $level6 $level7
+let clamp_level_max_v = vecmax(clamp_levels)
+let clamp_level_min_v = vecmin(clamp_levels)
 print clamp_level_max_v clamp_level_min_v
+alter ilcl dc = 1m
 
 * transient
 tran 1n 12u 0 2n

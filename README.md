@@ -12,7 +12,7 @@ The tuning loop sits above the signal path.
  IREF 20 uA   +-----------------+ sense +------------+ REF  +------------------+
  ------------>| replica, 128    |------>| error amp  |----->| rail driver      |---+ VRAIL
               | sub-units,      | tap   | hv Miller  |      | local loop, EN,  |   |
-              | unit mirrors    |------>+------------+      | clamp, 1.5 nF    |   |
+              | unit mirrors    |------>+------------+      | clamp, 3 nF,     |   |
               +-----------------+             ^             +------------------+   |
                  |   ^ VRAIL                  |                      ^             |
                  |   +------------------------|----------------------+-------------+
@@ -34,13 +34,13 @@ The cells are listed in the table below. Each is one SPICE subcircuit under cell
 | boglpf_replica | 128 replica sub-units, five gds-cancelling sub-units, the common-mode reference, and the IREF mirrors built from one hv PMOS unit |
 | boglpf_tapsel | 22 uA rppd string (W = 10 um) with one tap for each code, eight tap gates and a matched sense gate |
 | boglpf_erramp | two-stage Miller error amplifier in sg13_hv, 480 um2 per side in its input pair, output parked at VSS while disabled |
-| boglpf_raildrv | hv PMOS pass device in a local loop with a common-gate hv NMOS sense device, enable gated by IREF, rail discharge, series clamp, 51 pF of cmim and about 1.5 nF of lv MOS decoupling |
+| boglpf_raildrv | hv PMOS pass device in a local loop with a common-gate hv NMOS sense device, enable gated by IREF, rail discharge, series clamp, 51 pF of cmim, about 3.0 nF of lv MOS decoupling and a 2 mA rppd bleed |
 | boglpf_ctrl | CODE decoder and bank select, synthesised by Yosys and converted to SPICE by scripts/netlist_to_spice.py |
 | boglpf_core, boglpf_top | the blocks connected, with estimated wire loads outside the drawn core |
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/boglpf.toml -j 8` with the drawn ladder core extracted and every other block as its schematic (transistors, the control logic as kit cells), at the corners typ, slow_cold and fast_hot. Each figure is the worst over the corners, codes and samples that its row names.
+The figures below come from `signoff run signoff/boglpf.toml -j 8`, run in place on the final design, with the drawn ladder core extracted and every other block as its schematic (transistors, the control logic as kit cells), at the corners typ, slow_cold and fast_hot. Each figure is the worst over the corners, codes and samples that its row names.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -48,39 +48,71 @@ The figures below come from `signoff run signoff/boglpf.toml -j 8` with the draw
 | ripple | at most 2 dB | 1.50 dB | slow_cold, code 7 | extracted core |
 | ripple_mismatch | at most 2 dB | 1.57 dB | slow_cold, code 7, sample 4 | extracted core |
 | rejection | at least 18 dB | 22.68 dB | fast_hot, code 5 | extracted core |
-| hd3 | at most -35 dBc | -42.26 dBc | fast_hot, code 0 | extracted core |
-| power | at most 40 mW | 19.91 mW | typ, code 7 | extracted core |
-| loop_pm | at least 50 deg | 53.4 deg | slow_cold, code 0 | extracted core |
+| hd3 | at most -35 dBc | -42.29 dBc | fast_hot, code 0 | extracted core |
+| power | at most 40 mW | 26.35 mW | typ, code 7 | extracted core |
+| loop_pm | at least 50 deg | 51.3 deg | slow_cold, code 0 | extracted core |
 | rail_settle | at most 2 us | 0.55 us | fast_hot, code 7 | extracted core |
-| rail_peak | at most 1.3 V | 1.176 V | slow_cold, code 7 | extracted core |
+| rail_peak | at most 1.3 V | 1.195 V | slow_cold, code 7 | extracted core |
 | rail_level | at most 1.3 V | 1.123 V | slow_cold, code 1 | extracted core |
 | job_gain_typ | within 1 dB | -0.37 dB | typ, code 5 | extracted core |
 | job_gain | within 3 dB | -0.50 dB | fast_hot, code 5 | extracted core |
-| job_discrimination | at least 18 dB | 23.54 dB | fast_hot, code 5 | extracted core |
-| cm_settle | at most 20 ns | 3.5 ns | slow_cold, code 0 | extracted core |
+| job_discrimination | at least 18 dB | 23.55 dB | fast_hot, code 5 | extracted core |
+| cm_settle | at most 20 ns | 3.6 ns | slow_cold, code 0 | extracted core |
 | fc_error_tight (stretch) | within 10 % | -13.13 %, missed | slow_cold, code 1 | extracted core |
-| hd3_low (stretch) | at most -40 dBc | -42.26 dBc | fast_hot, code 0 | extracted core |
+| hd3_low (stretch) | at most -40 dBc | -42.29 dBc | fast_hot, code 0 | extracted core |
 
 The project's own rows are held to the same kind of limits in the same run.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| rail_peak_code1 | at most 1.3 V | 1.181 V | slow_cold, code 1 | extracted core |
-| rail_settle_code1 | at most 2 us | 0.55 us | fast_hot, code 1 | extracted core |
-| step_peak_code1 (code 7 to 1) | at most 1.3 V | 1.176 V | slow_cold | extracted core |
+| rail_peak_code1 | at most 1.3 V | 1.198 V | slow_cold, code 1 | extracted core |
+| rail_settle_code1 | at most 2 us | 0.56 us | fast_hot, code 1 | extracted core |
+| step_peak_code1 (code 7 to 1) | at most 1.3 V | 1.195 V | slow_cold | extracted core |
 | step_settle_code1 (code 7 to 1) | at most 2 us | 0 us (never leaves the band) | every corner | extracted core |
 | fc_mismatch (30 samples) | within 20 % | -15.56 % (range -15.56 to +8.83 %) | slow_cold, code 0, sample 10 | extracted core |
 | fc_mismatch_3sigma | within 20 % | -16.34 % (range -16.34 to +11.18 %) | slow_cold, code 0 | extracted core |
-| rail_z_low, 1 kHz to 20 MHz | at most 5 ohm | 6.44 ohm, unmet (best 4.42 ohm) | slow_cold, code 0 | extracted core |
-| rail_z_high, 20 to 200 MHz | at most 20 ohm | 6.41 ohm | typ, code 0 | extracted core |
-| local_loop_pm | at least 50 deg | 47.2 deg, unmet (best 56.5 deg) | typ, code 7 | extracted core |
-| clamp_first_rise (driver block bench) | at most 1.4 V | 1.363 V | slow_cold | schematic |
+| rail_z_low, 1 kHz to 20 MHz | at most 5 ohm | 4.85 ohm | slow_cold, code 0 | extracted core |
+| rail_z_high, 20 to 200 MHz | at most 20 ohm | 3.58 ohm | typ, code 0 | extracted core |
+| local_loop_pm | at least 50 deg | 55.5 deg | typ, code 7 | extracted core |
+| clamp_first_rise (driver block bench) | at most 1.4 V | 1.347 V | slow_cold | schematic, `signoff sim signoff/boglpf.toml raildrv --corner typ,slow_cold,fast_hot` |
+
+The in-place run above did not measure clamp_first_rise, because the block bench's dc sweep found no operating point at slow_cold once the driver carried its bleed. The bench now steps the load through eight operating points, and its figure comes from the `signoff sim` run named in the table.
 
 The planted fault tests/faults/miller_tenth.patch, a tenth of the amplifier's Miller capacitance, is caught by loop_pm in the same run.
 
-`signoff run signoff/crossings.toml` holds the cases that bind at the crossings of the specification's ranges to the locked limits. In the same session it passed every row: the cutoff at codes 0 and 7 at ss with wcs passives at 85 C and at ff with bcs passives at 0 C, hd3 at code 0 at ff with wcs passives at 0 C, and the start-up and step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V, which had peaked at 1.406 V with the first rail driver.
+`signoff run signoff/crossings.toml -j 5` holds the cases that bind at the crossings of the specification's ranges to the locked limits, and passed every row on the final design.
 
-The rows model_fc, model_gain, logic_bench and the five flow rows have no bench yet. They, rail_z_low, local_loop_pm and the parts not built or not run yet are listed with their reasons in signoff/pending, which CI prints. `make corners`, `make mc` and `make review` are built but were not run on the final design, so their figures are not recorded here.
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| fc_error_crossing | within 20 % | -15.35 % | ss_wcs_hot, code 0 | extracted core |
+| ripple_crossing | at most 2 dB | 1.28 dB | ss_wcs_hot, code 7 | extracted core |
+| rejection_crossing | at least 18 dB | 22.26 dB | ff_bcs_cold, code 7 | extracted core |
+| hd3_crossing | at most -35 dBc | -42.27 dBc | ff_wcs_cold, code 0 | extracted core |
+| rail_peak_crossing (start-up at code 7, step to 0) | at most 1.3 V | 1.219 V | ss_bcs_hot, code 7 | extracted core |
+| rail_settle_crossing | at most 2 us | 1.65 us | ss_bcs_hot, code 7 | extracted core |
+| step_peak_crossing (code 7 to 0) | at most 1.3 V | 1.219 V | ss_bcs_hot | extracted core |
+| step_settle_crossing (code 7 to 0) | at most 2 us | 0.27 us | ss_bcs_hot | extracted core |
+
+The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peaked at 1.406 V with the first rail driver.
+
+`make review` (`signoff run sweeps/review.toml`, schematic replica, tap and driver, extracted ladder where the bench holds the whole circuit) ran on the final design. Thirteen of its fifteen rows are met; the two misses are listed in signoff/pending as replica_lock_product and rail_window.
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| sense_sign (DR2) | at least 0 V | 0.284 V | fast_hot, code 0 |
+| single_crossing (DR2) | at most 1 mV | 0 V | every corner |
+| lock_product (DR2, DR3) | 0.995 to 1.005 | 1.0052, missed (range 0.9950 to 1.0052) | slow_cold, code 7 |
+| overdrive_n (DR4) | at least 0.10 V | 0.0997 V, missed | ff_wcs_cold, code 0 |
+| overdrive_p (DR4) | at least 0.10 V | 0.118 V | ff_wcs_cold, code 0 |
+| lock_rail (DR4) | at most 1.25 V | 1.191 V | ss_bcs_hot, code 1 |
+| tap_margin (DR7) | at least 0 V | 0.503 V | slow_cold, rail 1.075 V |
+| node1_ratio, node2_ratio, node3_ratio (DR1, DR10) | 0.9 to 1.1 | 0.937, 0.928, 0.935 | typ, rail 1.04 V |
+| fault_rail_peak (DR8) | at most 1.3 V | 1.102 V | fast_hot, code 7, IREF 1 us late |
+| fault_sa_peak, fault_sb_peak, fault_tap_peak, fault_vcm_peak (DR8) | at most 1.5 V | 0.533, 0.477, 0.556, 0.505 V | fast_hot, code 7, IREF 1 us late |
+
+`make corners` and `make mc` had not ended on this design when this text was written, so their figures are not recorded here yet.
+
+The rows model_fc, model_gain, logic_bench and the five flow rows have no bench yet. They and the parts not built yet are listed with their reasons in signoff/pending, which CI prints.
 
 ## 3 Layout
 

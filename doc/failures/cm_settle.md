@@ -32,3 +32,7 @@ The third attempt holds the rail with a fast local loop around the pass device, 
 | fast_hot | 2.5 ns | 1.2 ns |
 
 Five of the six cases meet the 20 ns limit. Slow_cold at code 7 misses by 8 ns. There the rail's impedance below 20 MHz is 7.5 ohm, against the 5 ohm that the rail impedance row asks for.
+
+## 5. With the replica and the extracted core
+
+With the 128-unit replica on the rail, the extracted ladder, 3 nF of decoupling and the rail's 2 mA bleed, the row is met at every corner and code: 3.6 ns at worst, at slow_cold and code 0 (`signoff run signoff/boglpf.toml -j 8`, extracted core). The replica's load raised the pass device's current and the local loop's gm, which took slow_cold at code 7 inside the limit. The rail's impedance below 20 MHz is 4.85 ohm at worst in the same run.

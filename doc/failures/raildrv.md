@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The rail is held by a fast local loop around the hv PMOS pass device (300u/0.45u). A common-gate hv NMOS (160u/0.9u) has its source on the rail and its gate on REF, the error amplifier's output. Its drain current is folded up onto DRIVE, which is joined to the pass gate outside the core, and is loaded there by 9.2 kohm of rppd in parallel with a 0.2 mA PMOS current source. The sense current, 0.3 to 0.8 mA, leaves into the rail. A rise of REF asks for more rail, so the amplifier's inputs were swapped in boglpf_core. The rail is decoupled by 51 pF of cap_cmim and about 1.5 nF of sg13_lv NMOS capacitors.
+The rail is held by a fast local loop around the hv PMOS pass device (300u/0.45u). A common-gate hv NMOS (160u/0.9u) has its source on the rail and its gate on REF, the error amplifier's output. Its drain current is folded up onto DRIVE, which is joined to the pass gate outside the core, and is loaded there by 9.2 kohm of rppd in parallel with a 0.2 mA PMOS current source. The sense current, 0.3 to 0.8 mA, leaves into the rail. A rise of REF asks for more rail, so the amplifier's inputs were swapped in boglpf_core. The rail is decoupled by 51 pF of cap_cmim and about 3.0 nF of sg13_lv NMOS capacitors, and a 0.5 kohm rppd bleed keeps about 2 mA in the pass device (section 6).
 
 The cell's ports are listed below.
 
@@ -81,6 +81,20 @@ The start-up faults at fast_hot, code 7 (benches/review/startup_faults.cir, `sig
 | IREF 1 us after EN | 1.169 V | 0.555 V | 0.519 V | 0.575 V | 0.537 V |
 | VDD ramped over 10 us, EN high | 1.045 V | 0.500 V | 0.456 V | 0.512 V | 0.478 V |
 
-## 6. Remaining failures
+## 6. After the replica joined the rail
 
-The rail impedance below 20 MHz of section 3 stays open, and with it cm_settle at slow_cold and code 7. At fast_hot the clamp level is 1.24 V at a 10 mA load, so it would act on a 1.25 V rail there, where the rail locks at 0.95 V or less.
+With the 128-unit replica on the rail and the extracted ladder, the whole-circuit run (`signoff run signoff/boglpf.toml -j 8`) gave a local margin of 47.2 deg at typ and code 7, and a low-band impedance of up to 6.44 ohm at slow_cold and code 0. The replica adds 2 to 5 mA of rail load, so the pass device's gm and the local crossover rose, to 23.6 MHz at typ and code 7, where the gate node's pole (9.2 kohm against the pass gate) takes about 45 deg.
+
+The impedance curve at slow_cold and code 0 rises with frequency from 10 kHz, as the tuning loop's gain falls, and reaches a plateau of about 1/gm of the local loop from 2 to 10 MHz. The peak sits on that plateau, so it is set by the local loop's low-frequency transconductance, gm(pass) x gm(sense) x R(DRIVE), and not by the decoupling.
+
+The steps below were each run by `signoff sim signoff/boglpf.toml localloop` and `... zrail` with `--corner typ,slow_cold,fast_hot --at code=0,7` (extracted ladder, other blocks schematic).
+
+| step | change | local margin, worst | low band, worst | high band, worst |
+|---|---|---|---|---|
+| 0 | as merged: 1.5 nF of lv decoupling | 47.2 deg (typ, code 7) | 6.44 ohm (slow_cold, code 0) | 6.41 ohm |
+| 1 | 3.0 nF of lv decoupling (24 devices) | 59.3 deg (typ, code 7) | 6.97 ohm (slow_cold, code 0) | 3.44 ohm |
+| 2 | and a 0.5 kohm rppd bleed from the rail to VSS | 55.5 deg (typ, code 7) | 4.85 ohm (slow_cold, code 0) | 3.58 ohm |
+
+Step 1 halves the crossover, to 9.8 to 15.1 MHz, and the margin rises, but the plateau is unchanged. Step 2 adds about 2 mA to the pass device at every code and corner. Its gm rises by about half at code 0, and the plateau falls below 5 ohm. The bleed costs about 6.6 mW from VDD, which the 40 mW power limit allows. Both rows are met at the three corners after step 2, the low band with 3 % margin at slow_cold and code 0.
+
+At fast_hot the clamp level is 1.24 V at a 10 mA load, so it would act on a 1.25 V rail there, where the rail locks at 0.95 V or less. This stays listed as clamp_margin.
