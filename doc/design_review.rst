@@ -172,9 +172,12 @@ here are ``make review`` (outside CI, results in the README), the rows of
        mV input common-mode step and settled in 147 to 434 ns against 20
        ns.
      - critical
-     - As LR1. This is the third recorded attempt on cm_settle.
-     - Row cm_settle at codes 0 and 7 at three corners, and the rail impedance
-       rows.
+     - As LR1. This is the third recorded attempt on cm_settle. The row is
+       met at the three corners (3.6 ns at worst) and at four crossings, but
+       misses at ss with bcs passives, 85 C, 2.97 V (269 ns), where the
+       sense device runs out of headroom; that case is listed as open.
+     - Row cm_settle at codes 0 and 7 at three corners, the rail impedance
+       rows, and crossings row cm_settle_crossing.
    * - LR3
      - Thirty seeds gave a cutoff sigma of 3.2 to 5.3 %, and 4 of 60 samples at
        fast_hot lay above +20 %, while the ten-seed row passed.

@@ -80,7 +80,7 @@ The in-place run above did not measure clamp_first_rise, because the block bench
 
 The planted fault tests/faults/miller_tenth.patch, a tenth of the amplifier's Miller capacitance, is caught by loop_pm in the same run.
 
-`signoff run signoff/crossings.toml -j 5` holds the cases that bind at the crossings of the specification's ranges to the locked limits, and passed every row on the final design.
+`signoff run signoff/crossings.toml -j 8` holds the cases that fail or bind at the crossings of the specification's ranges, and the cutoff at ff with wcs passives at 85 C, 3.63 V, to the locked limits. On the final design it meets every row but cm_settle_crossing, which is listed in signoff/pending, so the run ends SIGNOFF OPEN.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -92,6 +92,9 @@ The planted fault tests/faults/miller_tenth.patch, a tenth of the amplifier's Mi
 | rail_settle_crossing | at most 2 us | 1.65 us | ss_bcs_hot, code 7 | extracted core |
 | step_peak_crossing (code 7 to 0) | at most 1.3 V | 1.219 V | ss_bcs_hot | extracted core |
 | step_settle_crossing (code 7 to 0) | at most 2 us | 0.27 us | ss_bcs_hot | extracted core |
+| fc_error_ff_wcs_hot | within 20 % | -18.71 % | ff_wcs_hot (ff, wcs, 85 C, 3.63 V), code 0 | extracted core |
+| rail_peak_code1_crossing (start-up at code 1, step to 6) | at most 1.3 V | 1.263 V | ss_bcs_hot, code 1 | extracted core |
+| cm_settle_crossing | at most 20 ns | 269 ns, unmet | ss_bcs_hot, code 7 | extracted core |
 
 The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peaked at 1.406 V with the first rail driver.
 
@@ -110,7 +113,36 @@ The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peake
 | fault_rail_peak (DR8) | at most 1.3 V | 1.102 V | fast_hot, code 7, IREF 1 us late |
 | fault_sa_peak, fault_sb_peak, fault_tap_peak, fault_vcm_peak (DR8) | at most 1.5 V | 0.533, 0.477, 0.556, 0.505 V | fast_hot, code 7, IREF 1 us late |
 
-`make corners` and `make mc` had not ended on this design when this text was written, so their figures are not recorded here yet.
+`make corners` (`signoff run build/sweeps/corners.toml -j 3`, extracted core) ran the ac bench at codes 0 and 7 over all 36 combinations of MOS ss, tt and ff, passives wcs, typ and bcs, 0 and 85 C, and 2.97 and 3.63 V, and each block's shortest bench at the five crossings. It ended with one failure, cm_settle at ss with bcs passives at 85 C, 2.97 V.
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| fc_error | within 20 % | -18.71 % (range -18.71 to +13.43 %) | ff, wcs, 85 C, 3.63 V, code 0 |
+| ripple | at most 2 dB | 1.50 dB | ss, wcs, 0 C, 3.63 V, code 7 |
+| rejection | at least 18 dB | 21.27 dB | ss, bcs, 0 C, 2.97 V, code 0 |
+| rail_level | at most 1.3 V | 1.183 V | ss, bcs, 85 C, 2.97 V, code 7 |
+| rail_peak (start-up and step to the other end code) | at most 1.3 V | 1.263 V | ss, bcs, 85 C, 2.97 V, code 1 |
+| rail_settle | at most 2 us | 1.65 us | ss, bcs, 85 C, 2.97 V, code 7 |
+| hd3 | at most -35 dBc | -42.27 dBc | ff, wcs, 0 C, 3.63 V, code 0 |
+| loop_pm | at least 50 deg | 65.6 deg | ss, bcs, 85 C, 2.97 V, code 0 |
+| cm_settle | at most 20 ns | 269 ns, missed (1.3 to 1.6 ns at the other four crossings) | ss, bcs, 85 C, 2.97 V, code 7 |
+
+The miss has a cause found by reading the operating point: at ss with bcs passives, 85 C and 2.97 V the pass device needs 1.62 V of gate drive for 8.9 mA, so its gate, the sense device's drain, sits 0.15 V above the sense device's source. The sense device is then in triode, the local loop's gain collapses, and the rail's impedance peaks at 13.6 ohm at 1.2 MHz (`signoff sim signoff/crossings.toml zrail --corner ss_bcs_hot --at code=7`). The output common mode then carries a 2.7 mV tail that the tuning loop removes over about 1 us. The case is row cm_settle_crossing of signoff/crossings.toml and is listed in signoff/pending. The cutoff at ff with wcs passives at 85 C and the rail peak at code 1 at ss with bcs passives at 85 C bind, and are rows of signoff/crossings.toml too.
+
+`make mc` (`signoff run sweeps/mc.toml -j 3`, extracted core, 30 fixed seeds) passed all four of its rows. Its table, printed by scripts/mc_table.py, is below.
+
+| corner | code | cutoff error mean | sigma | worst | ripple mean | sigma | worst | rejection mean | sigma | worst |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0 | -3.82 % | 1.23 % | -6.48 % | 1.09 dB | 0.11 dB | 1.36 dB | 26.05 dB | 0.34 dB | 25.47 dB |
+| typ | 7 | -2.94 % | 1.27 % | -5.71 % | 1.30 dB | 0.08 dB | 1.49 dB | 25.91 dB | 0.35 dB | 25.42 dB |
+| slow_cold | 0 | -12.85 % | 1.17 % | -15.56 % | 1.31 dB | 0.16 dB | 1.66 dB | 29.09 dB | 0.34 dB | 28.51 dB |
+| slow_cold | 7 | -12.02 % | 1.13 % | -14.48 % | 1.52 dB | 0.10 dB | 1.75 dB | 28.90 dB | 0.33 dB | 28.41 dB |
+| fast_hot | 0 | +6.15 % | 1.31 % | +7.90 % | 0.93 dB | 0.03 dB | 1.03 dB | 22.74 dB | 0.35 dB | 22.18 dB |
+| fast_hot | 7 | +6.94 % | 1.41 % | +8.83 % | 1.06 dB | 0.02 dB | 1.10 dB | 22.70 dB | 0.38 dB | 22.14 dB |
+| ss, wcs, 85 C | 0 | -15.33 % | 0.96 % | -17.41 % | 1.08 dB | 0.10 dB | 1.31 dB | 29.65 dB | 0.30 dB | 29.14 dB |
+| ss, wcs, 85 C | 7 | -14.41 % | 0.98 % | -16.54 % | 1.28 dB | 0.07 dB | 1.44 dB | 29.45 dB | 0.31 dB | 29.02 dB |
+
+The cutoff sigma is 0.96 to 1.41 %, inside the 2 % that the mismatch budget asks for. At ff with wcs passives, 85 C, 3.63 V the nominal cutoff is -18.7 % at code 0, and no mismatch run was made there; with the sigma above, mean less 3 sigma would lie near -22.6 % (an estimate from -18.7 % less three times 1.3 %, not a run). This is listed in signoff/pending.
 
 The rows model_fc, model_gain, logic_bench and the five flow rows have no bench yet. They and the parts not built yet are listed with their reasons in signoff/pending, which CI prints.
 
@@ -145,4 +177,4 @@ make check           # build from source, run the pytest suite, then signoff run
 
 ## 6 CI time
 
-The three configurations took 1,722 s (boglpf), 260 s (crossings) and about 140 s (ladder) of wall time with `-j 8` on this machine's 8 cores, so `make check` takes about 36 minutes, above the 30 minutes aimed at. The 180 mismatch runs of the 30-sample rows take the largest share. The whole of `.ci/run` on a fresh clone was not run after the final merge.
+CI's last landing before this design change passed in 2,223 s (37 minutes). On the final design, `signoff run signoff/boglpf.toml -j 8` took 1,875 s for its rows and 174 s for its fault, about 34 minutes, above the 30 minutes aimed at. `make check` now runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The 180 mismatch runs of the 30-sample rows take the largest share; each ac run spends most of its time on the operating point, which it finds twice, once for the locked rail and once for the ac analysis. The sparse solver KLU was tried on one ac and one hd3 deck and gave 24 % longer and 8 % shorter runs, so it is not used. CI_TIME_PLACEHOLDER

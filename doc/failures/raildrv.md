@@ -98,3 +98,7 @@ The steps below were each run by `signoff sim signoff/boglpf.toml localloop` and
 Step 1 halves the crossover, to 9.8 to 15.1 MHz, and the margin rises, but the plateau is unchanged. Step 2 adds about 2 mA to the pass device at every code and corner. Its gm rises by about half at code 0, and the plateau falls below 5 ohm. The bleed costs about 6.6 mW from VDD, which the 40 mW power limit allows. Both rows are met at the three corners after step 2, the low band with 3 % margin at slow_cold and code 0.
 
 At fast_hot the clamp level is 1.24 V at a 10 mA load, so it would act on a 1.25 V rail there, where the rail locks at 0.95 V or less. This stays listed as clamp_margin.
+
+## 7. Headroom at ss with bcs passives, 85 C, 2.97 V
+
+At this crossing the pass gate sits at 1.35 V for 8.9 mA, 0.15 V above the sense device's source, so the sense device is in triode. The rail's impedance below 20 MHz peaks at 13.6 ohm at 1.2 MHz, code 7 (`signoff sim signoff/crossings.toml zrail --corner ss_bcs_hot --at code=7`, extracted ladder), against 4.85 ohm at worst at the three locked corners, and cm_settle misses there (the failure note on the output common mode, section 6). The reference, 2.37 V, also sits above the clamp's gate, 2.34 V, so the series clamp device is close to taking over. The pass device is sized for the locked corners. No fix was tried in this step.
