@@ -177,4 +177,4 @@ make check           # build from source, run the pytest suite, then signoff run
 
 ## 6 CI time
 
-CI's last landing before this design change passed in 2,223 s (37 minutes). On the final design, `signoff run signoff/boglpf.toml -j 8` took 1,875 s for its rows and 174 s for its fault, about 34 minutes, above the 30 minutes aimed at. `make check` now runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The 180 mismatch runs of the 30-sample rows take the largest share; each ac run spends most of its time on the operating point, which it finds twice, once for the locked rail and once for the ac analysis. The sparse solver KLU was tried on one ac and one hd3 deck and gave 24 % longer and 8 % shorter runs, so it is not used. CI_TIME_PLACEHOLDER
+CI's last landing before this design change passed in 2,223 s (37 minutes). On the final design, `signoff run signoff/boglpf.toml -j 8` took 1,875 s for its rows and 174 s for its fault, about 34 minutes, above the 30 minutes aimed at. `make check` now runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The 180 mismatch runs of the 30-sample rows take the largest share; each ac run spends most of its time on the operating point, which it finds twice, once for the locked rail and once for the ac analysis. The sparse solver KLU was tried on one ac and one hd3 deck and gave 24 % longer and 8 % shorter runs, so it is not used. The whole of `.ci/run` on a fresh clone of this design, with an empty HOME and nothing else running on the 8 cores, took 45 minutes 44 seconds (2,744 s; boglpf 2,508 s for its rows and 213 s for its fault, crossings 654 s and ladder 431 s, side by side) and ended with boglpf and crossings SIGNOFF OPEN and ladder SIGNOFF PASS. That is well above the 30 minutes aimed at. The run used 351 CPU-minutes, so it is bound by the simulations themselves, and the mismatch rows and the transients are where time would have to be cut.
