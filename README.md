@@ -76,7 +76,7 @@ The project's own rows are held to the same kind of limits in the same run.
 | local_loop_pm | at least 50 deg | 55.5 deg | typ, code 7 | extracted core |
 | clamp_first_rise (driver block bench) | at most 1.4 V | 1.347 V | slow_cold | schematic, `signoff sim signoff/boglpf.toml raildrv --corner typ,slow_cold,fast_hot` |
 
-The in-place run above did not measure clamp_first_rise, because the block bench's dc sweep found no operating point at slow_cold once the driver carried its bleed. The bench now steps the load through eight operating points. Its figure comes from the `signoff sim` run named in the table, and the fresh-clone `.ci/run` of section 6 gave the same 1.347 V, with every other figure in both tables unchanged.
+The in-place run above did not measure clamp_first_rise, because the block bench's dc sweep found no operating point at slow_cold once the driver carried its bleed. The bench now steps the load through eight operating points. Its figure comes from the `signoff sim` run named in the table, and the fresh-clone `.ci/run` of section 6 gave the same 1.347 V, with every other figure in both tables the same (the two runs' values.csv files compared in full).
 
 The planted fault tests/faults/miller_tenth.patch, a tenth of the amplifier's Miller capacitance, is caught by loop_pm in the same run.
 
