@@ -216,7 +216,7 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - The sense device is a common-gate hv NMOS with its source on the rail
        and its drain on the pass gate, loaded by 9.2 kohm and a 0.2 mA
        source from VDD. 3 nF of lv MOS decoupling holds the local crossover
-       at 10 to 17 MHz with the replica's load on the rail.
+       at 13 to 17 MHz with the replica's load on the rail.
      - Rows local_loop_pm, rail_z_low and rail_z_high at codes 0 and 7 at three
        corners.
    * - RR2

@@ -157,39 +157,14 @@ print idet_pullup_ua idet_low_v idet_high_v
 * clamp level from 0.3 to 10 mA of load, on top of the cell's own bleed.
 * One operating point for each load: a dc sweep of ilcl finds no first point
 * at slow_cold with the bleed in the cell (trouble at node iref).
-alter ilcl dc = 0.3m
-op
-let level = v(rail_cl)
-set level0 = "$&level"
-alter ilcl dc = 0.5m
-op
-let level = v(rail_cl)
-set level1 = "$&level"
-alter ilcl dc = 1m
-op
-let level = v(rail_cl)
-set level2 = "$&level"
-alter ilcl dc = 2m
-op
-let level = v(rail_cl)
-set level3 = "$&level"
-alter ilcl dc = 3m
-op
-let level = v(rail_cl)
-set level4 = "$&level"
-alter ilcl dc = 5m
-op
-let level = v(rail_cl)
-set level5 = "$&level"
-alter ilcl dc = 7m
-op
-let level = v(rail_cl)
-set level6 = "$&level"
-alter ilcl dc = 10m
-op
-let level = v(rail_cl)
-set level7 = "$&level"
-compose clamp_levels values $level0 $level1 $level2 $level3 $level4 $level5 $level6 $level7
+set clamp_levels = ( )
+foreach load 0.3m 0.5m 1m 2m 3m 5m 7m 10m
+  alter ilcl dc = $load
+  op
+  let level = v(rail_cl)
+  set clamp_levels = ( $clamp_levels "$&level" )
+end
+compose clamp_levels values $clamp_levels
 let clamp_level_max_v = vecmax(clamp_levels)
 let clamp_level_min_v = vecmin(clamp_levels)
 print clamp_level_max_v clamp_level_min_v

@@ -127,7 +127,7 @@ The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peake
 | loop_pm | at least 50 deg | 65.6 deg | ss, bcs, 85 C, 2.97 V, code 0 |
 | cm_settle | at most 20 ns | 269 ns, missed (1.3 to 1.6 ns at the other four crossings) | ss, bcs, 85 C, 2.97 V, code 7 |
 
-The miss has a cause found by reading the operating point: at ss with bcs passives, 85 C and 2.97 V the pass device needs 1.62 V of gate drive for 8.9 mA, so its gate, the sense device's drain, sits 0.15 V above the sense device's source. The sense device is then in triode, the local loop's gain collapses, and the rail's impedance peaks at 13.6 ohm at 1.2 MHz (`signoff sim signoff/crossings.toml zrail --corner ss_bcs_hot --at code=7`). The output common mode then carries a 2.7 mV tail that the tuning loop removes over about 1 us. The case is row cm_settle_crossing of signoff/crossings.toml and is listed in signoff/pending. The cutoff at ff with wcs passives at 85 C and the rail peak at code 1 at ss with bcs passives at 85 C bind, and are rows of signoff/crossings.toml too.
+The miss has a cause found by reading the operating point: at ss with bcs passives, 85 C and 2.97 V the pass device needs 1.62 V of gate drive for 8.9 mA, so its gate, the sense device's drain, sits 0.15 V above the sense device's source. The sense device is then in triode, the local loop's gain collapses, and the rail's impedance peaks at 13.6 ohm at 1.2 MHz (`signoff sim signoff/crossings.toml zrail --corner ss_bcs_hot --at code=7`). The output common mode then carries a 2.7 mV tail that decays over about 1 us, the time scale of the tuning loop. The case is row cm_settle_crossing of signoff/crossings.toml and is listed in signoff/pending. The cutoff at ff with wcs passives at 85 C and the rail peak at code 1 at ss with bcs passives at 85 C bind, and are rows of signoff/crossings.toml too.
 
 `make mc` (`signoff run sweeps/mc.toml -j 3`, extracted core, 30 fixed seeds) passed all four of its rows. Its table, printed by scripts/mc_table.py, is below.
 
@@ -177,4 +177,4 @@ make check           # build from source, run the pytest suite, then signoff run
 
 ## 6 CI time
 
-CI's last landing before this design change passed in 2,223 s (37 minutes). On the final design, `signoff run signoff/boglpf.toml -j 8` took 1,875 s for its rows and 174 s for its fault, about 34 minutes, above the 30 minutes aimed at. `make check` now runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The 180 mismatch runs of the 30-sample rows take the largest share; each ac run spends most of its time on the operating point, which it finds twice, once for the locked rail and once for the ac analysis. The sparse solver KLU was tried on one ac and one hd3 deck and gave 24 % longer and 8 % shorter runs, so it is not used. The whole of `.ci/run` on a fresh clone of this design, with an empty HOME and nothing else running on the 8 cores, took 45 minutes 44 seconds (2,744 s; boglpf 2,508 s for its rows and 213 s for its fault, crossings 654 s and ladder 431 s, side by side) and ended with boglpf and crossings SIGNOFF OPEN and ladder SIGNOFF PASS. That is well above the 30 minutes aimed at. The run used 351 CPU-minutes, so it is bound by the simulations themselves, and the mismatch rows and the transients are where time would have to be cut.
+CI's last landing before this design change passed in 2,223 s (37 minutes). On the final design, `signoff run signoff/boglpf.toml -j 8` took 1,875 s for its rows and 174 s for its fault, about 34 minutes, above the 30 minutes aimed at. `make check` now runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The 180 mismatch runs of the 30-sample rows take the largest share; each ac run spends most of its time on the operating point, which it finds twice, once for the locked rail and once for the ac analysis. The sparse solver KLU was tried on one ac and one hd3 deck and gave a 25 % longer ac run and an 8 % shorter hd3 run, so it is not used. The whole of `.ci/run` on a fresh clone of this design, with an empty HOME and nothing else running on the 8 cores, took 45 minutes 44 seconds (2,744 s; boglpf 2,508 s for its rows and 213 s for its fault, crossings 654 s and ladder 431 s, side by side) and ended with boglpf and crossings SIGNOFF OPEN and ladder SIGNOFF PASS. That is well above the 30 minutes aimed at. The run used 351 CPU-minutes, so it is bound by the simulations themselves, and the mismatch rows and the transients are where time would have to be cut.

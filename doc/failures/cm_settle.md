@@ -35,10 +35,10 @@ Five of the six cases meet the 20 ns limit. Slow_cold at code 7 misses by 8 ns. 
 
 ## 5. With the replica and the extracted core
 
-With the 128-unit replica on the rail, the extracted ladder, 3 nF of decoupling and the rail's 2 mA bleed, the row is met at every corner and code: 3.6 ns at worst, at slow_cold and code 0 (`signoff run signoff/boglpf.toml -j 8`, extracted core). The replica's load raised the pass device's current and the local loop's gm, which took slow_cold at code 7 inside the limit. The rail's impedance below 20 MHz is 4.85 ohm at worst in the same run.
+With the 128-unit replica on the rail, the extracted ladder, 3 nF of decoupling and the rail's 2 mA bleed, the row is met at every corner and code: 3.6 ns at worst, at slow_cold and code 0 (`signoff run signoff/boglpf.toml -j 8`, extracted core). Slow_cold at code 7, 28.1 ns in the third attempt, is now inside the limit. The replica's 2 to 5 mA of rail load is the likely reason, but that was not isolated by a run. The rail's impedance below 20 MHz is 4.85 ohm at worst in the same run.
 
 ## 6. At ss with bcs passives, 85 C, 2.97 V
 
-`make corners` (extracted core) missed the row at that crossing, code 7: 269 ns. The other four crossings give 1.3 to 1.6 ns. The output common mode returns within 15 ns and then carries a tail of up to 2.7 mV below its final value, which the tuning loop removes over about 1 us.
+`make corners` (extracted core) missed the row at that crossing, code 7: 269 ns. The other four crossings give 1.3 to 1.6 ns. The output common mode returns within 15 ns and then carries a tail of up to 2.7 mV below its final value, which decays over about 1 us, the time scale of the tuning loop.
 
 Cause, read from the operating point and `signoff sim signoff/crossings.toml zrail --corner ss_bcs_hot --at code=7`: the pass device needs 1.62 V of gate drive for 8.9 mA at this corner, so its gate sits 0.15 V above the sense device's source. The sense device is in triode, the local loop's gain collapses, and the rail's impedance peaks at 13.6 ohm at 1.2 MHz. No fix was tried in this step. A wider pass device would lower the gate drive but load the gate node, which sets the local loop's second pole. The case is row cm_settle_crossing of signoff/crossings.toml and is listed in signoff/pending.

@@ -95,7 +95,7 @@ The steps below were each run by `signoff sim signoff/boglpf.toml localloop` and
 | 1 | 3.0 nF of lv decoupling (24 devices) | 59.3 deg (typ, code 7) | 6.97 ohm (slow_cold, code 0) | 3.44 ohm |
 | 2 | and a 0.5 kohm rppd bleed from the rail to VSS | 55.5 deg (typ, code 7) | 4.85 ohm (slow_cold, code 0) | 3.58 ohm |
 
-Step 1 halves the crossover, to 9.8 to 15.1 MHz, and the margin rises, but the plateau is unchanged. Step 2 adds about 2 mA to the pass device at every code and corner. Its gm rises by about half at code 0, and the plateau falls below 5 ohm. The bleed costs about 6.6 mW from VDD, which the 40 mW power limit allows. Both rows are met at the three corners after step 2, the low band with 3 % margin at slow_cold and code 0.
+Step 1 halves the crossover, to 9.8 to 15.1 MHz, and the margin rises, but the plateau is unchanged. Step 2 adds about 2 mA to the pass device at every code and corner; at slow_cold and code 0 the current drawn from VDD rises from 3.3 to 5.1 mA, and the plateau falls below 5 ohm. The power row at typ and code 7 rose from 19.9 to 26.3 mW, which the 40 mW limit allows. Both rows are met at the three corners after step 2, the low band with 3 % margin at slow_cold and code 0.
 
 At fast_hot the clamp level is 1.24 V at a 10 mA load, so it would act on a 1.25 V rail there, where the rail locks at 0.95 V or less. This stays listed as clamp_margin.
 
