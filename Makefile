@@ -26,6 +26,7 @@ all: ctrl
 
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/logic.mk
 
 # ----------------------------------------------------------------------------
 # Python packages

@@ -1,0 +1,99 @@
+// ============================================================================
+// boglpf_ctrl_reset_tb.sv  unknown-start test of the control logic
+// ============================================================================
+
+`timescale 1ns/10ps
+
+module boglpf_ctrl_reset_tb;
+
+    localparam time SETTLE = 5ns;
+
+    logic [2:0] code;
+    logic       en;
+    wire  [7:0] sel;
+    wire  [7:0] sel_n;
+    wire  [2:0] bank;
+    wire  [2:0] bank_n;
+    wire        en_buf;
+
+    int checks;
+    int failures;
+
+    boglpf_ctrl dut (
+        .code   (code),
+        .en     (en),
+        .sel    (sel),
+        .sel_n  (sel_n),
+        .bank   (bank),
+        .bank_n (bank_n),
+        .en_buf (en_buf)
+    );
+
+    // ========================================================================
+    // Unknown outputs
+    // ========================================================================
+
+    function automatic int unknown_bits(input logic [22:0] outputs);
+        int count;
+        count = 0;
+        for (int bit_index = 0; bit_index < 23; bit_index++)
+            if ($isunknown(outputs[bit_index]))
+                count++;
+        return count;
+    endfunction
+
+    task automatic check_known(input string step);
+        int unknown;
+        unknown = unknown_bits({sel, sel_n, bank, bank_n, en_buf});
+        checks++;
+        if (unknown != 0) begin
+            failures += unknown;
+            $display("FAIL %s: %0d outputs unknown, sel %b, sel_n %b, bank %b, bank_n %b, en_buf %b",
+                     step, unknown, sel, sel_n, bank, bank_n, en_buf);
+        end
+    endtask
+
+    // ========================================================================
+    // Sequence
+    // ========================================================================
+
+    initial begin
+        checks   = 0;
+        failures = 0;
+
+        // power-up with every input unknown
+        code = 'x;
+        en   = 1'bx;
+        #SETTLE;
+        checks++;
+        if (!$isunknown(en_buf)) begin
+            failures++;
+            $display("FAIL start: en_buf is %b with en unknown", en_buf);
+        end
+
+        // enable low, code still unknown
+        en = 1'b0;
+        #SETTLE;
+        checks++;
+        if (en_buf !== 1'b0) begin
+            failures++;
+            $display("FAIL enable low: en_buf is %b", en_buf);
+        end
+
+        // each code with the enable low
+        for (int value = 0; value < 8; value++) begin
+            code = value[2:0];
+            #SETTLE;
+            check_known($sformatf("code %0d, enable low", value));
+        end
+
+        // enable high
+        en = 1'b1;
+        #SETTLE;
+        check_known("enable high");
+
+        $display("RESULT checks %0d failures %0d", checks, failures);
+        $finish;
+    end
+
+endmodule
