@@ -27,6 +27,8 @@ all: ctrl
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/logic.mk
+include mk/model.mk
+include mk/datasheet.mk
 
 # ----------------------------------------------------------------------------
 # Python packages
@@ -41,7 +43,7 @@ deps: $(DEPS)
 # ----------------------------------------------------------------------------
 # Benches at the typical corner
 # ----------------------------------------------------------------------------
-typ: $(DEPS) ctrl layout
+typ: $(DEPS) ctrl layout model
 	@if [ "$(CODE)" != all ] && ! [[ "$(CODE)" =~ ^[0-7]$$ ]]; then \
 	    echo "make typ: CODE must be 0 to 7 or left out for all eight, not '$(CODE)'" >&2; \
 	    exit 2; fi
@@ -52,19 +54,19 @@ typ: $(DEPS) ctrl layout
 # ----------------------------------------------------------------------------
 # Both print their tables even when a row fails, and then exit with signoff's
 # status, so that a failure is recorded and still seen.
-corners: $(DEPS) ctrl layout
+corners: $(DEPS) ctrl layout model
 	$(PYTHON_BASE) scripts/corners_toml.py -o build/sweeps/corners.toml
 	signoff run build/sweeps/corners.toml -j $(JOBS); status=$$?; \
 	    cat build/signoff/corners/spec/table.md; exit $$status
 
-mc: $(DEPS) ctrl layout
+mc: $(DEPS) ctrl layout model
 	signoff run sweeps/mc.toml -j $(JOBS); status=$$?; \
 	    $(PY) scripts/mc_table.py; exit $$status
 
 # ----------------------------------------------------------------------------
 # Design review runs, results recorded in the README
 # ----------------------------------------------------------------------------
-review: $(DEPS) ctrl layout
+review: $(DEPS) ctrl layout model
 	signoff run sweeps/review.toml -j $(JOBS); status=$$?; \
 	    cat build/signoff/review/spec/table.md; exit $$status
 
@@ -77,7 +79,7 @@ test: $(DEPS) ctrl
 # The configurations run side by side, so that the short ones fill the cores
 # that the long one leaves idle near its end. Each log is printed whole once
 # all have ended, and any failure fails the target.
-signoff: $(DEPS) ctrl layout
+signoff: $(DEPS) ctrl layout model
 	@mkdir -p build/signoff-logs; pids=(); \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -19,7 +19,7 @@ $(LADDER_GDS): $(LADDER_SCRIPT)
 
 # DRC, LVS and extraction of the core, its own row at every code and corner,
 # then the whole filter's ac and hd3 benches with the extracted core
-pex: $(DEPS) ctrl layout
+pex: $(DEPS) ctrl layout model
 	signoff run signoff/ladder.toml -j 2
 	signoff sim signoff/boglpf.toml ac hd3 -j 2 --samples 0
 
