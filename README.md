@@ -156,13 +156,15 @@ The ladder core is drawn by layout/boglpf_ladder.py from the kit's PCells, one t
 
 The project needs the sign-off command `signoff`, which is installed on the build machine and is not part of this repository. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending, `signoff run` ends with SIGNOFF OPEN, which is not a sign-off.
 
-The other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, KLayout with the kit's PCells, Magic and Netgen (used by signoff), Yosys with read_slang, and Python 3 with NumPy, SciPy and pytest, which the Makefile installs into build/venv.
+The other tools are ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, KLayout with the kit's PCells, Magic and Netgen (used by signoff), Yosys with read_slang, OpenVAF for the Verilog-A model, Icarus Verilog for the logic's testbenches, OpenROAD-flow-scripts under $FLOW_HOME with OpenROAD for the logic's place and route, and Python 3 with NumPy, SciPy, Matplotlib and pytest, which the Makefile installs into build/venv.
 
 ## 5 Commands
 
 The make targets are these.
 
 ```
+make deps            # the Python packages, into build/venv
+make ctrl            # synthesise the control logic and write its SPICE netlist (make all does the same)
 make typ [CODE=k]    # ac and hd3 benches at typ for all eight codes, or code k
 make corners         # every corner combination at codes 0 and 7, and each block's shortest bench at the crossings
 make mc              # 30 mismatch samples at codes 0 and 7 at four corners, with mean, sigma and worst
@@ -170,7 +172,16 @@ make review          # the design review runs, through sweeps/review.toml
 make layout          # draw the ladder core into build/layout
 make pex             # DRC, LVS and extraction of the core, then the ac and hd3 benches on it
 make layout-png      # the layout picture in doc/
+make model           # compile model/boglpf.va with OpenVAF into build/model
+make model-records   # cutoff against temperature and rail settling between codes, from the model
+make logic           # the control logic's self-checking testbench and reset test in Icarus
+make flow            # the stock OpenROAD flow of the control logic, with its slacks and violations
+make datasheet       # the runs, area and curves behind doc/datasheet.md
+make datasheet-runs  # its simulations alone (datasheet-area and datasheet-plots are its other steps)
+make test            # the pytest suite
+make signoff         # signoff run on each configuration in signoff/, side by side, then the pending list
 make check           # build from source, run the pytest suite, then signoff run on each configuration
+make clean           # remove build/
 ```
 
 `make typ` runs `signoff sim` and prints f-3dB, its error against the nominal cutoff, ripple, rejection at twice the cutoff, HD3 and the locked rail for each code, each tagged with the netlist it came from. A CODE outside 0 to 7 stops with an error. CI runs `.ci/run`, which installs what it needs and then runs `make check`.

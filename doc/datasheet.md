@@ -1,0 +1,283 @@
+# boglpf datasheet
+
+Third-order Chebyshev gm-C low-pass filter with an R-locked rail, 250 to 600 MHz, IHP SG13G2.
+
+## 1 Description
+
+boglpf is the anti-alias filter ahead of the ADC in a multi-lane optical-link receiver. It is a doubly terminated third-order Chebyshev ladder with 1 dB ripple, built from Nauta inverter transconductors and cap_cmim integrating capacitors. CODE[2:0] sets the cutoff to 250 + 50 x CODE MHz.
+
+The inverters of the ladder run from one rail, VRAIL. A master replica of 128 sub-units of the same inverters is compared with a length of rppd resistor selected by the code, and a two-stage error amplifier moves the rail until the replica's transconductance matches the tap. The cutoff therefore follows the product of the rppd resistor and the cap_cmim capacitors, and not the MOS process or temperature. An hv PMOS rail driver with its own fast local loop holds the rail against load steps, with the amplifier's output as its reference. The two upper code bits switch banks of 5, 7, 9 or 11 sub-units in every transconductor, so the rail stays in a narrow window over all eight codes. There is no trim, so every error in this datasheet is untrimmed.
+
+The block diagram shows the tuning loop above the signal path.
+
+```
+ IREF 20 uA   +-----------------+ sense +------------+ REF  +------------------+
+ ------------>| replica, 128    |------>| error amp  |----->| rail driver      |---+ VRAIL
+              | sub-units,      | tap   | hv Miller  |      | local loop, EN,  |   |
+              | unit mirrors    |------>+------------+      | clamp, 3 nF,     |   |
+              +-----------------+             ^             +------------------+   |
+                 |   ^ VRAIL                  |                      ^             |
+                 |   +------------------------|----------------------+-------------+
+                 | VCM        +---------------+--+       +--------------+          |
+                 v            | rppd string,     |<-SEL--| control logic|<-- CODE[2:0], EN
+                              | 8 tap gates      |       +------+-------+          |
+                              +------------------+              | BANK[2:0]        v
+ INP, INN --> [ input cell ] -> node 1 -> [ gyrator ] -> node 2 -> [ gyrator ] -> node 3 --> OUTP, OUTN
+ (100 ohm)      ring + R1                   ring                   ring + R2     (200 fF per side)
+```
+
+The blocks are listed below. Each is one SPICE subcircuit under cells/ with kit devices only, and the control logic is synthesised from rtl/boglpf_ctrl.sv.
+
+| cell | contents |
+|---|---|
+| boglpf_ladder | input cell, two gyrators and three rings of banked sub-units, floating cmim halves in anti-parallel; drawn by layout/boglpf_ladder.py |
+| boglpf_replica | 128 replica sub-units, five gds-cancelling sub-units, the common-mode reference and the IREF mirrors |
+| boglpf_tapsel | 22 uA rppd string with one tap for each code, eight tap gates and a matched sense gate |
+| boglpf_erramp | two-stage Miller error amplifier in sg13_hv |
+| boglpf_raildrv | hv PMOS pass device in a local loop, enable gated by IREF, rail discharge, series clamp, 51 pF of cmim, about 3.0 nF of lv MOS decoupling and a 2 mA rppd bleed |
+| boglpf_ctrl | CODE decoder and bank select in sg13g2 kit cells |
+
+## 2 Ports
+
+The top cell boglpf_top has these ports.
+
+| port | direction | level | description |
+|---|---|---|---|
+| VDD | supply | 3.3 V +-10 % | error amplifier, rail driver, replica sense and bias; the power figures count this supply |
+| DVDD | supply | 1.2 V +-10 % | control logic and tap gate drive |
+| VSS | ground | 0 V | ground and substrate |
+| IREF | input | about 0.9 V | 20 uA reference current into the pin |
+| EN | input | DVDD logic | high runs the loop, low parks the driver and discharges VRAIL |
+| CODE[2:0] | input | DVDD logic | cutoff code, static; a change re-locks the loop |
+| INP, INN | input | VCM +- 75 mV | signal, 300 mVppd differential full scale |
+| OUTP, OUTN | output | VCM +- 75 mV | to the ADC, which loads each side with 200 fF |
+| VCM | output | about VRAIL/2 | the filter's common-mode level, a reference for the driving stage, no DC load |
+
+## 3 Operating conditions
+
+Every figure in this datasheet is taken with the filter driven from a 100 ohm differential source whose common mode follows VCM, and loaded with 200 fF on each output. EN and CODE are driven through kit buffers (sg13g2_buf_1) with 100 ps edges, and IREF comes from a 20 uA source with 10 Mohm in parallel. The corners are these.
+
+| corner | MOS | rppd, cap_cmim | VDD | DVDD | temperature |
+|---|---|---|---|---|---|
+| typ | tt | typical | 3.3 V | 1.2 V | 27 C |
+| slow_cold | ss | wcs | 2.97 V | 1.08 V | 0 C |
+| fast_hot | ff | bcs | 3.63 V | 1.32 V | 85 C |
+
+The crossings of these ranges (ss with wcs passives at 85 C, ff with bcs passives at 0 C, fast_hot at 2.97 V, and the passives against the transistors) are run by signoff/crossings.toml and `make corners`, and are summarised in section 4.3.
+
+Every figure below says where it comes from. "Extracted core" means the drawn ladder core as its extracted netlist, with every other block as its schematic (transistors, and the control logic as kit cells). No figure in this datasheet comes from the model yet.
+
+## 4 Electrical characteristics
+
+### 4.1 Specification rows
+
+The locked rows of the specification are given below with the worst figure over the corners, codes and samples that each row names. They come from `signoff run signoff/boglpf.toml -j 8` on the final design.
+
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| fc_error | within 20 % | -13.13 % (range -13.13 to +6.89 %) | slow_cold, code 1 | extracted core |
+| ripple | at most 2 dB | 1.50 dB | slow_cold, code 7 | extracted core |
+| ripple_mismatch (10 samples) | at most 2 dB | 1.57 dB | slow_cold, code 7, sample 4 | extracted core |
+| rejection at 2 x fc | at least 18 dB | 22.68 dB | fast_hot, code 5 | extracted core |
+| hd3, 300 mVppd at fc/5 | at most -35 dBc | -42.29 dBc | fast_hot, code 0 | extracted core |
+| power, code 7 | at most 40 mW | 26.35 mW | typ, code 7 | extracted core |
+| loop_pm | at least 50 deg | 51.3 deg | slow_cold, code 0 | extracted core |
+| rail_settle | at most 2 us | 0.55 us | fast_hot, code 7 | extracted core |
+| rail_peak | at most 1.3 V | 1.195 V | slow_cold, code 7 | extracted core |
+| rail_level | at most 1.3 V | 1.123 V | slow_cold, code 1 | extracted core |
+| job_gain_typ | within 1 dB | -0.37 dB | typ, code 5 | extracted core |
+| job_gain | within 3 dB | -0.50 dB | fast_hot, code 5 | extracted core |
+| job_discrimination | at least 18 dB | 23.55 dB | fast_hot, code 5 | extracted core |
+| cm_settle | at most 20 ns | 3.6 ns | slow_cold, code 0 | extracted core |
+| fc_error_tight (stretch) | within 10 % | -13.13 %, missed | slow_cold, code 1 | extracted core |
+| hd3_low (stretch) | at most -40 dBc | -42.29 dBc | fast_hot, code 0 | extracted core |
+| model_fc | within 5 % | not run, the model is not built yet | | model |
+| model_gain | within 0.5 dB | not run, the model is not built yet | | model |
+| logic_bench | 0 failures | not run, the logic bench is not built yet | | |
+| flow_violations, flow setup and hold slack | 0 violations, slack at least 0 ns | not run, the flow script is not built yet | | |
+
+The stretch row fc_error_tight is out of reach without a trim, because the passive corners alone move the cutoff by -17 % and +22 %.
+
+### 4.2 Project rows
+
+The project holds its own rows, from the review of the plan, to the same kind of limits in the same run.
+
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| rail_peak_code1 | at most 1.3 V | 1.198 V | slow_cold, code 1 | extracted core |
+| rail_settle_code1 | at most 2 us | 0.56 us | fast_hot, code 1 | extracted core |
+| step_peak_code1 (code 7 to 1) | at most 1.3 V | 1.195 V | slow_cold | extracted core |
+| step_settle_code1 (code 7 to 1) | at most 2 us | 0 us, the rail never leaves the band | every corner | extracted core |
+| fc_mismatch (30 samples) | within 20 % | -15.56 % (range -15.56 to +8.83 %) | slow_cold, code 0, sample 10 | extracted core |
+| fc_mismatch_3sigma | within 20 % | -16.34 % (range -16.34 to +11.18 %) | slow_cold, code 0 | extracted core |
+| rail_z_low, 1 kHz to 20 MHz | at most 5 ohm | 4.85 ohm | slow_cold, code 0 | extracted core |
+| rail_z_high, 20 to 200 MHz | at most 20 ohm | 3.58 ohm | typ, code 0 | extracted core |
+| local_loop_pm | at least 50 deg | 55.5 deg | typ, code 7 | extracted core |
+| clamp_first_rise | at most 1.4 V | 1.347 V | slow_cold | schematic, driver block bench (`signoff sim signoff/boglpf.toml raildrv --corner typ,slow_cold,fast_hot`) |
+
+### 4.3 Crossings
+
+`signoff run signoff/crossings.toml -j 8` and `make corners` hold the crossings of the specification's ranges to the locked limits. Every row is met there except the common-mode settling at ss with bcs passives at 85 C and 2.97 V, which is listed as pending. The cases that bind are below.
+
+| figure | limit | worst figure | where | source |
+|---|---|---|---|---|
+| f-3dB error | within 20 % | -18.71 % | ff, wcs, 85 C, 3.63 V, code 0 | extracted core |
+| rail peak, start-up at code 1 and step to 6 | at most 1.3 V | 1.263 V | ss, bcs, 85 C, 2.97 V | extracted core |
+| rail settling | at most 2 us | 1.65 us | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
+| cm_settle_crossing | at most 20 ns | 269 ns, unmet | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
+
+At that crossing the pass device needs 1.62 V of gate drive, so the local loop's sense device enters triode, the rail impedance peaks at 13.6 ohm near 1.2 MHz and the output common mode carries a 2.7 mV tail that decays with the tuning loop.
+
+### 4.4 Response and power at each code
+
+The response at every code at typ on the extracted core is shown below (`datasheet_response.png`, from the response run of section 10).
+
+![response at all eight codes, typ](datasheet_response.png)
+
+The table gives the figures of each code at typ. The response columns and the rail come from the response run, and HD3 and power from the typ run, both of section 10, on the extracted core. Power is the mean drawn from VDD with the full-scale 300 mVppd tone at fc/5 applied.
+
+| code | nominal MHz | f-3dB MHz | error % | ripple dB | rejection dB | rail V | HD3 dBc | power mW |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 250 | 240.4 | -3.84 | 1.05 | 26.00 | 0.982 | -48.0 | 18.73 |
+| 1 | 300 | 288.1 | -3.96 | 1.08 | 26.08 | 1.037 | -49.6 | 21.91 |
+| 2 | 350 | 337.6 | -3.53 | 1.13 | 25.95 | 0.990 | -48.0 | 20.40 |
+| 3 | 400 | 385.3 | -3.67 | 1.15 | 26.02 | 1.030 | -49.3 | 23.03 |
+| 4 | 450 | 435.5 | -3.22 | 1.20 | 25.90 | 0.997 | -48.0 | 22.20 |
+| 5 | 500 | 483.9 | -3.21 | 1.22 | 25.93 | 1.030 | -49.1 | 24.59 |
+| 6 | 550 | 533.9 | -2.94 | 1.27 | 25.86 | 1.005 | -48.0 | 24.12 |
+| 7 | 600 | 582.1 | -2.98 | 1.29 | 25.89 | 1.032 | -48.9 | 26.35 |
+
+The power rises with the number of sub-units that the banks switch on, from 18.7 mW at code 0 to 26.3 mW at code 7, against the 40 mW of the power row. Within one bank setting the odd code draws more, because its rail is higher.
+
+The cutoff error at every code and the three corners is shown below (`datasheet_cutoff_error.png`, response run), with the limits of 20 %.
+
+![cutoff error against code and corner](datasheet_cutoff_error.png)
+
+The table gives the same figures.
+
+| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| typ | -3.84 | -3.96 | -3.53 | -3.67 | -3.22 | -3.21 | -2.94 | -2.98 |
+| slow_cold | -12.88 | -13.13 | -12.59 | -12.79 | -12.27 | -12.32 | -11.94 | -12.04 |
+| fast_hot | +6.12 | +6.17 | +6.44 | +6.38 | +6.69 | +6.75 | +6.89 | +6.89 |
+
+### 4.5 Noise
+
+Integrated output noise is an estimate from .noise at typ on the extracted core, with the tuning loop closed (benches/noise.cir, noise bench of the typ run in section 10). The output is the differential voltage OUTP - OUTN, and the spectrum is integrated from a millionth of the nominal cutoff to the nominal cutoff (250 Hz to 250 MHz at code 0, 600 Hz to 600 MHz at code 7). Noise above the cutoff is not counted. The dynamic range is the 300 mVppd full-scale sine (106 mV rms) over that noise. The figures include the thermal noise of the 100 ohm source.
+
+| figure | code 0 | code 7 |
+|---|---|---|
+| band | 250 Hz to 250 MHz | 600 Hz to 600 MHz |
+| output noise, uV rms | 227.1 | 216.5 |
+| dynamic range at 300 mVppd, dB | 53.4 | 53.8 |
+| lv MOS, uV | 226.2 | 214.2 |
+| of which channel thermal (idid), uV | 186.0 | 184.2 |
+| of which induced gate (igig), uV | 95.0 | 91.1 |
+| of which flicker, uV | 86.3 | 59.6 |
+| hv MOS, uV | 0.024 | 0.013 |
+| rppd, uV | 0.017 | 0.009 |
+| 100 ohm source, uV | 19.1 | 30.3 |
+| other bench elements, uV | 0.151 | 0.224 |
+| ladder core, uV | 226.2 | 214.2 |
+| replica, uV | 1.16 | 1.55 |
+| tap string, amplifier, driver, logic, uV | 0.008, 0.027, 0.007, 0.052 | 0.004, 0.014, 0.004, 0.084 |
+
+The terms of every device are taken from ngspice's own integrated totals of the same run and grouped by device type and by block. Their powers add up to the total within 1 %, which the bench's post script (boglpf_meas/noise.py) checks, together with its own integral of the spectrum against ngspice's total. The PSP MOS devices of the ladder make almost all the noise, through their channel thermal (idid), induced gate (igig) and flicker terms. Flicker noise is a large share at code 0 because the band starts at 250 Hz, so a band that starts higher gives less. The rppd resistors make noise too (the r3_cmc body thermal and end resistance terms), but they reach the output only through the rail, which the tuning loop and the rail driver hold, so their share is small. The hv devices of the amplifier and driver reach it the same way. In ngspice 45 the summary line of each device of the kit's compiled (OSDI) models does not match the sum of its named terms, so only the named terms are summed. The output noise density is shown below (`datasheet_noise.png`, typ run).
+
+![output noise density, codes 0 and 7](datasheet_noise.png)
+
+## 5 Tuning loop
+
+The replica loop sets the rail's DC level with its crossover near 1 to 2 MHz. Its loop gain is found by a voltage and a current injection at the rail driver's reference, with the loop closed for DC (loop bench). The rail driver's local loop holds the rail against the load steps of a code change or an input common-mode step.
+
+![tuning loop gain, codes 0 and 7, typ](datasheet_loop_gain.png)
+
+The loop gain above is from the loop bench of the typ run (`datasheet_loop_gain.png`). The start-up below (`datasheet_startup.png`, startup bench of the typ run) begins with EN at 0.2 us and the rail at zero, and the code steps to the other end code at 3 us. The common-mode step below (`datasheet_cm_step.png`, cm bench of the typ run) is a 100 mV step of the input common mode at 10 ns, with the 2 mV band of cm_settle.
+
+![rail start-up and code step, typ](datasheet_startup.png)
+
+![output common mode after a 100 mV input common-mode step, typ](datasheet_cm_step.png)
+
+The table gives the figures of those runs, at typ on the extracted core.
+
+| code | loop PM deg | crossover MHz | rail settle us | rail peak V | cm settle ns |
+|---|---|---|---|---|---|
+| 0 | 66.9 | 1.79 | 0.39 | 1.034 | 3.24 |
+| 7 | 71.2 | 1.38 | 0.45 | 1.071 | 1.48 |
+
+The worst figures over the corners are those of sections 4.1 and 4.2.
+
+## 6 Mismatch
+
+The cutoff's spread under device mismatch is set by the trip offset of the replica and the error amplifier's offset against the 56 to 68 mV sense. The replica's 128 sub-units and the amplifier's 480 um2 input pair were sized for a cutoff sigma of 2 % at most. The histogram below is from 30 fixed-seed samples of the ac bench at typ, codes 0 and 7 (`datasheet_mismatch.png`, mismatch run of section 10, extracted core).
+
+![cutoff error under mismatch, typ](datasheet_mismatch.png)
+
+The table gives its statistics.
+
+| code | samples | mean % | sigma % | least % | greatest % |
+|---|---|---|---|---|---|
+| 0 | 30 | -3.82 | 1.23 | -6.48 | -2.28 |
+| 7 | 30 | -2.94 | 1.27 | -5.71 | -1.33 |
+
+`make mc` (`signoff run sweeps/mc.toml -j 3`, extracted core, 30 fixed seeds) gives the same statistics at four corners, and passed all four of its rows. The cutoff sigma there is 0.96 to 1.41 %, and the worst sample is -17.41 % at ss with wcs passives at 85 C, code 0. At ff with wcs passives, 85 C and 3.63 V the nominal cutoff is -18.7 % at code 0 and no mismatch run was made there. With the sigma above, mean less 3 sigma would lie near -22.6 %, which is an estimate and not a run, and it is listed as pending.
+
+## 7 Layout and area
+
+The ladder core is drawn by layout/boglpf_ladder.py from the kit's PCells, one tile for each sub-unit and one row of eleven tiles for each unit and ring, with the input and gyrator rows interleaved and the cmim halves in anti-parallel beside their node spines. `signoff run signoff/ladder.toml` passes DRC and LVS, and its row ladder_fc_error gives -13.2 % to +8.6 % over eight codes and three corners on the extracted core. The picture below is made by `make layout-png`.
+
+![ladder core layout](ladder_layout.png)
+
+The area of every block is given below, from `scripts/area.py` (run by `make datasheet-area`). The ladder core is measured from its drawn layout. The other blocks are estimates from their SPICE cells, because they are not drawn. Each MOS finger is counted as (W/ng + 0.6 um) by (L + 0.6 um) plus one end diffusion, each rppd with 2 um of contact heads and 0.8 um of side margin, and each cmim with 1.2 um of plate enclosure. That footprint is multiplied by 2.0 for wells, guard rings, spacing and wiring, or by 1.2 for devices of 100 um2 or more, which are drawn as dense arrays. The control logic is its kit cells' area at 70 % utilisation.
+
+| block | contents | MOS W x L, um2 | rppd W x L, um2 | cmim W x L, um2 | area, um2 | source |
+|---|---|---|---|---|---|---|
+| boglpf_ladder | ladder core | 441 | 0 | 394 | 26,679 | layout, 181.82 x 146.73 um |
+| boglpf_replica | replica, 128 sub-units, sense sources and IREF mirrors | 5,066 | 0 | 0 | 15,645 | estimate |
+| boglpf_tapsel | rppd string, tap gates and matched gate | 100 | 1,277 | 0 | 2,612 | estimate |
+| boglpf_erramp | error amplifier | 2,349 | 31 | 1,764 | 6,102 | estimate |
+| boglpf_raildrv | rail driver, clamp and rail decoupling | 240,526 | 508 | 41,785 | 378,709 | estimate |
+| boglpf_ctrl | control logic, 46 kit cells | - | - | - | 601 | estimate |
+| total | | | | | 430,349 | estimate |
+
+Note that the same rules give 7,601 um2 for the ladder core against the 26,679 um2 drawn, because its many small tiles are dominated by their wiring. The replica's sub-units and the tap gates, which are built of small devices in the same way, may therefore take about three and a half times their estimate. The rail decoupling, about 3.0 nF of lv MOS and 51 pF of cmim in the driver, takes nearly nine tenths of the estimated total in any case.
+
+## 8 Model
+
+The Verilog-A model of the filter and tuning loop (model/boglpf.va) is not built yet, so this section holds no figures. When it lands, `make model-records` writes two records under build/model, and `make datasheet` draws them here:
+
+| record | columns | curve |
+|---|---|---|
+| fc_temperature.csv | code, temp_c, f3db_mhz, at the typ corner | cutoff error against temperature in 5 C steps at every code (`datasheet_model_fc_temperature.png`) |
+| rail_settle.csv | code_from, code_to, settle_us, at the typ corner, worst over temperature | rail settling for every pair of codes (`datasheet_model_settle.png`) |
+
+`make datasheet` stops with an error when either record is missing. The model's agreement with the transistors is held by the rows model_fc and model_gain of section 4.1.
+
+## 9 Planted faults
+
+Each planted fault is a patch that signoff applies to a copy of the project, and a check that must catch it. The table gives each fault and its catcher.
+
+| fault | slip | caught by | result |
+|---|---|---|---|
+| tests/faults/miller_tenth.patch | error amplifier with a tenth of its Miller capacitance | loop_pm | caught in `signoff run signoff/boglpf.toml` |
+| tests/faults/ladder_cap_node.patch | lower half of C2 drawn with its bottom plate on node 1p | LVS of the ladder core | caught in `signoff run signoff/ladder.toml` |
+| gyrator built from one unit instead of two | backward gyrator half at half its transconductance | model_fc and model_gain | not run, the model is not built yet |
+| two swapped decoder outputs | SEL[5] and SEL[6] swapped | logic bench | not run, the logic bench is not built yet |
+
+## 10 Runs behind this datasheet
+
+The curves and tables of sections 4.4 to 7 come from `make datasheet`, which runs the steps below with `signoff sim` on sweeps/datasheet.toml, two simulations at a time, each one ngspice thread, with the ladder core extracted. Each step writes its own folder under build/datasheet. The CPU and wall times are those measured for each step on this design.
+
+The table gives each step, its runs and its time.
+
+| step | command | runs | wall time | CPU time |
+|---|---|---|---|---|
+| typ run | `signoff sim -j 2 sweeps/datasheet.toml hd3 loop startup cm noise --corner typ --out build/datasheet/typ` | hd3 at codes 0 to 7, loop, startup, cm and noise at codes 0 and 7 | 1,839 s | 3,664 s |
+| response run | `signoff sim -j 2 sweeps/datasheet.toml ac --corner typ,slow_cold,fast_hot --samples 0 --out build/datasheet/response` | ac at codes 0 to 7 at three corners | 610 s | 1,198 s |
+| mismatch run | `signoff sim -j 2 sweeps/datasheet.toml ac --corner typ --at code=0,7 --samples 30 --out build/datasheet/mismatch` | ac at codes 0 and 7, nominal and 30 samples each | 1,365 s | 2,709 s |
+| area | `make datasheet-area` | none | 3 s | 3 s |
+| curves and tables | `make datasheet-plots` | none | 2 s | 2 s |
+
+The CPU time of the typ run includes about 6 minutes spent by an earlier, slower version of the noise post script, which now reads each run's device terms in under a second.
+
+`make datasheet` then runs `make layout-png` and `make model-records`, and scripts/datasheet_plots.py draws every datasheet_*.png in doc/ from those folders and writes the tables of sections 4.4 to 6 to build/datasheet/tables.md. The PNG files are generated and committed with their generator, and are not edited by hand. The tables of sections 4.1 to 4.3 are from the signoff runs named there.
