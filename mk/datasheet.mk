@@ -20,7 +20,7 @@ datasheet: datasheet-runs datasheet-area layout-png model-records
 # Every step has its own output folder, because signoff sim empties the one
 # it writes to. The response runs leave the mismatch row out, and the
 # mismatch run is held to codes 0 and 7.
-datasheet-runs: $(DEPS) ctrl layout
+datasheet-runs: $(DEPS) ctrl layout model
 	mkdir -p $(DATASHEET_BUILD)
 	$(DATASHEET_TIME) $(DATASHEET_SIM) hd3 loop startup cm noise --corner typ \
 	    --out $(DATASHEET_BUILD)/typ
