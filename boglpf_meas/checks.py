@@ -2,9 +2,24 @@
 # checks.py  input checks shared by the measurements
 # ============================================================================
 
+import math
+
 import numpy as np
 
 from .errors import MeasurementError
+
+
+def print_figures(figures):
+    """Print each (name, value) as "name = value" once every value is finite.
+
+    Nothing is printed when one value is not, so that a failed measurement
+    leaves no partial output.
+    """
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} came out as {value}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
 
 
 def sweep(freq, h):

@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from . import fit
+from .checks import print_figures
 from .errors import MeasurementError
 from .raw import find_plot, read_raw
 from .response import F_PASS, f3db, gain_db_at
@@ -197,12 +198,11 @@ def main(argv=None):
         ("lock_rail_v",        lock),
         ("reference_vrail_v",  circuit_rail),
     ]
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"model bench: {name} came out as {value}", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    try:
+        print_figures(figures)
+    except MeasurementError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .checks import print_figures
 from .errors import MeasurementError
 from .raw import find_plot, read_raw
 
@@ -290,16 +291,10 @@ def main(argv=None):
     try:
         if not folder:
             raise MeasurementError("SIGNOFF_DIR is not set and --dir is not given")
-        figures = bench_noise(folder, parse_code(code_text))
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} came out as {value}")
+        print_figures(bench_noise(folder, parse_code(code_text)))
     except MeasurementError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
     return 0
 
 

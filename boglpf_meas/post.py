@@ -15,7 +15,7 @@ import numpy as np
 from .errors import MeasurementError
 from .loop import combined_loop_gain, phase_margin
 from .raw import find_plot, read_raw
-from .checks import sweep
+from .checks import print_figures, sweep
 from .response import F_PASS, f3db, gain_db_at, rejection_db, ripple_db
 from .settle import peak, settle_time
 from .tone import hd3_dbc, mean_power, tone_amplitude, tone_gain_db
@@ -281,18 +281,11 @@ def main(argv=None):
               code=options.code if options.code is not None else os.environ.get("SIGNOFF_CODE"),
               vdd=options.vdd if options.vdd is not None else os.environ.get("SIGNOFF_VDD"))
 
-    # Measure every figure before printing any, so that a failure leaves no partial output.
     try:
-        figures = BENCHES[options.bench](run)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} came out as {value}")
+        print_figures(BENCHES[options.bench](run))
     except MeasurementError as error:
         print(f"post {options.bench}: {error}", file=sys.stderr)
         return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
     return 0
 
 

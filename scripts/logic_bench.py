@@ -97,7 +97,7 @@ def run_bench(view, sources, bench, work):
     compile_log = work / f"{view}_{bench}.compile.log"
     run_log = work / f"{view}_{bench}.log"
 
-    command = ["iverilog", "-g2012", "-s", bench, "-o", str(image),
+    command = ["iverilog", "-g2012", "-I", str(BENCH_DIR), "-s", bench, "-o", str(image),
                str(BENCH_DIR / f"{bench}.sv")] + [str(path) for path in sources]
     compiled = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     compile_log.write_text(compiled.stdout + compiled.stderr)
