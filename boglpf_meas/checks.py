@@ -22,14 +22,14 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def sweep(freq, h):
-    """Frequency in Hz and the magnitude of H in dB, both checked."""
+def frequency_axis(freq, values, what):
+    """A rising, positive frequency in Hz and its values, both checked."""
     freq = np.asarray(freq)
-    h = np.asarray(h)
+    values = np.asarray(values)
 
-    if freq.ndim != 1 or h.shape != freq.shape:
-        raise MeasurementError(f"frequency and H must be 1-D of one length, "
-                               f"not {freq.shape} and {h.shape}")
+    if freq.ndim != 1 or values.shape != freq.shape:
+        raise MeasurementError(f"frequency and {what} must be 1-D of one length, "
+                               f"not {freq.shape} and {values.shape}")
     if freq.size < 2:
         raise MeasurementError("a sweep needs at least two points")
     if np.iscomplexobj(freq):
@@ -38,11 +38,16 @@ def sweep(freq, h):
         freq = freq.real
     freq = freq.astype(float)
 
-    if not (np.isfinite(freq).all() and np.isfinite(h).all()):
+    if not (np.isfinite(freq).all() and np.isfinite(values).all()):
         raise MeasurementError("sweep holds NaN or infinity")
     if freq[0] <= 0 or (np.diff(freq) <= 0).any():
         raise MeasurementError("frequency must be positive and rising")
+    return freq, values
 
+
+def sweep(freq, h):
+    """Frequency in Hz and the magnitude of H in dB, both checked."""
+    freq, h = frequency_axis(freq, h, "H")
     magnitude = np.abs(h)
     if (magnitude == 0).any():
         raise MeasurementError(f"|H| is zero at {freq[np.argmin(magnitude)]:.6g} Hz")

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .checks import print_figures
+from .checks import frequency_axis, print_figures
 from .errors import MeasurementError
 from .raw import find_plot, read_raw
 
@@ -54,22 +54,12 @@ def integrate_density(freq, density, f_low, f_high):
     Each interval is taken as a power law between its end points, which is how
     ngspice sums its own totals, so the two can be compared closely.
     """
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density)
-    if freq.ndim != 1 or density.shape != freq.shape:
-        raise MeasurementError(f"frequency and density must be 1-D of one length, "
-                               f"not {freq.shape} and {density.shape}")
-    if freq.size < 2:
-        raise MeasurementError("a noise sweep needs at least two points")
+    freq, density = frequency_axis(freq, density, "noise density")
     if np.iscomplexobj(density):
         if density.imag.any():
             raise MeasurementError("the noise density has an imaginary part")
         density = density.real
     density = density.astype(float)
-    if not (np.isfinite(freq).all() and np.isfinite(density).all()):
-        raise MeasurementError("the noise sweep holds NaN or infinity")
-    if freq[0] <= 0 or (np.diff(freq) <= 0).any():
-        raise MeasurementError("frequency must be positive and rising")
     if (density <= 0).any():
         raise MeasurementError(f"the noise density is not positive at "
                                f"{freq[np.argmin(density)]:.6g} Hz")
