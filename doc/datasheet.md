@@ -65,7 +65,7 @@ Every figure in this datasheet is taken with the filter driven from a 100 ohm di
 
 The crossings of these ranges (ss with wcs passives at 85 C, ff with bcs passives at 0 C, fast_hot at 2.97 V, and the passives against the transistors) are run by signoff/crossings.toml and `make corners`, and are summarised in section 4.3.
 
-Every figure below says where it comes from. "Extracted core" means the drawn ladder core as its extracted netlist, with every other block as its schematic (transistors, and the control logic as kit cells). No figure in this datasheet comes from the model yet.
+Every figure below says where it comes from. "Extracted core" means the drawn ladder core as its extracted netlist, with every other block as its schematic (transistors, and the control logic as kit cells). "Model" means the Verilog-A model of section 8.
 
 ## 4 Electrical characteristics
 
@@ -244,14 +244,17 @@ Note that the same rules give 7,601 um2 for the ladder core against the 26,679 u
 
 ## 8 Model
 
-The Verilog-A model of the filter and tuning loop (model/boglpf.va) is not built yet, so this section holds no figures. When it lands, `make model-records` writes two records under build/model, and `make datasheet` draws them here:
+The Verilog-A model (model/boglpf.va, compiled by `make model` with OpenVAF) describes the ladder and the tuning loop by their equations. Each transconductor is its number of sub-units (5, 7, 9 or 11 by code) times a sub-unit inverter's transconductance g and output conductance go, each a cubic in VRAIL. The input cell has its own sub-unit fit, the rings are their width ratios times the same inverter, and a residual conductance per node covers what the widths leave out. The nodes carry the full per-side capacitance matrix of the input and the three nodes, couplings included. The loop is an integrator that moves VRAIL until 128 times g meets the selected tap's target. The model is continuous-time only.
 
-| record | columns | curve |
-|---|---|---|
-| fc_temperature.csv | code, temp_c, f3db_mhz, at the typ corner | cutoff error against temperature in 5 C steps at every code (`datasheet_model_fc_temperature.png`) |
-| rail_settle.csv | code_from, code_to, settle_us, at the typ corner, worst over temperature | rail settling for every pair of codes (`datasheet_model_settle.png`) |
+Its parameters come from block runs that the bench named model makes at the same corner and code as its comparison: a sweep of the sub-unit and of the input sub-unit over VRAIL, a sweep of the replica and tap string for the lock rail, and current injection into the ladder's nodes at the lock rail for the capacitance matrix and node conductances. The fitting code is boglpf_meas/fit.py. The same run simulates the whole circuit with its loop closed as the reference, with the ladder core extracted and every other block as its schematic, and the rows model_fc and model_gain of section 4.1 hold the two to each other at every corner and code.
 
-`make datasheet` stops with an error when either record is missing. The model's agreement with the transistors is held by the rows model_fc and model_gain of section 4.1.
+The records below are too long for CI and come from the model alone (`make model-records`, scripts/model_records.py, fitted at each point). Both are at the typ corner (tt, 3.3 V, typical passives). The first fits and runs the model at every code from 0 to 85 C in 5 C steps. Its cutoff error runs from -2.33 % (code 6, 0 C) to -5.46 % (code 1, 85 C) and falls by about 2.3 % over the range at every code. The cause of that slope was not separated by a run.
+
+![model cutoff error against temperature, every code, typ](datasheet_model_fc_temperature.png)
+
+The second steps the code between every pair of codes at 27 C and gives the time until the rail stays within 1 % of its final value. The longest is 0.28 us (code 0 to 1), and the rail never rises above its final value. Note that the model's loop crossover is set to 1 MHz and not fitted, against the 1.4 to 1.8 MHz that the loop bench gives at typ (section 5), so this record shows which steps move the rail and by how much, and its times are an estimate. A step inside one bank setting (code 0 to 2, for example) does not leave the 1 % band.
+
+![model rail settling for every pair of codes, typ](datasheet_model_settle.png)
 
 ## 9 Planted faults
 
@@ -266,18 +269,16 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 
 ## 10 Runs behind this datasheet
 
-The curves and tables of sections 4.4 to 7 come from `make datasheet`, which runs the steps below with `signoff sim` on sweeps/datasheet.toml, two simulations at a time, each one ngspice thread, with the ladder core extracted. Each step writes its own folder under build/datasheet. The CPU and wall times are those measured for each step on this design.
+The curves and tables of sections 4.4 to 8 come from `make datasheet`, which runs the steps below with `signoff sim` on sweeps/datasheet.toml, each run one ngspice thread, with the ladder core extracted. Each step writes its own folder under build/datasheet. The whole target was run once on a fresh clone of the project, as `make datasheet DATASHEET_JOBS=6 JOBS=6` (six simulations at a time, two other simulations running beside it on the 8 cores), and took 30 minutes of wall time and 146 CPU-minutes. Without the two variables it runs two simulations at a time.
 
-The table gives each step, its runs and its time.
+The table gives each step of that run, its runs and its time.
 
 | step | command | runs | wall time | CPU time |
 |---|---|---|---|---|
-| typ run | `signoff sim -j 2 sweeps/datasheet.toml hd3 loop startup cm noise --corner typ --out build/datasheet/typ` | hd3 at codes 0 to 7, loop, startup, cm and noise at codes 0 and 7 | 1,839 s | 3,664 s |
-| response run | `signoff sim -j 2 sweeps/datasheet.toml ac --corner typ,slow_cold,fast_hot --samples 0 --out build/datasheet/response` | ac at codes 0 to 7 at three corners | 610 s | 1,198 s |
-| mismatch run | `signoff sim -j 2 sweeps/datasheet.toml ac --corner typ --at code=0,7 --samples 30 --out build/datasheet/mismatch` | ac at codes 0 and 7, nominal and 30 samples each | 1,365 s | 2,709 s |
-| area | `make datasheet-area` | none | 3 s | 3 s |
-| curves and tables | `make datasheet-plots` | none | 2 s | 2 s |
+| typ run | `signoff sim -j 6 sweeps/datasheet.toml hd3 loop startup cm noise --corner typ --out build/datasheet/typ` | hd3 at codes 0 to 7, loop, startup, cm and noise at codes 0 and 7 | 693 s | 3,129 s |
+| response run | `signoff sim -j 6 sweeps/datasheet.toml ac --corner typ,slow_cold,fast_hot --samples 0 --out build/datasheet/response` | ac at codes 0 to 7 at three corners | 208 s | 1,126 s |
+| mismatch run | `signoff sim -j 6 sweeps/datasheet.toml ac --corner typ --at code=0,7 --samples 30 --out build/datasheet/mismatch` | ac at codes 0 and 7, nominal and 30 samples each | 447 s | 2,522 s |
+| model records | `make model-records` (scripts/model_records.py) | the model's block runs and the model at 144 points of code and temperature, and 56 code steps | about 400 s | about 2,100 s |
+| area, layout picture, curves and tables | `make datasheet-area`, `make layout-png`, `make datasheet-plots` | none | under 30 s | under 30 s |
 
-The CPU time of the typ run includes about 6 minutes spent by an earlier, slower version of the noise post script, which now reads each run's device terms in under a second.
-
-`make datasheet` then runs `make layout-png` and `make model-records`, and scripts/datasheet_plots.py draws every datasheet_*.png in doc/ from those folders and writes the tables of sections 4.4 to 6 to build/datasheet/tables.md. The PNG files are generated and committed with their generator, and are not edited by hand. The tables of sections 4.1 to 4.3 are from the signoff runs named there.
+The model records' times are what remains of the whole run's time after the other steps, which were timed one by one, so they also hold the build of the Python packages, the logic, the layout and the model. scripts/datasheet_plots.py draws every datasheet_*.png in doc/ from those folders and writes the tables of sections 4.4 to 6 to build/datasheet/tables.md. The PNG files are generated and committed with their generator, and are not edited by hand. The tables of sections 4.1 to 4.3 are from the signoff runs named there.
