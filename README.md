@@ -40,7 +40,7 @@ The cells are listed in the table below. Each is one SPICE subcircuit under cell
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/boglpf.toml -j 8`, run in place on the final design, with the drawn ladder core extracted and every other block as its schematic (transistors, the control logic as kit cells), at the corners typ, slow_cold and fast_hot. Each figure is the worst over the corners, codes and samples that its row names.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the filter's ports, operating conditions, characteristics at each code, noise estimate, model records and area. The figures below come from the `.ci/run` of section 6 on a fresh clone of the final design, whose `signoff run signoff/boglpf.toml` ended SIGNOFF PASS, with the drawn ladder core extracted and every other block as its schematic (transistors, the control logic as kit cells), at the corners typ, slow_cold and fast_hot. Each figure is the worst over the corners, codes and samples that its row names. Each worst figure equals, to the digits shown, that of the earlier in-place run of the same circuit (the two tables compared row by row).
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -60,6 +60,14 @@ The figures below come from `signoff run signoff/boglpf.toml -j 8`, run in place
 | cm_settle | at most 20 ns | 3.6 ns | slow_cold, code 0 | extracted core |
 | fc_error_tight (stretch) | within 10 % | -13.13 %, missed | slow_cold, code 1 | extracted core |
 | hd3_low (stretch) | at most -40 dBc | -42.29 dBc | fast_hot, code 0 | extracted core |
+| model_fc | within 5 % | +0.92 % (range -0.75 to +0.92 %) | fast_hot, code 0 | model against the whole circuit, extracted core |
+| model_gain | within 0.5 dB | +0.058 dB (range +0.008 to +0.058 dB) | fast_hot, code 0 | model against the whole circuit, extracted core |
+| logic_bench | no failure | 0 of 2,571 checks on each of the RTL and the gate netlist | once | Icarus |
+| flow_violations | none | 0 | once | routed control logic |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 4.893 ns, 4.226 ns | slow corner, 5 % derate | routed control logic |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 5.564 ns, 4.093 ns | fast corner, 5 % derate | routed control logic |
+
+The model's rows compare the Verilog-A model, fitted to block runs at the same corner and code, with the whole circuit's ac response in the same run (bench model, boglpf_meas/model_bench.py). In those runs the ladder core is extracted and every other block is its schematic. The flow's slacks are large because the 10 ns virtual clock times the CODE and EN paths of a combinational block with 2 ns input and output delays.
 
 The project's own rows are held to the same kind of limits in the same run.
 
@@ -74,11 +82,11 @@ The project's own rows are held to the same kind of limits in the same run.
 | rail_z_low, 1 kHz to 20 MHz | at most 5 ohm | 4.85 ohm | slow_cold, code 0 | extracted core |
 | rail_z_high, 20 to 200 MHz | at most 20 ohm | 3.58 ohm | typ, code 0 | extracted core |
 | local_loop_pm | at least 50 deg | 55.5 deg | typ, code 7 | extracted core |
-| clamp_first_rise (driver block bench) | at most 1.4 V | 1.347 V | slow_cold | schematic, `signoff sim signoff/boglpf.toml raildrv --corner typ,slow_cold,fast_hot` |
+| clamp_first_rise (driver block bench) | at most 1.4 V | 1.347 V | slow_cold | schematic |
 
-The in-place run above did not measure clamp_first_rise, because the block bench's dc sweep found no operating point at slow_cold once the driver carried its bleed. The bench now steps the load through eight operating points. Its figure comes from the `signoff sim` run named in the table, and the fresh-clone `.ci/run` of section 6 gave the same 1.347 V, with every other figure in both tables the same (the two runs' values.csv files compared in full).
+clamp_first_rise comes from the driver's block bench, which steps its load through eight operating points because a dc sweep found no operating point at slow_cold once the driver carried its bleed. `signoff sim signoff/boglpf.toml raildrv --corner typ,slow_cold,fast_hot` and the fresh-clone run give the same 1.347 V.
 
-The planted fault tests/faults/miller_tenth.patch, a tenth of the amplifier's Miller capacitance, is caught by loop_pm in the same run.
+The run catches its three planted faults. tests/faults/miller_tenth.patch, a tenth of the amplifier's Miller capacitance, is caught by loop_pm (-19.0 deg at slow_cold, code 0). tests/faults/gyrator_one_unit.patch, which builds the backward gyrator half x21 from half-width sub-units in the schematic and the layout script, so that it has half the transconductance, is caught by model_fc (+15.8 to +16.5 % at all 24 corners and codes). tests/faults/decoder_swap.patch, which swaps SEL[5] and SEL[6], is caught by logic_bench (512 failed checks).
 
 `signoff run signoff/crossings.toml -j 8` holds the cases that fail or bind at the crossings of the specification's ranges, and the cutoff at ff with wcs passives at 85 C, 3.63 V, to the locked limits. On the final design it meets every row but cm_settle_crossing, which is listed in signoff/pending, so the run ends SIGNOFF OPEN.
 
@@ -144,7 +152,7 @@ The miss has a cause found by reading the operating point: at ss with bcs passiv
 
 The cutoff sigma is 0.96 to 1.41 %, inside the 2 % that the mismatch budget asks for. At ff with wcs passives, 85 C, 3.63 V the nominal cutoff is -18.7 % at code 0, and no mismatch run was made there; with the sigma above, mean less 3 sigma would lie near -22.6 % (an estimate from -18.7 % less three times 1.3 %, not a run). This is listed in signoff/pending.
 
-The rows model_fc, model_gain, logic_bench and the five flow rows have no bench yet. They and the parts not built yet are listed with their reasons in signoff/pending, which CI prints.
+Every row and part of the specification is now built. The figures still unmet, and the project's own open items, are listed with their reasons in signoff/pending, which CI prints.
 
 ## 3 Layout
 
@@ -188,4 +196,6 @@ make clean           # remove build/
 
 ## 6 CI time
 
-CI's last landing before this design change passed in 2,223 s (37 minutes). On the final design, `signoff run signoff/boglpf.toml -j 8` took 1,875 s for its rows and 174 s for its fault, about 34 minutes, above the 30 minutes aimed at. `make check` now runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The 180 mismatch runs of the 30-sample rows take the largest share; each ac run spends most of its time on the operating point, which it finds twice, once for the locked rail and once for the ac analysis. The sparse solver KLU was tried on one ac and one hd3 deck and gave a 25 % longer ac run and an 8 % shorter hd3 run, so it is not used. The whole of `.ci/run` on a fresh clone of this design, with an empty HOME and nothing else running on the 8 cores, took 45 minutes 44 seconds (2,744 s; boglpf 2,508 s for its rows and 213 s for its fault, crossings 654 s and ladder 431 s, side by side) and ended with boglpf and crossings SIGNOFF OPEN and ladder SIGNOFF PASS. That is well above the 30 minutes aimed at. The run used 351 CPU-minutes, so it is bound by the simulations themselves, and the mismatch rows and the transients are where time would have to be cut.
+CI runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The whole of `.ci/run` on a fresh clone of the final design, with an empty HOME, beside a copy of shared/, took 54 minutes 47 seconds (3,287 s) on the 8 cores. boglpf took 2,532 s for its rows and 722 s for its three faults and ended SIGNOFF PASS, crossings took 696 s and ended SIGNOFF OPEN on cm_settle_crossing, and ladder took about 530 s and ended SIGNOFF PASS. Another task's simulations, two at a time, shared the machine for the first 17 minutes of that run. That is well above the 30 minutes aimed at, though inside the 120 minutes that CI allows.
+
+The time is bound by the simulations themselves. The 180 mismatch runs of the 30-sample rows take the largest share, then the transients, the model's bench (24 runs of about a minute, each with its own block runs and whole-circuit reference) and its planted fault, which reruns model_fc at all 24 corners and codes. Each ac run spends most of its time on the operating point, which it finds twice, once for the locked rail and once for the ac analysis. The sparse solver KLU was tried on one ac and one hd3 deck and gave a 25 % longer ac run and an 8 % shorter hd3 run, so it is not used. The previous design step's fresh-clone run, without the model, the logic bench and the flow, took 2,744 s.

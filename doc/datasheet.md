@@ -71,7 +71,7 @@ Every figure below says where it comes from. "Extracted core" means the drawn la
 
 ### 4.1 Specification rows
 
-The locked rows of the specification are given below with the worst figure over the corners, codes and samples that each row names. They come from `signoff run signoff/boglpf.toml -j 8` on the final design.
+The locked rows of the specification are given below with the worst figure over the corners, codes and samples that each row names. They come from `signoff run signoff/boglpf.toml`, run by `.ci/run` on a fresh clone of the final design, which ended SIGNOFF PASS. Each worst figure equals, to the digits shown, that of an earlier in-place run of the same circuit.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -91,10 +91,12 @@ The locked rows of the specification are given below with the worst figure over 
 | cm_settle | at most 20 ns | 3.6 ns | slow_cold, code 0 | extracted core |
 | fc_error_tight (stretch) | within 10 % | -13.13 %, missed | slow_cold, code 1 | extracted core |
 | hd3_low (stretch) | at most -40 dBc | -42.29 dBc | fast_hot, code 0 | extracted core |
-| model_fc | within 5 % | not run, the model is not built yet | | model |
-| model_gain | within 0.5 dB | not run, the model is not built yet | | model |
-| logic_bench | 0 failures | not run, the logic bench is not built yet | | |
-| flow_violations, flow setup and hold slack | 0 violations, slack at least 0 ns | not run, the flow script is not built yet | | |
+| model_fc | within 5 % | +0.92 % (range -0.75 to +0.92 %) | fast_hot, code 0 | model against the whole circuit with the extracted core |
+| model_gain | within 0.5 dB | +0.058 dB (range +0.008 to +0.058 dB) | fast_hot, code 0 | model against the whole circuit with the extracted core |
+| logic_bench | 0 failures | 0 failures of 2,571 checks, on each of the RTL and the Yosys gate netlist | once, no analog corner | Icarus |
+| flow_violations | none | 0 | once | routed control logic |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 4.893 ns, 4.226 ns | kit's slow corner, 5 % derate | routed control logic |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 5.564 ns, 4.093 ns | kit's fast corner, 5 % derate | routed control logic |
 
 The stretch row fc_error_tight is out of reach without a trim, because the passive corners alone move the cutoff by -17 % and +22 %.
 
@@ -126,7 +128,7 @@ The project holds its own rows, from the review of the plan, to the same kind of
 | rail settling | at most 2 us | 1.65 us | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
 | cm_settle_crossing | at most 20 ns | 269 ns, unmet | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
 
-At that crossing the pass device needs 1.62 V of gate drive, so the local loop's sense device enters triode, the rail impedance peaks at 13.6 ohm near 1.2 MHz and the output common mode carries a 2.7 mV tail that decays with the tuning loop.
+At that crossing the pass device needs 1.62 V of gate drive, so the local loop's sense device enters triode, the rail impedance peaks at 13.6 ohm near 1.2 MHz and the output common mode carries a 2.7 mV tail that decays with the tuning loop. A rail driver with a 450u pass device and an 80u/0.7u sense device gave 1.41 ns there in `signoff sim` runs and kept every rail row that was run on it, but it is not in the design yet, because its whole CI run has not been made.
 
 ### 4.4 Response and power at each code
 
@@ -262,10 +264,10 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 
 | fault | slip | caught by | result |
 |---|---|---|---|
-| tests/faults/miller_tenth.patch | error amplifier with a tenth of its Miller capacitance | loop_pm | caught in `signoff run signoff/boglpf.toml` |
+| tests/faults/miller_tenth.patch | error amplifier with a tenth of its Miller capacitance | loop_pm | caught in `signoff run signoff/boglpf.toml`, -19.0 deg at slow_cold, code 0 |
 | tests/faults/ladder_cap_node.patch | lower half of C2 drawn with its bottom plate on node 1p | LVS of the ladder core | caught in `signoff run signoff/ladder.toml` |
-| gyrator built from one unit instead of two | backward gyrator half at half its transconductance | model_fc and model_gain | not run, the model is not built yet |
-| two swapped decoder outputs | SEL[5] and SEL[6] swapped | logic bench | not run, the logic bench is not built yet |
+| tests/faults/gyrator_one_unit.patch | backward gyrator half x21 built from half-width sub-units, in the schematic and the layout script, so half its transconductance | model_fc | caught in `signoff run signoff/boglpf.toml`, +15.8 to +16.5 % at all 24 corners and codes |
+| tests/faults/decoder_swap.patch | SEL[5] and SEL[6] swapped in the RTL | logic_bench | caught in `signoff run signoff/boglpf.toml`, 512 failed checks |
 
 ## 10 Runs behind this datasheet
 
