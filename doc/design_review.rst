@@ -175,7 +175,11 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - As LR1. This is the third recorded attempt on cm_settle. The row is
        met at the three corners (3.6 ns at worst) and at four crossings, but
        misses at ss with bcs passives, 85 C, 2.97 V (269 ns), where the
-       sense device runs out of headroom; that case is listed as open.
+       sense device runs out of headroom; that case is listed as open. Two
+       later attempts at that corner are recorded in the failure note on the
+       output common mode. The second, a 450u pass device with an 80u/0.7u
+       sense device, gave 1.41 ns there in ``signoff sim`` runs and is not
+       in the cell yet.
      - Row cm_settle at codes 0 and 7 at three corners, the rail impedance
        rows, and crossings row cm_settle_crossing.
    * - LR3

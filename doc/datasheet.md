@@ -190,7 +190,7 @@ The terms of every device are taken from ngspice's own integrated totals of the 
 
 ## 5 Tuning loop
 
-The replica loop sets the rail's DC level with its crossover near 1 to 2 MHz. Its loop gain is found by a voltage and a current injection at the rail driver's reference, with the loop closed for DC (loop bench). The rail driver's local loop holds the rail against the load steps of a code change or an input common-mode step.
+The replica loop sets the rail's DC level, with its crossover at 1.4 to 1.8 MHz at typ (table below). Its loop gain is found by a voltage and a current injection at the rail driver's reference, with the loop closed for DC (loop bench). The rail driver's local loop holds the rail against the load steps of a code change or an input common-mode step.
 
 ![tuning loop gain, codes 0 and 7, typ](datasheet_loop_gain.png)
 
