@@ -196,6 +196,6 @@ make clean           # remove build/
 
 ## 6 CI time
 
-CI runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The whole of `.ci/run` on a fresh clone of the final design, with an empty HOME, beside a copy of shared/, took 54 minutes 47 seconds (3,287 s) on the 8 cores. boglpf took 2,532 s for its rows and 722 s for its three faults and ended SIGNOFF PASS, crossings took 696 s and ended SIGNOFF OPEN on cm_settle_crossing, and ladder took about 530 s and ended SIGNOFF PASS. A helper's `signoff sim` runs, two at a time, shared the machine for the first 17 minutes of that run. That is well above the 30 minutes aimed at, though inside the 120 minutes that CI allows.
+CI runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The whole of `.ci/run` on a fresh clone of the final design, with an empty HOME, beside a copy of shared/, took 54 minutes 47 seconds (3,287 s) on the 8 cores. boglpf took 2,532 s for its rows and 722 s for its three faults and ended SIGNOFF PASS, crossings took 696 s and ended SIGNOFF OPEN on cm_settle_crossing, and ladder took about 530 s and ended SIGNOFF PASS. A helper's `signoff sim` runs, two at a time, shared the machine for the first 17 minutes of that run. A second fresh-clone run of the same design, with nothing else running, took 57 minutes 39 seconds (3,459 s; boglpf 2,678 s for its rows and 749 s for its faults) and gave the same verdicts and the same worst figures in every row of boglpf and crossings. That is well above the 30 minutes aimed at, though inside the 120 minutes that CI allows.
 
 The time is bound by the simulations themselves. The 180 mismatch runs of the 30-sample rows take the largest share, then the transients, the model's bench (24 runs of about a minute, each with its own block runs and whole-circuit reference) and its planted fault, which reruns model_fc at all 24 corners and codes. Each ac run spends most of its time on the operating point, which it finds twice, once for the locked rail and once for the ac analysis. The sparse solver KLU was tried on one ac and one hd3 deck and gave a 25 % longer ac run and an 8 % shorter hd3 run, so it is not used. The previous design step's fresh-clone run, without the model, the logic bench and the flow, took 2,744 s.
