@@ -70,7 +70,7 @@ vc2   c2    VSS {dvdd * (floor(code / 4) - 2 * floor(code / 8))}
 
 xctrl c0 c1 c2 hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 b0 b1 b2 bn0 bn1 bn2 enbuf DVDD VSS boglpf_ctrl
-xrep  SA SB VCM iref pb pc ibias idet VRAIL VDD DVDD VSS boglpf_replica
+xrep  SA SB VCM iref feed ibias idet VRAIL VDD DVDD VSS boglpf_replica
 xtap  SB TAP SA SENSE sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 pb pc VDD DVDD VSS boglpf_tapsel
++ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 feed DVDD VSS boglpf_tapsel
 .ends boglpf_sense_block

@@ -25,9 +25,9 @@ xladder INP INN OUTP OUTN vrail VSS bank0 bank1 bank2 bankn0 bankn1 bankn2 boglp
 * ----------------------------------------------------------------------------
 * Tuning loop
 * ----------------------------------------------------------------------------
-xrep  sa sb VCM IREF pb pc ibias idet vrail VDD DVDD VSS boglpf_replica
+xrep  sa sb VCM IREF feed ibias idet vrail VDD DVDD VSS boglpf_replica
 xtap  sb tap sa sense sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 pb pc VDD DVDD VSS boglpf_tapsel
++ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 feed DVDD VSS boglpf_tapsel
 * REF up asks for more rail, so the sense node is the non-inverting input.
 xamp  sense tap AMPOUT enh ibias VDD VSS boglpf_erramp
 xdrv  REF DRIVE GATE vrail enbuf idet enh ibias VDD DVDD VSS boglpf_raildrv
@@ -44,8 +44,7 @@ cwsa    sa     VSS 30f
 cwsb    sb     VSS 30f
 cwtap   tap    VSS 20f
 cwsense sense  VSS 20f
-cwpb    pb     VSS 20f
-cwpc    pc     VSS 20f
+cwfeed  feed   VSS 20f
 cwbias  ibias  VSS 20f
 cwdet   idet   VSS 20f
 cwenh   enh    VSS 20f

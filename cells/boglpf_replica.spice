@@ -7,7 +7,7 @@
 * opposite directions, so their shared switch nodes stay a virtual ground,
 * as in the ladder under a differential signal. The dummy switches are gated
 * from DVDD so that the sense works from a rail at zero.
-.subckt boglpf_replica SA SB VCM IREF PB PC IBIAS IDET VRAIL VDD DVDD VSS
+.subckt boglpf_replica SA SB VCM IREF FEED IBIAS IDET VRAIL VDD DVDD VSS
 
 * ----------------------------------------------------------------------------
 * Replica, M = 128 sub-units
@@ -161,12 +161,12 @@ xcm  VCM VCM VCM VCM VRAIL VSS DVDD VSS boglpf_gm
 * ----------------------------------------------------------------------------
 xnref  IREF  IREF VSS VSS sg13_hv_nmos w=10u l=2u ng=5   ; 20 uA, pin near 0.9 V
 xnpb   pbm   IREF VSS VSS sg13_hv_nmos w=11u l=2u ng=5   ; 22 uA, four PMOS units
-xnpbc  PB    ncas pbm VSS sg13_hv_nmos w=11u l=2u ng=5   ; cascode, so PB does not follow VDD
-xnpc   PC    IREF VSS VSS sg13_hv_nmos w=2u  l=2u ng=1   ; 4 uA cascode bias leg
+xnpbc  pb    ncas pbm VSS sg13_hv_nmos w=11u l=2u ng=5   ; cascode, so pb does not follow VDD
+xnpc   pc    IREF VSS VSS sg13_hv_nmos w=2u  l=2u ng=1   ; 4 uA cascode bias leg
 xnamp  IBIAS IREF VSS VSS sg13_hv_nmos w=5u  l=2u ng=2   ; 10 uA amplifier bias
 xndet  IDET  IREF VSS VSS sg13_hv_nmos w=1u  l=2u ng=1   ; 2 uA reference detect
 
-* The cascode gate sits two NMOS diodes up, so the PB leg's mirror sees the
+* The cascode gate sits two NMOS diodes up, so the pb leg's mirror sees the
 * reference diode's own drain voltage. Its bias needs no IREF to start.
 xpcas  ncas  VSS  VDD   VDD sg13_hv_pmos w=1u  l=20u ng=1  ; about 2 uA leak bias
 xncas1 ncas  ncas ncasm VSS sg13_hv_nmos w=1u  l=2u  ng=1  ; upper diode
@@ -175,30 +175,38 @@ xncas2 ncasm ncasm VSS  VSS sg13_hv_nmos w=1u  l=2u  ng=1  ; lower diode
 * ----------------------------------------------------------------------------
 * PMOS unit mirror, 5.5 uA per 5.5u/2u finger
 * ----------------------------------------------------------------------------
-* The string feed in the tap block is four of these units and each sense
-* source 128, so the ratio of the sense current to the string current is set
-* by unit count alone. The sink on SB is folded through an NMOS mirror of
+* The string feed is four of these units and each sense source 128, so the
+* ratio of the sense current to the string current is set by unit count
+* alone, in one array. The sink on SB is folded through an NMOS mirror of
 * one unit size, so no NMOS-to-PMOS ratio enters the lock.
-xppc   PC    PC   VDD   VDD sg13_hv_pmos w=1u   l=2u ng=1    ; quarter width sets the cascode bias
-xpref  pmid  PB   VDD   VDD sg13_hv_pmos w=22u  l=2u ng=4    ; 22 uA reference, 4 units
-xprefc PB    PC   pmid  VDD sg13_hv_pmos w=22u  l=2u ng=4    ; reference cascode
+xppc   pc    pc   VDD   VDD sg13_hv_pmos w=1u   l=2u ng=1    ; quarter width sets the cascode bias
+xpref  pmid  pb   VDD   VDD sg13_hv_pmos w=22u  l=2u ng=4    ; 22 uA reference, 4 units
+xprefc pb    pc   pmid  VDD sg13_hv_pmos w=22u  l=2u ng=4    ; reference cascode
+
+* string feed, 22 uA in four instances, each of which draws its own
+* length mismatch, because this current sets the cutoff directly
+xpfd0  fdmid pb   VDD   VDD sg13_hv_pmos w=5.5u l=2u ng=1    ; one unit
+xpfd1  fdmid pb   VDD   VDD sg13_hv_pmos w=5.5u l=2u ng=1    ; as xpfd0
+xpfd2  fdmid pb   VDD   VDD sg13_hv_pmos w=5.5u l=2u ng=1    ; as xpfd0
+xpfd3  fdmid pb   VDD   VDD sg13_hv_pmos w=5.5u l=2u ng=1    ; as xpfd0
+xpfdc  FEED  pc   fdmid VDD sg13_hv_pmos w=22u  l=2u ng=4    ; cascode, compliance to VDD - 0.6 V
 
 * SA source, 128 units in eight instances, 704 uA for 62 mV of sense
-xpsa0  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; 16 units
-xpsa1  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
-xpsa2  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
-xpsa3  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
-xpsa4  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
-xpsa5  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
-xpsa6  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
-xpsa7  samid PB   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
-xpsac  SA    PC   samid VDD sg13_hv_pmos w=704u l=2u ng=128  ; cascode for the 2.8 V drop
+xpsa0  samid pb   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; 16 units
+xpsa1  samid pb   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa2  samid pb   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa3  samid pb   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa4  samid pb   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa5  samid pb   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa6  samid pb   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsa7  samid pb   VDD   VDD sg13_hv_pmos w=88u  l=2u ng=16   ; as xpsa0
+xpsac  SA    pc   samid VDD sg13_hv_pmos w=704u l=2u ng=128  ; cascode for the 2.8 V drop
 
 * SB sink reference, 33 units, a quarter of the sense current plus the string's
-xpsk0  skmid PB   VDD   VDD sg13_hv_pmos w=60.5u  l=2u ng=11 ; 11 units
-xpsk1  skmid PB   VDD   VDD sg13_hv_pmos w=60.5u  l=2u ng=11 ; as xpsk0
-xpsk2  skmid PB   VDD   VDD sg13_hv_pmos w=60.5u  l=2u ng=11 ; as xpsk0
-xpskc  sk    PC   skmid VDD sg13_hv_pmos w=181.5u l=2u ng=33 ; cascode
+xpsk0  skmid pb   VDD   VDD sg13_hv_pmos w=60.5u  l=2u ng=11 ; 11 units
+xpsk1  skmid pb   VDD   VDD sg13_hv_pmos w=60.5u  l=2u ng=11 ; as xpsk0
+xpsk2  skmid pb   VDD   VDD sg13_hv_pmos w=60.5u  l=2u ng=11 ; as xpsk0
+xpskc  sk    pc   skmid VDD sg13_hv_pmos w=181.5u l=2u ng=33 ; cascode
 
 * ----------------------------------------------------------------------------
 * SB sink, NMOS 1:4 of 5.5 uA per 2.75u/2u finger

@@ -9,18 +9,7 @@
 * the nodes, with less gate capacitance than when on, so f-3dB does not
 * scale with the bank count.
 .subckt boglpf_tapsel BOT TAP SENSE SENSE_OUT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
-+ SEL_N0 SEL_N1 SEL_N2 SEL_N3 SEL_N4 SEL_N5 SEL_N6 SEL_N7 PB PC VDD DVDD VSS
-
-* ----------------------------------------------------------------------------
-* String feed, four replica mirror units, cascoded from VDD
-* ----------------------------------------------------------------------------
-* Each unit is its own instance, because the kit draws length mismatch once
-* per instance and this feed sets the cutoff directly.
-xpfeed0 fmid  PB VDD  VDD sg13_hv_pmos w=5.5u l=2u ng=1 ; 5.5 uA, the replica's unit
-xpfeed1 fmid  PB VDD  VDD sg13_hv_pmos w=5.5u l=2u ng=1 ; as xpfeed0
-xpfeed2 fmid  PB VDD  VDD sg13_hv_pmos w=5.5u l=2u ng=1 ; as xpfeed0
-xpfeed3 fmid  PB VDD  VDD sg13_hv_pmos w=5.5u l=2u ng=1 ; as xpfeed0
-xpfeedc top   PC fmid VDD sg13_hv_pmos w=22u  l=2u ng=4 ; cascode, compliance to VDD - 0.6 V
++ SEL_N0 SEL_N1 SEL_N2 SEL_N3 SEL_N4 SEL_N5 SEL_N6 SEL_N7 TOP DVDD VSS
 
 * ----------------------------------------------------------------------------
 * rppd string, R = 7.0 + 25.97 x L ohm at W = 10 um
@@ -33,13 +22,13 @@ xr3  t3   t7   VSS rppd w=10u l=0.55u       ; codes 3 and 5 at 2873 ohm
 xr6  t6   t3   VSS rppd w=10u l=9.025u      ; code 6 at 3114 ohm
 xr4  t4   t6   VSS rppd w=10u l=2.88u       ; code 4 at 3196 ohm
 xr2  t2   t4   VSS rppd w=10u l=2.96u       ; code 2 at 3280 ohm
-xr0  top  t2   VSS rppd w=10u l=3.01u       ; code 0 at 3365 ohm
+xr0  TOP  t2   VSS rppd w=10u l=3.01u       ; code 0 at 3365 ohm
 
 * ----------------------------------------------------------------------------
 * Tap gates
 * ----------------------------------------------------------------------------
-xn0  top  SEL0   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; 0.5 V tap at 1.08 V drive
-xp0  top  SEL_N0 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; pairs with the NMOS
+xn0  TOP  SEL0   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; 0.5 V tap at 1.08 V drive
+xp0  TOP  SEL_N0 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; pairs with the NMOS
 xn1  t1   SEL1   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
 xp1  t1   SEL_N1 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
 xn2  t2   SEL2   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0

@@ -40,7 +40,7 @@ alter vr dc = $&rail
 op
 let sense_v = v(sa) - v(sb)
 let i_sa = @n.xs.xrep.xpsac.nsg13_hv_pmos[ids]
-let i_string = @n.xs.xtap.xpfeedc.nsg13_hv_pmos[ids]
+let i_string = @n.xs.xrep.xpfdc.nsg13_hv_pmos[ids]
 let i_sink = @n.xs.xrep.xnsb0.nsg13_hv_nmos[ids] + @n.xs.xrep.xnsb1.nsg13_hv_nmos[ids]
 + + @n.xs.xrep.xnsb2.nsg13_hv_nmos[ids] + @n.xs.xrep.xnsb3.nsg13_hv_nmos[ids]
 let i_sb = i_sink - i_string

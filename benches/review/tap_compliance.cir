@@ -17,15 +17,15 @@ xs    vrail sa sb tap so vcm vdd dvdd 0 boglpf_sense_block code={code}
 .control
 set num_threads=1
 op
-let string_ua = 1e6 * @n.xs.xtap.xpfeedc.nsg13_hv_pmos[ids]
-let top_v = v(xs.xtap.top)
-let headroom_v = v(vdd) - v(xs.xtap.top)
-let cascode_vds_v = v(xs.xtap.fmid) - v(xs.xtap.top)
-let mirror_vds_v = v(vdd) - v(xs.xtap.fmid)
+let string_ua = 1e6 * @n.xs.xrep.xpfdc.nsg13_hv_pmos[ids]
+let top_v = v(xs.feed)
+let headroom_v = v(vdd) - v(xs.feed)
+let cascode_vds_v = v(xs.xrep.fdmid) - v(xs.feed)
+let mirror_vds_v = v(vdd) - v(xs.xrep.fdmid)
 print string_ua top_v headroom_v cascode_vds_v mirror_vds_v
-save all @n.xs.xtap.xpfeedc.nsg13_hv_pmos[ids]
+save all @n.xs.xrep.xpfdc.nsg13_hv_pmos[ids]
 dc vsup 2.0 3.7 10m
-let sweep_ua = 1e6 * @n.xs.xtap.xpfeedc.nsg13_hv_pmos[ids]
+let sweep_ua = 1e6 * @n.xs.xrep.xpfdc.nsg13_hv_pmos[ids]
 meas dc string_at_297_ua find sweep_ua at=2.97
 meas dc string_at_363_ua find sweep_ua at=3.63
 let edge_ua = 0.99 * string_at_297_ua

@@ -31,8 +31,8 @@ The cells are listed in the table below. Each is one SPICE subcircuit under cell
 | boglpf_gm | one transconductor sub-unit (two inverters) with its bank header and footer |
 | boglpf_ring | node ring of four inverters, banked like the sub-units |
 | boglpf_ladder | the ladder: input cell, two gyrators, three rings, floating cmim in anti-parallel halves; drawn by layout/boglpf_ladder.py |
-| boglpf_replica | 128 replica sub-units, five gds-cancelling sub-units, the common-mode reference, and the IREF mirrors built from one hv PMOS unit |
-| boglpf_tapsel | 22 uA rppd string (W = 10 um) with one tap for each code, eight tap gates and a matched sense gate |
+| boglpf_replica | 128 replica sub-units, five gds-cancelling sub-units, the common-mode reference, and the IREF mirrors built from one hv PMOS unit, with the 22 uA string feed in the same unit array |
+| boglpf_tapsel | rppd string (W = 10 um), fed from the replica, with one tap for each code, eight tap gates and a matched sense gate |
 | boglpf_erramp | two-stage Miller error amplifier in sg13_hv, 480 um2 per side in its input pair, output parked at VSS while disabled |
 | boglpf_raildrv | hv PMOS pass device in a local loop with a common-gate hv NMOS sense device, enable gated by IREF, rail discharge, series clamp, 51 pF of cmim, about 3.0 nF of lv MOS decoupling and a 2 mA rppd bleed |
 | boglpf_ctrl | CODE decoder and bank select, synthesised by Yosys and converted to SPICE by scripts/netlist_to_spice.py |
