@@ -13,6 +13,11 @@ import sys
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from boglpf_meas.errors import MeasurementError  # noqa: E402
+from boglpf_meas.views import block_views, views_tag  # noqa: E402
+
 CONFIG = "signoff/boglpf.toml"
 WHERE  = re.compile(r"^(?P<corner>\w+) code=(?P<code>\d+)(?:\.0)?$")
 
@@ -28,7 +33,8 @@ def simulate(bench, codes, corner, jobs):
     if result.returncode != 0:
         sys.exit(f"typ: {' '.join(command)} failed\n{result.stdout[-3000:]}{result.stderr}")
 
-    values = ROOT / "build" / "signoff" / f"{Path(CONFIG).stem}.sim.{bench}" / "spec" / "values.csv"
+    spec = ROOT / "build" / "signoff" / f"{Path(CONFIG).stem}.sim.{bench}" / "spec"
+    values = spec / "values.csv"
     if not values.is_file():
         sys.exit(f"typ: {values} was not written")
     table = {}
@@ -37,9 +43,26 @@ def simulate(bench, codes, corner, jobs):
             match = WHERE.match(record["where"])
             if not match or match["corner"] != corner:
                 sys.exit(f"typ: unexpected run '{record['where']}' in {values}")
-            table[(record["row"], int(match["code"]))] = (float(record["value"]),
-                                                           record["netlist"])
+            code = int(match["code"])
+            table[(record["row"], code)] = (float(record["value"]),
+                                            run_views(spec / bench, corner, code))
     return table
+
+
+def run_views(bench_dir, corner, code):
+    """The blocks' views in one run, read from the cells that it simulated.
+
+    signoff labels a run with any schematic block "schematic", so the tag is
+    taken from the run folder instead.
+    """
+    runs = sorted(bench_dir.glob(f"{corner}_code_{code}.*"))
+    if len(runs) != 1:
+        sys.exit(f"typ: expected one run folder for {corner} code {code} in {bench_dir}, "
+                 f"found {len(runs)}")
+    try:
+        return block_views(runs[0] / "cells.spice")
+    except MeasurementError as error:
+        sys.exit(f"typ: {error}")
 
 
 def figure(table, row, code):
@@ -67,10 +90,10 @@ def main():
 
     print(f"boglpf at {args.corner}, whole circuit with the loop closed")
     print(f"{'code':>4} {'f_nom MHz':>10} {'f-3dB MHz':>10} {'error %':>8} {'ripple dB':>10} "
-          f"{'rej 2fc dB':>11} {'HD3 dBc':>8} {'VRAIL V':>8}  source")
+          f"{'rej 2fc dB':>11} {'HD3 dBc':>8} {'VRAIL V':>8}  netlist")
     for code in codes:
-        error, source = figure(ac, "fc_error", code)
-        sources = {source, figure(hd3, "hd3", code)[1]}
+        error, ac_views = figure(ac, "fc_error", code)
+        sources = {views_tag(ac_views), views_tag(figure(hd3, "hd3", code)[1])}
         print(f"{code:>4} {nominal_mhz(code):>10} {nominal_mhz(code) * (1 + error / 100):>10.1f} "
               f"{error:>8.2f} {figure(ac, 'ripple', code)[0]:>10.2f} "
               f"{figure(ac, 'rejection', code)[0]:>11.2f} {figure(hd3, 'hd3', code)[0]:>8.1f} "
