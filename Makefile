@@ -19,6 +19,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CODE        ?= all
 JOBS        ?= 8
+CPU_BUDGET  ?= 180
 
 .PHONY: all deps ctrl typ corners mc test signoff check review clean
 
@@ -78,19 +79,24 @@ test: $(DEPS) ctrl
 
 # The configurations run side by side, so that the short ones fill the cores
 # that the long one leaves idle near its end. Each log is printed whole once
-# all have ended, and any failure fails the target.
+# all have ended, then the pending list and the CPU-minutes of every
+# configuration and bench. Any failure fails the target.
 signoff: $(DEPS) ctrl layout model
-	@mkdir -p build/signoff-logs; pids=(); \
+	@rm -rf build/signoff-logs; mkdir -p build/signoff-logs; pids=(); \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    signoff run $$config > build/signoff-logs/$$name.log 2>&1 & pids+=($$!); \
+	    /usr/bin/time -f "%U %S" -o build/signoff-logs/$$name.time \
+	        signoff run $$config > build/signoff-logs/$$name.log 2>&1 & pids+=($$!); \
 	done; \
 	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; cat build/signoff-logs/$$name.log; \
 	done; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	echo "signoff/pending:"; cat signoff/pending; echo; \
+	$(PY) scripts/cpu_minutes.py --budget $(CPU_BUDGET) \
+	    $(foreach config,$(CONFIGS),$(basename $(notdir $(config)))) || status=1; \
+	exit $$status
 
 check: test signoff
 

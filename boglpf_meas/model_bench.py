@@ -14,6 +14,7 @@ from pathlib import Path
 
 from . import fit
 from .checks import print_figures
+from .cputime import record_children
 from .errors import MeasurementError
 from .raw import find_plot, read_raw
 from .response import F_PASS, f3db, gain_db_at
@@ -183,6 +184,7 @@ def main(argv=None):
         parameters, lock = fit_model(runner, code)
         model_rail, (model_f3db, model_gain) = run_model(runner, parameters)
         circuit_rail, (circuit_f3db, circuit_gain) = run_reference(runner, code)
+        record_children(runner.folder)
     except MeasurementError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,9 @@
 # ============================================================================
 
 import argparse
+import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -142,6 +144,13 @@ def flow_figures(work):
     return figures, violations
 
 
+def record_cpu_time():
+    """Append the children's user seconds to cpu_seconds, which make check sums."""
+    if os.environ.get("SIGNOFF_DIR"):
+        with open(Path(os.environ["SIGNOFF_DIR"]) / "cpu_seconds", "a") as stream:
+            stream.write(f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.2f}\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--reports-only", action="store_true",
@@ -162,6 +171,7 @@ def main():
         print(f"flow_bench: {error}", file=sys.stderr)
         return 1
 
+    record_cpu_time()
     details = ", ".join(f"{name} {count}" for name, count in violations.items())
     print(f"flow_bench: violations by kind: {details}", file=sys.stderr)
     print(f"violations = {figures['violations']}")

@@ -6,6 +6,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -116,6 +117,13 @@ def run_bench(view, sources, bench, work):
     return failures
 
 
+def record_cpu_time():
+    """Append the children's user seconds to cpu_seconds, which make check sums."""
+    if os.environ.get("SIGNOFF_DIR"):
+        with open(Path(os.environ["SIGNOFF_DIR"]) / "cpu_seconds", "a") as stream:
+            stream.write(f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.2f}\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path,
@@ -132,6 +140,7 @@ def main():
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
 
+    record_cpu_time()
     print(f"failures = {failures}")
     return 0
 
