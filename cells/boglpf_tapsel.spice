@@ -4,10 +4,13 @@
 
 * The string sits on the replica's low sense node, so tap k lies I_s x R(k)
 * above it. With 22 uA in the string and 704 uA in each half of the
-* 128-unit replica, the loop sets the sub-unit g to 1/(2 R(k)). Every code
-* has its own tap because the sub-units that a bank turns off still load
-* the nodes, with less gate capacitance than when on, so f-3dB does not
-* scale with the bank count.
+* 128-unit replica, the loop sets the sub-unit g to 1/(2 R(k)). Each code's
+* tap is set on its own, because the sub-units that a bank turns off still
+* load the nodes, with less gate capacitance than when on, so f-3dB does not
+* scale with the bank count. Each tap is centred so that the lowest and
+* highest cutoff over every corner combination lie equally far from
+* nominal. Codes 3 and 7 share a tap, because their centred taps lie 3 ohm
+* apart, less than the shortest segment.
 .subckt boglpf_tapsel BOT TAP SENSE SENSE_OUT SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 + SEL_N0 SEL_N1 SEL_N2 SEL_N3 SEL_N4 SEL_N5 SEL_N6 SEL_N7 TOP DVDD VSS
 
@@ -16,13 +19,13 @@
 * ----------------------------------------------------------------------------
 * The width keeps the shortest step above the 0.5 um minimum length and
 * gives the long segment about 1000 um2 for matching.
-xr1  t1   BOT  VSS rppd w=10u l=107.955u    ; code 1 at 2810 ohm
-xr7  t7   t1   VSS rppd w=10u l=1.315u      ; code 7 at 2852 ohm
-xr3  t3   t7   VSS rppd w=10u l=0.55u       ; codes 3 and 5 at 2873 ohm
-xr6  t6   t3   VSS rppd w=10u l=9.025u      ; code 6 at 3114 ohm
-xr4  t4   t6   VSS rppd w=10u l=2.88u       ; code 4 at 3196 ohm
-xr2  t2   t4   VSS rppd w=10u l=2.96u       ; code 2 at 3280 ohm
-xr0  TOP  t2   VSS rppd w=10u l=3.01u       ; code 0 at 3365 ohm
+xr1  t1   BOT  VSS rppd w=10u l=104.875u    ; code 1 at 2731 ohm
+xr7  t7   t1   VSS rppd w=10u l=2.15u       ; codes 3 and 7 at 2793 ohm
+xr5  t5   t7   VSS rppd w=10u l=0.5u        ; code 5 at 2813 ohm
+xr6  t6   t5   VSS rppd w=10u l=8.97u       ; code 6 at 3053 ohm
+xr4  t4   t6   VSS rppd w=10u l=2.48u       ; code 4 at 3125 ohm
+xr2  t2   t4   VSS rppd w=10u l=2.54u       ; code 2 at 3198 ohm
+xr0  TOP  t2   VSS rppd w=10u l=2.58u       ; code 0 at 3272 ohm
 
 * ----------------------------------------------------------------------------
 * Tap gates
@@ -33,12 +36,12 @@ xn1  t1   SEL1   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
 xp1  t1   SEL_N1 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
 xn2  t2   SEL2   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
 xp2  t2   SEL_N2 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
-xn3  t3   SEL3   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
-xp3  t3   SEL_N3 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
+xn3  t7   SEL3   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
+xp3  t7   SEL_N3 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
 xn4  t4   SEL4   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
 xp4  t4   SEL_N4 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
-xn5  t3   SEL5   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
-xp5  t3   SEL_N5 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
+xn5  t5   SEL5   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
+xp5  t5   SEL_N5 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
 xn6  t6   SEL6   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
 xp6  t6   SEL_N6 TAP DVDD sg13_lv_pmos w=4u l=0.13u  ; as tap 0
 xn7  t7   SEL7   TAP VSS  sg13_lv_nmos w=2u l=0.13u  ; as tap 0
