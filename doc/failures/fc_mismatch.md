@@ -42,3 +42,16 @@ The ripple under mismatch stays at or below 1.73 dB (slow_cold, code 7).
 Sample 6 at slow_cold, code 0, finds no operating point. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point all fail, after about 8 minutes, so the row has 29 values there. Every other sample needs dynamic gmin stepping too. A nodeset of 1.0 V on the rail in a copy of that deck converged at once to a rail of 1.077 V, in line with the other samples, and a mirror load of the earlier size also converged. The operating point is therefore marginal, not absent, and the deck needs a start that does not depend on the draw.
 
 The excursion of each sense node at code 0, slow_cold, is 41 mV, against a third of the 0.103 V overdrive of the NMOS (34 mV). The lock product there is 1.003, so the chord error that this excursion brings stays inside the product's spread.
+
+## 8. Ends of the corner spread
+
+Over every combination of `make corners` the untrimmed cutoff lay from -18.7 % (ff, wcs passives, 85 C, 3.63 V, code 0) to +13.4 %, so the low end sat nearer its limit. Each code's tap was then centred on the extracted core, so that its lowest and highest nominal cutoff lie equally far from nominal, by factors of 1.020 to 1.029. Codes 3 and 7 share a tap, because their centred taps lie 3 ohm apart, less than the string's shortest segment. `signoff sim signoff/crossings.toml ac --corner ff_wcs_hot,ss_bcs_cold_low --samples 0 --at code=0,1,2,3,4,5,6,7` (extracted core) then gave -16.30 % to -15.68 % at the low end and +15.66 % to +16.37 % at the high end.
+
+The table gives the two ends with 30 fixed seeds at code 0 (`signoff sim signoff/crossings.toml ac --corner ff_wcs_hot --samples 30 --at code=0`, and the same at ss_bcs_cold_low, extracted core).
+
+| Corner          | Nominal  | Mean     | Sigma  | Lowest   | Highest  | Mean - 3 sigma | Mean + 3 sigma |
+|-----------------|----------|----------|--------|----------|----------|----------------|----------------|
+| ff_wcs_hot      | -16.30 % | -16.35 % | 0.92 % | -18.36 % | -15.10 % | -19.12 %       | -13.59 %       |
+| ss_bcs_cold_low | +16.37 % | +16.35 % | 1.58 % | +12.89 % | +18.54 % | +11.60 %       | +21.09 %       |
+
+Every sample lies within 20 %, but the high end's mean plus 3 sigma reaches +21.09 %, because the sigma there, at the least supply and the coldest slow devices, is 1.7 times that of the low end. Centring the two 3-sigma ends instead of the nominal ones would need a window of 1.497:1, which the 1.5:1 of +-20 % only just holds, so the margin would be smaller than the uncertainty of a 30-sample sigma. The miss is listed in signoff/pending. The trim of the next step centres each part on its own.
