@@ -28,5 +28,6 @@ let vrail_v = v(xdut.xcore.vrail)
 print vrail_v
 ac dec 100 1e6 4e9
 write ac.raw v(outp) v(outn) v(srcp) v(srcn)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -30,5 +30,6 @@ set num_threads=1
 save v(outp) v(outn)
 tran 10p 1u 0 1n
 write cm.raw v(outp) v(outn)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -28,5 +28,6 @@ save xdut.xcore.vrail
 tran 1n 6u 0 5n
 let vrail = v(xdut.xcore.vrail)
 write codestep.raw vrail
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

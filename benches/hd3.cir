@@ -11,6 +11,11 @@ boglpf third harmonic and supply power
 
 .param f0 = {(250e6 + 50e6 * code) / 5}
 
+* The run lasts 20 ns for the ladder to settle, then the four periods that
+* the hd3 and power figures are taken over. Keep the count equal to that
+* window. The tone starts from zero at the lock, so 20 ns is enough.
+.csparam t_stop = {20e-9 + 4 / f0}
+
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
 xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
@@ -27,7 +32,8 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdd)
-tran 20p 120n 0 20p
+tran 50p $&t_stop 0 50p
 write hd3.raw v(outp) v(outn) i(vdd)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

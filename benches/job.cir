@@ -27,5 +27,6 @@ set num_threads=1
 save v(outp) v(outn) v(srcp) v(srcn)
 tran 10p 2.53u 0 1n
 write job.raw v(outp) v(outn) v(srcp) v(srcn)
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -42,5 +42,6 @@ let i_fwd = -i(vinj)
 let i_ret = 1 - i_fwd
 settype current i_ret i_fwd
 write localloop.raw i_ret i_fwd
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

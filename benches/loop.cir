@@ -43,5 +43,6 @@ let i_fwd = -i(vinj)
 let i_ret = 1 - i_fwd
 settype current i_ret i_fwd
 write loop.raw i_ret i_fwd
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

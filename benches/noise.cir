@@ -40,5 +40,6 @@ setplot noise1
 write noise.raw onoise_spectrum inoise_spectrum
 setplot noise2
 print all > devices.txt
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

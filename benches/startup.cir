@@ -25,5 +25,6 @@ save xdut.xcore.vrail
 tran 1n 6u 0 5n
 let vrail = v(xdut.xcore.vrail)
 write startup.raw vrail
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -127,5 +127,6 @@ let ratio1 = 1.21e-12 / c1_side_f
 let ratio2 = 0.59e-12 / c2_side_f
 let ratio3 = 1.21e-12 / c3_side_f
 print c1_mim_f c2_mim_f c3_mim_f c1_other_f c2_other_f c3_other_f ratio1 ratio2 ratio3
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -54,5 +54,6 @@ let g_sub = mag(i(vgp) - i(vgn))
 print g_sub
 let lock_product = g_sub * 128 * op1.r_equiv
 print lock_product
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -41,5 +41,6 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 .control
 set num_threads=1
 run
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

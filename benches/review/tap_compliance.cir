@@ -32,5 +32,6 @@ let edge_ua = 0.99 * string_at_297_ua
 meas dc knee_vdd_v when sweep_ua=edge_ua cross=1
 let margin_v = 2.97 - knee_vdd_v
 print margin_v
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

@@ -1,0 +1,28 @@
+# Whole-circuit operating point needs gmin stepping
+
+## 1. Symptom
+
+The ac bench finds its operating point only after dynamic gmin stepping, and it does so twice, once for the `op` that reads the locked rail and once for the ac analysis. At typ and code 0 the `op` alone took 799 Newton iterations and 15.9 CPU seconds, of which about 6 s were parsing. The runs in this note are `ngspice -b` on copies of the run deck of `signoff sim signoff/boglpf.toml ac --corner typ --samples 0 --at code=0 -j 1` (and `code=7`), reduced to the `op`, with the ladder core extracted and the other blocks schematic.
+
+## 2. Findings
+
+Nodesets were taken from the solved operating point and left out group by group. The table gives the outcome at typ and code 0.
+
+| nodesets | Newton iterations | gmin stepping |
+|---|---|---|
+| all 671 named nodes | 14 | no |
+| all but the ladder core's nodes | 45 | no |
+| all but the replica sub-units' internal nodes | 14 | no |
+| all but the control logic's internal nodes | 1235 | yes |
+| pins, logic, bias, rail and logic stack nodes, solved values | 63 | no |
+| as above, rail set 18 mV high | 1234 | yes |
+| as above, rail set 18 mV high, amplifier nodes at solved values | 86 | no |
+| as above, bias levels rounded to 3 digits or written against VDD | 1403 | yes |
+
+The control logic holds series stacks whose middle node sits between two devices that are off, so that only leakage defines it. Newton does not converge unless these nodes are set. Every NMOS stack node at VSS and every PMOS stack node at DVDD is enough at codes 0 and 7, whatever their exact level. The reference and mirror bias nodes, the logic outputs, the CODE and EN pins and the rail, with the internal nodes of its decoupling capacitors, are needed as well.
+
+The rail must be set within a few millivolts, because the error amplifier's gain drives its output to a rail when the rail is held off its lock during the fixed iterations. With the amplifier's nodes also set, an 18 mV error is tolerated, but the bias nodes must then hold their solved values to about 1 mV.
+
+## 3. Open
+
+The rail and the bias levels move with process and temperature by far more than this margin, so the set cannot yet be written from the deck's parameters alone. The next step is a set whose loop nodes (rail, sense nodes, amplifier output and pass gate) are mutually consistent at any rail in the window, checked at slow_cold and fast_hot.
