@@ -21,12 +21,17 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 * slow_cold find no operating point from a rail at zero.
 .nodeset v(xdut.xcore.vrail)=1.0
 
+* The ac analysis keeps its operating point as plot op1, so the rail is read
+* there and the point is found once.
+.option keepopinfo
+
 .control
 set num_threads=1
-op
+ac dec 100 1e6 4e9
+setplot op1
 let vrail_v = v(xdut.xcore.vrail)
 print vrail_v
-ac dec 100 1e6 4e9
+setplot ac1
 write ac.raw v(outp) v(outn) v(srcp) v(srcn)
 shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc

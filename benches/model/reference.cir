@@ -21,11 +21,15 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 * Start the operating point near the lock, as the ac bench does.
 .nodeset v(xdut.xcore.vrail)=1.0
 
+* The rail is read from the ac analysis's own operating point.
+.option keepopinfo
+
 .control
 set num_threads=1
-op
-echo "fit_rail_v $&v(xdut.xcore.vrail)"
 ac dec 100 1e6 4e9
+setplot op1
+echo "fit_rail_v $&v(xdut.xcore.vrail)"
+setplot ac1
 write reference.raw v(outp) v(outn) v(srcp) v(srcn)
 .endc
 .end
