@@ -26,3 +26,11 @@ The rail must be set within a few millivolts, because the error amplifier's gain
 ## 3. Open
 
 The rail and the bias levels move with process and temperature by far more than this margin, so the set cannot yet be written from the deck's parameters alone. The next step is a set whose loop nodes (rail, sense nodes, amplifier output and pass gate) are mutually consistent at any rail in the window, checked at slow_cold and fast_hot.
+
+## 4. Attempts
+
+Three attempts are recorded. Nodesets on about 14 top-level nodes near the lock, with the Newton limit raised to 300 and then 1000, still ended in gmin stepping. The sets of the table above converge only with solved values. A rail 18 mV off its lock, or bias levels rounded to 3 digits, brings gmin stepping back, so no set written from the deck's parameters holds at every corner. The operating point is therefore left to gmin stepping, and the case is listed in signoff/pending.
+
+## 5. Fix taken
+
+The ac bench and the model's whole-circuit reference read the rail from the ac analysis's own operating point (`.option keepopinfo`, plot op1), so each finds its operating point once. This cut an ac run at ff with wcs passives, 85 C, code 0 from 30.4 to 16.8 CPU seconds (`ngspice -b` on a copy of the run deck of `signoff sim signoff/crossings.toml ac`, extracted core), and gave the same rail to 10 digits.
