@@ -9,7 +9,10 @@ The plan was reviewed before design work, from the specification and the plan
 alone, and a second review of the plan later added the cases SR1 and SR2.
 The first whole circuit was then run outside the locked corners and with
 more mismatch samples (LR1 to LR6), and the revised plan of a two-loop rail
-and a larger replica was reviewed again (RR1 to RR5). The
+and a larger replica was reviewed again (RR1 to RR5). The design signed off
+at the three locked corners was then read as a design review (SD1 to SD7),
+and the plan for the cutoff trim and the drawn tuning blocks was reviewed
+(TR1 to TR7). The
 table gives each finding with its failing case, its severity, the
 fix taken into the design and the test or run that covers it. The runs named
 here are ``make review`` (outside CI, results in the README), the rows of
@@ -254,3 +257,147 @@ here are ``make review`` (outside CI, results in the README), the rows of
        bleed was put on the rail, which keeps the pass device's gm up at
        code 0.
      - Rows rail_z_low, rail_z_high and cm_settle.
+   * - SD1
+     - At ss with bcs passives, 85 C, 2.97 V, code 7, the pass device needs
+       so much gate drive that its gate sits 0.15 V above the sense
+       device's source. The sense device drops into triode, the rail
+       impedance peaks at 13.6 ohm near 1.2 MHz, and the output common mode
+       takes 269 ns to settle after a 100 mV input step.
+     - critical
+     - The pass device is widened to 450u/0.45u and the sense device cut to
+       80u/0.7u, the second attempt of the failure note on the output common
+       mode. The driver's block bench gets a Newton limit of 400, without
+       which one clamp operating point at slow_cold does not converge.
+     - Crossings row cm_settle_crossing, rows cm_settle, local_loop_pm,
+       rail_z_low and rail_z_high at three corners, and the rail rows at the
+       crossings.
+   * - SD2
+     - The untrimmed cutoff spread over every corner combination ran from
+       -18.7 to +13.4 %, centred near -2.6 %, so the low end sat closest to
+       the limit. With a 1.3 % mismatch sigma, mean less 3 sigma at ff with
+       wcs passives, 85 C, 3.63 V would fall near -22.6 %, and no mismatch
+       run had been made there.
+     - major
+     - Each code's tap is re-centred on the extracted core, so that the two
+       ends of the spread lie equally far from nominal (-16.3 and +16.4 %
+       at code 0). Codes 3 and 7 share a tap, because their centred taps
+       lie closer than the string's shortest segment.
+     - Crossings rows fc_mismatch_lowest and fc_mismatch_lowest_3sigma (30
+       samples at ff with wcs passives, 85 C, 3.63 V, code 0),
+       fc_mismatch_highest and fc_mismatch_highest_3sigma (30 samples at ss
+       with bcs passives, 0 C, 2.97 V, code 7), and fc_error at three
+       corners.
+   * - SD3
+     - The passive corners alone move R x C from 0.81 to 1.21 of typical, so
+       no untrimmed R-locked cutoff on this kit can meet the +-10 % stretch
+       row.
+     - major
+     - A five-bit cutoff trim in the replica, which is a later step. Until
+       then the stretch row fc_error_tight is printed as missed.
+     - The trim's rows, in the later step.
+   * - SD4
+     - The string feed sat in the tap block and the 128 sense-source units in
+       the replica, so once drawn they could not share one common-centroid
+       array, and a gradient between the two cells would move the ratio
+       that sets the cutoff.
+     - major
+     - The four feed units are in the replica's unit mirror array, with a
+       port FEED to the string. Nominal figures are unchanged (typ, code 0,
+       ac bench, -3.84 % before and after).
+     - Rows fc_mismatch and fc_mismatch_3sigma now. The drawn replica's
+       locked row replica_fc_error, when the tuning blocks are drawn.
+   * - SD5
+     - The rail decoupling, about 3.0 nF of lv MOS and 51 pF of cmim, takes
+       about 0.38 of the 0.43 mm2 estimated for the macro.
+     - minor
+     - None in the schematic. The cmim is to be drawn above the MOS
+       decoupling in one footprint when the rail driver is drawn.
+     - The rail driver's drawn area, in the later step.
+   * - SD6
+     - CI took 55 to 58 minutes on 8 cores, about 351 CPU-minutes, so a
+       machine of 2 cores would need about three hours against the 120
+       minutes that CI allows. Each ac run found its operating point twice,
+       both times through gmin stepping.
+     - critical
+     - The ac bench and the model's reference read the rail from the ac
+       analysis's own operating point, so each finds it once, and hd3 stops
+       four periods after 20 ns of settling, within 0.07 dB of its earlier
+       figures. Newton from nodesets written at the lock still needs gmin
+       stepping after three attempts, and is listed as op_newton in
+       signoff/pending. The Miller and gyrator faults stay on loop_pm and
+       model_fc, the only rows of their benches.
+     - The CPU-minutes that make check prints at its end, against a budget
+       of 180.
+   * - SD7
+     - The 0.5 kohm rail bleed costs about 6.6 mW from VDD at every code, a
+       quarter of the power at code 7.
+     - minor
+     - None. The power row is met with margin, and a bleed that follows the
+       bank setting is left to a later power step.
+     - Row power, and the datasheet's power at each code.
+   * - TR1
+     - Magic extracts capacitance only, so no netlist showed the resistance of
+       the rail, ground and sense wiring. Each ohm of rail or ground between
+       replica and ladder moves the cutoff by about 1 % between codes, and a
+       1.5 mm spine is 1.65 ohm even in the top metal at 10 um.
+     - major
+     - boglpf_core models the rail and ground spine from the driver to the
+       ladder and on to the replica with its estimated resistance as well as
+       its capacitance, the replica takes its rail and ground from the
+       ladder's star point, and the rail impedance is judged at that point.
+       Force and sense wiring and stated wiring resistances come with the
+       drawn blocks.
+     - Rows rail_z_low and rail_z_high at the ladder's star point. The drawn
+       replica's locked row, in the later step.
+   * - TR2
+     - Trimmed up at ss with bcs passives, 85 C, 2.97 V, code 1, the rail
+       would ask for about 1.36 V, above the clamp's 1.20 to 1.24 V under
+       load, so the loop would not lock. At the top of the trim range the
+       loop gain rises by a quarter and loop_pm would fall to about 42 to 45
+       degrees.
+     - major
+     - The clamp level moves to between 1.3 and 1.4 V under full load at
+       every corner now. The trim's own rows (loop margin at both ends,
+       start-up at the top trim code) come with the trim.
+     - Row clamp_first_rise and the driver bench's clamp levels at three
+       corners and at ss with bcs passives, 85 C. The trim's rows, in the
+       later step.
+   * - TR3
+     - The trimmed budget of +-3 % did not close with a binary top bank and
+       the offset left at other taps, about 3.1 to 3.8 % in all.
+     - major
+     - Seven thermometer segments and binary banks of 2 and 4, each code's
+       tap re-centred on the extracted core (done now), and a monotonic
+       sweep of all 32 codes, with the trim.
+     - The trim and trimsweep rows, in the later step.
+   * - TR4
+     - A re-centring of +2.5 % alone would leave mean less 3 sigma at ff with
+       wcs passives, 85 C near -20.7 to -21.0 %. Even centred, both ends with
+       3 sigma need a window of about 1.53:1 against the 1.5:1 of +-20 %.
+     - major
+     - The ends of the spread over every combination are centred, each code
+       on its own, and both ends run with 30 samples in CI. A miss stays
+       listed with its figure, because it is at the limit of the kit's
+       passives.
+     - Crossings rows fc_mismatch_lowest, fc_mismatch_lowest_3sigma,
+       fc_mismatch_highest and fc_mismatch_highest_3sigma.
+   * - TR5
+     - 351 CPU-minutes now, and the trim and drawn blocks would add several
+       hundred more, so the CI budget was not credible.
+     - critical
+     - The budget is itemised per configuration and bench from each
+       simulation's user time: at most 180 CPU-minutes now, 220 with the
+       trim and 300 with the drawn blocks.
+     - The CPU-minutes that make check prints at its end.
+   * - TR6
+     - The clamp's capacitor xccl was 89 x 89 um, against the kit's limit of
+       5625 um2 per MIM device.
+     - minor
+     - It is split into two cmim of at most 75 x 75 um each.
+     - The cell now. DRC of the drawn rail driver, in the later step.
+   * - TR7
+     - Two swapped TRIM bits would go uncaught by a least-error search.
+     - minor
+     - The fault is aimed at the trim's monotonic sweep.
+     - The trimsweep row and its fault, in the later step.
+
