@@ -324,8 +324,10 @@ here are ``make review`` (outside CI, results in the README), the rows of
        four periods after 20 ns of settling, within 0.07 dB of its earlier
        figures. Newton from nodesets written at the lock still needs gmin
        stepping after three attempts, and is listed as op_newton in
-       signoff/pending. The Miller and gyrator faults stay on loop_pm and
-       model_fc, the only rows of their benches.
+       signoff/pending. The Miller fault moves from loop_pm (24 cases) to
+       rail_z_low (6 cases), which it lifts to 11.8 ohm at slow_cold, code
+       0. The gyrator fault stays on model_fc, because the whole circuit's
+       cutoff rows do not catch it at every corner.
      - The CPU-minutes that make check prints at its end, against a budget
        of 180.
    * - SD7
