@@ -326,8 +326,9 @@ here are ``make review`` (outside CI, results in the README), the rows of
        stepping after three attempts, and is listed as op_newton in
        signoff/pending. The Miller fault moves from loop_pm (24 cases) to
        rail_z_low (6 cases), which it lifts to 11.8 ohm at slow_cold, code
-       0. The gyrator fault stays on model_fc, because the whole circuit's
-       cutoff rows do not catch it at every corner.
+       0. The gyrator fault stays on model_fc. With it the whole circuit's
+       cutoff at fast_hot, code 0 falls to -2.5 %, which fc_error does not
+       catch, and no shorter row was found that does.
      - The CPU-minutes that make check prints at its end, against a budget
        of 180.
    * - SD7
