@@ -7,7 +7,10 @@
 * ----------------------------------------------------------------------------
 * Pass device
 * ----------------------------------------------------------------------------
-xpass  VRAIL GATE  VDD   VDD  sg13_hv_pmos w=300u l=0.45u ng=60  ; gm for the local loop
+* Sized so that at 8.9 mA, at ss with bcs passives, 85 C and VDD 2.97 V, its
+* gate still sits about 0.35 V above the rail, which keeps the sense device in
+* saturation.
+xpass  VRAIL GATE  VDD   VDD  sg13_hv_pmos w=450u l=0.45u ng=90  ; 5 um fingers as before
 
 * ----------------------------------------------------------------------------
 * Local loop
@@ -15,7 +18,9 @@ xpass  VRAIL GATE  VDD   VDD  sg13_hv_pmos w=300u l=0.45u ng=60  ; gm for the lo
 * The sense device is common-gate with its source on the rail, so its drain
 * current folds the rail error up onto DRIVE, far above the rail. Its current
 * leaves into the rail and replaces part of the pass current.
-xsen   DRIVE REF   senm  VSS  sg13_hv_nmos w=160u l=0.9u  ng=32  ; sense, long for its output resistance
+* The sense device is kept small, because its capacitance on DRIVE costs more
+* local-loop margin than the pass gate's. Its saturation voltage is about 0.25 V.
+xsen   DRIVE REF   senm  VSS  sg13_hv_nmos w=80u  l=0.7u  ng=16
 xrg    VDD   DRIVE VSS   rppd w=1u l=36u                         ; 9.2 kohm, sets the second pole
 
 * The current source carries most of the sense current, so that xrg can be

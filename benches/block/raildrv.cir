@@ -131,6 +131,10 @@ rlq    rail_q   0   300
 
 .option reltol=1e-4 method=gear
 
+* The clamp level's operating point at the 10 mA load needs more than the
+* default Newton iterations at slow_cold with the 450u pass device.
+.option itl1=400
+
 .control
 set num_threads=1
 save all @n.xpk.xpass.nsg13_hv_pmos[ids] @n.xq.xdw6.nsg13_hv_pmos[ids]
