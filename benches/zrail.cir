@@ -11,6 +11,9 @@ boglpf rail output impedance with both loops closed
 
 * A 1 A ac current into the rail, with no dc part, makes v(vrail) the
 * impedance in ohms. The tuning loop and the local loop are both closed.
+* xdut.xcore.vrail is the ladder's star point, the ladder's end of the rail
+* spine in boglpf_core, so the spine's resistance from the driver is in the
+* figure (TR1).
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
 xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
@@ -33,5 +36,8 @@ print vrail_v ipass_ma
 ac dec 50 1e3 1e9
 let zrail = v(xdut.xcore.vrail)
 write zrail.raw zrail
+
+* CPU time of this run, into cpu_seconds in the run folder
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 .end

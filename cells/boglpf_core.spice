@@ -25,20 +25,18 @@ xladder INP INN OUTP OUTN vrail VSS bank0 bank1 bank2 bankn0 bankn1 bankn2 boglp
 * ----------------------------------------------------------------------------
 * Tuning loop
 * ----------------------------------------------------------------------------
-xrep  sa sb VCM IREF feed ibias idet vrail VDD DVDD VSS boglpf_replica
+xrep  sa sb VCM IREF feed ibias idet vrail_rep VDD DVDD vss_rep boglpf_replica
 xtap  sb tap sa sense sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 feed DVDD VSS boglpf_tapsel
 * REF up asks for more rail, so the sense node is the non-inverting input.
 xamp  sense tap AMPOUT enh ibias VDD VSS boglpf_erramp
-xdrv  REF DRIVE GATE vrail enbuf idet enh ibias VDD DVDD VSS boglpf_raildrv
+xdrv  REF DRIVE GATE vrail_drv enbuf idet enh ibias VDD DVDD vss_drv boglpf_raildrv
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 * About 0.2 fF/um of metal 2 to 4 over the route each net is expected to take:
-* 100 to 150 um for the short analog nets, 300 um for the bank lines and
-* 1.5 mm of spine for the rail.
-cwrail  vrail  VSS 300f   ; rail spine along the ladder
+* 100 to 150 um for the short analog nets and 300 um for the bank lines.
 cwout   AMPOUT VSS 20f
 cwsa    sa     VSS 30f
 cwsb    sb     VSS 30f
@@ -55,5 +53,27 @@ cwb2    bank2  VSS 60f
 cwbn0   bankn0 VSS 60f
 cwbn1   bankn1 VSS 60f
 cwbn2   bankn2 VSS 60f
+
+* ----------------------------------------------------------------------------
+* Rail and ground spine
+* ----------------------------------------------------------------------------
+* The ladder's star point is vrail, where the VSS pin enters, and the ladder
+* takes its rail there. The driver feeds the star, and the replica takes its
+* rail and ground from it (TR1). This replaces the 300 fF once estimated for
+* 1.5 mm of rail spine, and adds the resistance of rail and ground. VRAIL and
+* VSS run side by side in TopMetal2, 20 um wide each, at the kit's typical
+* 11 mohm/sq. The routes run between block centres, with blocks taken as
+* squares of their datasheet area and 20 um apart: 420 um from the driver
+* (378,709 um2) to the ladder (181.82 um wide), and 230 um on to the replica,
+* whose 15,645 um2 estimate is taken three and a half times, as for the drawn
+* ladder core. Capacitance is TopMetal2 to substrate, 3.2 aF/um2 and 31 aF/um
+* of edge, 126 aF per um of route, half of each segment at either end.
+rsrd    vrail_drv vrail     0.231    ; 420 um, 21 squares
+rsgd    vss_drv   VSS       0.231    ; as rsrd
+rsrr    vrail     vrail_rep 0.127    ; 230 um, 11.5 squares
+rsgr    vss_rep   VSS       0.127    ; as rsrr
+csrd    vrail_drv VSS       27f      ; half of 53 fF
+csrl    vrail     VSS       41f      ; halves of 53 and 29 fF
+csrr    vrail_rep VSS       14f      ; half of 29 fF
 
 .ends boglpf_core

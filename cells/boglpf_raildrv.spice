@@ -129,24 +129,53 @@ xdis   VRAIL park  VSS   VSS  sg13_hv_nmos w=8u   l=0.45u  ; discharges the deco
 * Rail clamp
 * ----------------------------------------------------------------------------
 * xclg sits in series with the sense device, so the lower of REF and vclamp
-* sets the rail. In use it is in triode, 0.3 V or more above the gate drive
-* that the sense current needs. With REF stuck high it becomes the sense
-* device and holds the rail at vclamp less its Vgs, which the stack below
-* sets to the gate voltage of an hv NMOS at about 22 uA per square, near its
-* zero-temperature-coefficient density. The clamp draws no current of its
-* own, and nothing in the rail loop is added.
-xclg   senm  vclamp VRAIL VSS  sg13_hv_nmos w=300u l=0.45u ng=60  ; 35 ohm in triode at a 1 V rail
+* sets the rail. In use it is in triode, its gate 0.9 V or more above the
+* rail. With REF stuck high it becomes the sense device and holds the rail at
+* vclamp less its Vgs. vclamp is xclr's Vgs on top of ctrip, so the two Vgs
+* cancel, and the rail sits about 70 mV above ctrip at typ. The clamp
+* draws nothing from the rail, and nothing in the rail loop is added. With
+* IREF absent, xcpq and xkp carry nothing, vclamp falls and xclg cuts the
+* sense path, which holds the pass device off.
+* A stack of two hv NMOS diodes gave the level before: it moved by about
+* 0.1 V between ss and ff, and spread 1.22 to 1.37 V over the corners and
+* crossings, more than the 1.3 to 1.4 V window. ctrip is therefore a Vbe
+* plus a PTAT drop, which the hv NMOS corners do not move. The clamp then
+* sits at 1.30 to 1.37 V, lowest at 10 mA and 2.97 V, where the pass gate
+* leaves xsen and xclg under 0.1 V.
+xclg   senm  vclamp VRAIL VSS  sg13_hv_nmos w=450u l=0.45u ng=90 ; 0.25 to 0.41 mA; wider for headroom at 10 mA, 2.97 V, narrower for a lower first rise
 
-* reference current
-* The stack takes its current from the error amplifier's bias diode, which
-* IREF feeds, so the clamp level does not follow VDD. Without IREF the stack
-* has no current and xclg cuts the sense path, which holds the pass device
-* off. Keep xcpm at the density of the amplifier's bias diode.
-xcpm   vclamp IBIAS VDD   VDD  sg13_hv_pmos w=8u   l=2u   ng=2  ; 10 uA into the stack
+* PTAT current: Q1 takes 10 uA from the amplifier's bias, which IREF sets,
+* and Q2, eight times its area, runs at the current that its emitter resistor
+* takes for the difference of the two Vbe.
+xcpq   qd    IBIAS  VDD   VDD  sg13_hv_pmos w=8u   l=2u   ng=2 ; as the amplifier's bias diode, 10 uA
+xqd    qd    qd     qb    VSS  sg13_hv_nmos w=1u   l=2u        ; lifts qd to bias xcas
+xq1    qb    qb     VSS   VSS  npn13G2 Nx=1 selft=0            ; 10 uA
+xq2    qc    qb     qe    VSS  npn13G2 Nx=8 selft=0            ; about 2.5 uA at 27 C
+xr1    qe    VSS    VSS   rppd w=1u l=140u                     ; 36 kohm across the Vbe difference
+xcas   pm    qd     qc    VSS  sg13_hv_nmos w=2u   l=1u        ; holds Q2's collector near Q1's, so Vce matches
+xpm    pm    pm     VDD   VDD  sg13_hv_pmos w=6u   l=6u        ; mirror input, long for matching
+xpo    vclamp pm    VDD   VDD  sg13_hv_pmos w=48u  l=6u   ng=8 ; 8:1, about 20 uA into the stack
 
-* clamp level
-xctr   ctrip ctrip VSS   VSS  sg13_hv_nmos w=4.5u l=10u  ; about 22 uA per square
-xclr   vclamp vclamp ctrip VSS  sg13_hv_nmos w=9u   l=0.45u ; a little above xclg's density at 0.4 mA
-xccl   vclamp VSS   cap_cmim w=89u l=89u    ; 12 pF, holds the gate against xclg's Cgd on a fast rise
+* Constant sink: takes a share of xpo's current off ctrip before xr2, so that
+* the part of ctrip that follows the rppd corner cancels that of the PTAT
+* current's log term.
+xkp    kd    IBIAS  VDD   VDD  sg13_hv_pmos w=4u   l=2u        ; 5 uA from the amplifier's bias
+xkd    kd    kd     VSS   VSS  sg13_hv_nmos w=2u   l=2u        ; mirror input
+xks    ctrip kd     VSS   VSS  sg13_hv_nmos w=2.8u l=2u        ; about 7 uA off ctrip
+
+* Clamp level: ctrip, 1.27 V at typ, is 1.29 times Q3's Vbe plus the PTAT
+* current in xr2, a sum with little temperature slope. xr1 and xr2 are of one
+* width, so their ratio holds at both rppd corners.
+xclr   vclamp vclamp ctrip VSS sg13_hv_nmos w=8u   l=0.45u       ; cancels xclg's Vgs; 4 times its density, lifting ss against ff
+xr2    ctrip qm     VSS   rppd w=1u l=100u                      ; 26 kohm, 13 uA, 0.34 V of PTAT drop; sets the level
+xq3    qm    qmb    VSS   VSS  npn13G2 Nx=1 selft=0             ; Vbe multiplier with xra and xrb
+xra    qm    qmb    VSS   rppd w=1u l=170u                      ; 1 + xra/xrb = 1.29
+xrb    qmb   VSS    VSS   rppd w=1u l=588u                      ; about 5 uA
+* Holds vclamp against xclg's gate capacitance on a fast rail rise. Two
+* devices, because MIM.g allows at most 5625 um2 each.
+xccl1  vclamp VSS   cap_cmim w=75u l=75u                          ; 8.4 pF, 5625 um2
+xccl2  vclamp VSS   cap_cmim w=75u l=75u                          ; as xccl1
+xcm1   VSS   vclamp VSS   VSS  sg13_hv_nmos w=100u l=20u ng=10  ; 8.6 pF of gate, 4 mV off the first rise at 3.63 V
+xcm2   VSS   vclamp VSS   VSS  sg13_hv_nmos w=100u l=20u ng=10  ; as xcm1
 
 .ends boglpf_raildrv

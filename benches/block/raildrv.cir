@@ -16,7 +16,9 @@ raildrv  rail driver enable, park, discharge, clamp and supply ramp
 * ----------------------------------------------------------------------------
 vdd    vdd    0     {vdd}
 vdvdd  dvdd   0     {dvdd}
-vramp  vdd_rp 0     pwl(0 0 {t_ramp} {vdd})
+* The ramp starts at 1 mV: with every supply of the instance at exactly zero,
+* the clamp's HBTs at 0 C stop the deck's first operating point.
+vramp  vdd_rp 0     pwl(0 1m {t_ramp} {vdd})
 vddq   vdd_q  0     {vdd}
 
 iref   vdd    iref  20u
@@ -119,7 +121,8 @@ clrp   rail_rp  0   10p
 xcl    ref_cl   gate_cl   gate_cl   rail_cl   en_hi  idet_cl   enh_cl   ibias     vdd     dvdd  0 boglpf_raildrv
 racl   vdd ref_cl   {r_amp}
 xdcl   idet_cl  iref 0 0 sg13_hv_nmos w=1u l=2u ng=1
-ilcl   rail_cl  0   1m
+* resistor load, stepped by alter in the control section
+rlcl   rail_cl  0   1.35k
 
 * ----------------------------------------------------------------------------
 * Quiescent current, enabled, reference at VSS
@@ -158,21 +161,29 @@ let idet_pullup_ua = @n.xq.xdw6.nsg13_hv_pmos[ids]*1e6
 print enh_abs_op_v gate_park_v ref_park_v park_pass_ua idd_quiet_ua
 print idet_pullup_ua idet_low_v idet_high_v
 
-* clamp level from 0.3 to 10 mA of load, on top of the cell's own bleed.
-* One operating point for each load: a dc sweep of ilcl finds no first point
-* at slow_cold with the bleed in the cell (trouble at node iref).
+* clamp level from about 0.3 to 10 mA of load, on top of the cell's own
+* bleed. The load is a resistor stepped by alter, each step the resistance
+* that draws the current at a 1.35 V rail. One operating point for each load:
+* a dc sweep finds no first point at slow_cold with the bleed in the cell
+* (trouble at node iref).
 set clamp_levels = ( )
-foreach load 0.3m 0.5m 1m 2m 3m 5m 7m 10m
-  alter ilcl dc = $load
+set clamp_loads = ( )
+foreach rload 4.5k 2.7k 1.35k 675 450 270 193 135
+  alter rlcl = $rload
   op
   let level = v(rail_cl)
+  let load_ma = v(rail_cl)/$rload*1e3
   set clamp_levels = ( $clamp_levels "$&level" )
+  set clamp_loads = ( $clamp_loads "$&load_ma" )
 end
 compose clamp_levels values $clamp_levels
+compose clamp_loads values $clamp_loads
 let clamp_level_max_v = vecmax(clamp_levels)
 let clamp_level_min_v = vecmin(clamp_levels)
-print clamp_level_max_v clamp_level_min_v
-alter ilcl dc = 1m
+let clamp_load_min_ma = vecmin(clamp_loads)
+let clamp_load_max_ma = vecmax(clamp_loads)
+print clamp_level_max_v clamp_level_min_v clamp_load_min_ma clamp_load_max_ma
+alter rlcl = 1.35k
 
 * transient
 tran 1n 12u 0 2n
@@ -242,6 +253,9 @@ meas tran rail_peak_v  max v(rail_rp) from=0 to=12u
 meas tran enh_ramp_max max v(enh_rp)  from=0 to=12u
 meas tran enh_ramp_1v  max v(enh_rp)  from=3.4u to=12u
 print rail_peak_v enh_ramp_max enh_ramp_1v
+
+* CPU time of this run, into cpu_seconds in the run folder
+shell sh $ROOT/scripts/ngspice_cpu.sh
 .endc
 
 .end

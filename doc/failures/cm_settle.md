@@ -86,4 +86,17 @@ The rows at code 1 were run too, by `signoff sim signoff/boglpf.toml startup --c
 
 The second attempt meets cm_settle_crossing and keeps every row listed above, provided that the driver's block bench gets the higher iteration limit. It was not run through make corners, make mc, make review, the model's bench or the planted faults.
 
-The second attempt is not yet in cells/boglpf_raildrv.spice. It changes every rail figure of the design, so it goes in together with the block bench's iteration limit and a whole `.ci/run` on a clean clone, in a step of its own.
+The second attempt went into cells/boglpf_raildrv.spice with the block bench's iteration limit, in a step of its own (section 8).
+
+## 8. Fourth attempt: the second attempt in the cell
+
+The fourth recorded attempt is the second attempt of section 7 as committed in the cell (pass device 450u/0.45u, sense device 80u/0.7u), together with the clamp's new level and its 450u series device (the rail driver's failure note, section 8) and the rail and ground spine of boglpf_core (0.231 ohm from the driver to the ladder's star, 0.127 ohm on to the replica). The ladder is its extracted netlist, the other blocks schematic.
+
+| row | limit | figure | command |
+|---|---|---|---|
+| cm_settle_crossing | at most 20 ns | 1.39 ns | `signoff sim signoff/crossings.toml cm --corner ss_bcs_hot --samples 0 --at code=7 -j 1` |
+| loop_pm | at least 50 deg | 51.6 deg | `signoff sim signoff/boglpf.toml loop --corner slow_cold --samples 0 --at code=0 -j 1` |
+| local_loop_pm | at least 50 deg | 64.0 deg | `signoff sim signoff/boglpf.toml localloop --corner slow_cold --samples 0 --at code=7 -j 1` |
+
+At that crossing the rail's impedance below 20 MHz is 4.84 ohm, against 4.67 ohm before the spine (`signoff sim signoff/crossings.toml zrail --corner ss_bcs_hot --samples 0 --at code=7 -j 1`, judged now at the ladder's star), and the series clamp device carries the sense current with 13 mV across it. The other crossings and the rows of section 7 were not run again in this step.
+

@@ -16,7 +16,7 @@ The cell's ports are listed below.
 
 With EN low, or while IREF is absent, REF is parked at VSS by the driver and by the amplifier, DRIVE is pulled to VDD and the rail is discharged. The gate load holds the pass device off whenever REF is less than one threshold above the rail. On EN, REF rises at the amplifier's own slew rate.
 
-An hv NMOS (300u/0.45u) sits in series with the sense device. In use its gate is 1.1 V or more above the rail, so it is in triode. With REF stuck high it becomes the sense device, and the rail settles at its gate voltage less its Vgs, which a stack of two hv NMOS diodes sets to 1.24 to 1.37 V. The stack takes 10 uA from the amplifier's bias diode. It therefore has no current while IREF is absent, and the series device then cuts the sense path. The clamp draws no current from the rail, and no loop is added.
+An hv NMOS (now 450u/0.45u) sits in series with the sense device. In use its gate is 0.9 V or more above the rail, so it is in triode. With REF stuck high it becomes the sense device, and the rail settles at its gate voltage less its Vgs. The gate is set by a diode (xclr) on top of a level of about 1.27 V made of 1.29 Vbe of an HBT and a PTAT drop (section 8); it was first a stack of two hv NMOS diodes. Every current of the clamp comes from the amplifier's bias diode, which IREF feeds. It therefore has no current while IREF is absent, and the series device then cuts the sense path. The clamp draws no current from the rail, and no loop is added.
 
 ## 2. Figures
 
@@ -102,3 +102,38 @@ At fast_hot the clamp level is 1.24 V at a 10 mA load, so it would act on a 1.25
 ## 7. Headroom at ss with bcs passives, 85 C, 2.97 V
 
 At this crossing the pass gate sits at 1.35 V for 8.9 mA, 0.15 V above the sense device's source, so the sense device is in triode. The rail's impedance below 20 MHz peaks at 13.6 ohm at 1.2 MHz, code 7 (`signoff sim signoff/crossings.toml zrail --corner ss_bcs_hot --at code=7`, extracted ladder), against 4.85 ohm at worst at the three locked corners, and cm_settle misses there (the failure note on the output common mode, section 6). The reference, 2.37 V, also sits above the clamp's gate, 2.34 V, so the series clamp device is close to taking over. The pass device is sized for the locked corners. No fix was tried in this step.
+
+## 8. Clamp level between 1.3 and 1.4 V
+
+Cause: the clamp's gate was set by two hv NMOS diodes at 10 uA. The series device's Vgs cancels one of them, but the other moves with the hv NMOS corner, about 0.1 V between ss and ff. On the driver's block bench the level spread 1.22 to 1.37 V over the three corners and the seven crossings (ff_bcs_cold at 10 mA lowest, ss_wcs_hot at 0.3 mA highest), wider than the 1.3 to 1.4 V window that the trim needs (TR2). A level that follows the sense current, or a stiffer stack of the same diodes, still carries that corner. At 10 mA and 2.97 V the pass device needs about 1.58 V of gate drive at ss and 85 C, so the sense device and the series device share under 0.1 V there and the clamp falls by 45 to 55 mV with the load.
+
+Fix: the lower diode became a level with no MOS corner in it: 1.29 Vbe of an HBT (a Vbe multiplier) plus the drop of a PTAT current, which an HBT pair of 1:8 makes from the amplifier's 10 uA, in an rppd of the same width as the pair's. A constant sink from the same bias takes about 7 uA off that node, so that its share of the rppd corner cancels that of the PTAT current's log term. With IREF absent every current of the clamp is zero and the series device cuts the sense path, as before. xccl became two 75 x 75 um cmim (MIM.g), 8.4 pF each.
+
+The three attempts were judged first on reduced decks (one driver, the clamp case with ideal current loads, and the stuck-reference case alone), then on the block bench.
+
+| attempt | change | lowest level | highest first rise |
+|---|---|---|---|
+| 1 | HBT level, series device 600u, xclr 40u, two 63 x 63 um cmim | 1.306 V (ss_bcs_hot, 10 mA) | 1.421 V (fast_hot, block bench) |
+| 2 | series device 450u, xclr 30u, two 75 x 75 um cmim | 1.301 V (ss_bcs_hot, 10 mA) | 1.404 V (ff_wcs_hot) |
+| 3 | xclr 8u, PTAT rppd 118u to 100u, two hv NMOS gate capacitors of 8.6 pF | 1.305 V (slow_cold, 10 mA) | 1.397 V (ff_wcs_hot) |
+
+In the first attempt the level held, but the rail's rise of about 0.3 V coupled through the series device's gate capacitance (1.3 pF at 600u) lifted its gate by 32 to 44 mV, and the first rise overshot the level by 40 to 47 mV. The narrower device halves that but gives back headroom at 10 mA and 2.97 V, and with 450u the two ends of the range, ss and 85 C at 10 mA against ff and 85 C at 3.63 V with its larger first rise, lie about 100 mV apart. A denser xclr lifts ss against ff. A 540u pass device, tried for the headroom, took local_loop_pm at typ, code 7 from 58.9 to 54.3 deg with the first attempt's clamp (`signoff sim signoff/boglpf.toml localloop --corner typ,slow_cold,fast_hot --samples 0 --at code=0,7 -j 6`) and left slow_cold at 10 mA the lowest level, so the pass device stays 450u.
+
+The final cell on the block bench (`signoff sim signoff/boglpf.toml raildrv --corner typ,slow_cold,fast_hot --samples 0 -j 3`, `signoff sim signoff/crossings.toml raildrv --corner ss_wcs_hot,ff_bcs_cold,ff_bcs_hot_low,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot --samples 0 -j 3`, and ss_bcs_cold_low from a scratch configuration with that corner, schematic) gives the figures below. The load is now a resistor stepped by alter, 4.5 kohm to 135 ohm, 0.29 to 10.05 mA on the clamped rail.
+
+| corner | level, lowest | level, highest | first rise (clamp_peak_v) |
+|---|---|---|---|
+| typ | 1.331 V | 1.344 V | 1.363 V |
+| slow_cold | 1.305 V | 1.323 V | 1.337 V |
+| fast_hot | 1.357 V | 1.370 V | 1.393 V |
+| ss_wcs_hot | 1.320 V | 1.359 V | 1.372 V |
+| ff_bcs_cold | 1.334 V | 1.344 V | 1.370 V |
+| ff_bcs_hot_low | 1.343 V | 1.362 V | 1.374 V |
+| ss_bcs_hot | 1.308 V | 1.358 V | 1.370 V |
+| ff_wcs_cold | 1.324 V | 1.334 V | 1.364 V |
+| ff_wcs_hot | 1.356 V | 1.369 V | 1.397 V |
+| ss_bcs_cold_low | 1.309 V | 1.332 V | 1.344 V |
+
+The margins are thin: 5 mV above 1.3 V at slow_cold and 10 mA (9.7 mA from the 135 ohm step), and 3 mV below 1.4 V in the first rise at ff_wcs_hot. With IREF absent the rail stays below 2 uV. The clamp's reference draws about 35 uA from VDD. With every supply at exactly zero, the HBTs at 0 C stopped the bench's first operating point, so the bench's VDD ramp now starts at 1 mV.
+
+With the final cell, local_loop_pm is 59.0 to 64.5 deg over typ, slow_cold and fast_hot at codes 0 and 7 (the same command), and rail_z_low is 3.08 to 4.95 ohm and rail_z_high 3.06 to 3.48 ohm there, judged at the ladder's star (`signoff sim signoff/boglpf.toml zrail --corner typ --samples 0 --at code=0,7 -j 2`, then `--corner slow_cold,fast_hot ... -j 4`).
