@@ -13,7 +13,7 @@ boglpf rail output impedance with both loops closed
 * impedance in ohms. The tuning loop and the local loop are both closed.
 * xdut.xcore.vrail is the ladder's star point, the ladder's end of the rail
 * spine in boglpf_core, so the spine's resistance from the driver is in the
-* figure (TR1).
+* figure.
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
 xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
@@ -27,13 +27,17 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 .nodeset v(xdut.xcore.vrail)=1.0
 iz    0 xdut.xcore.vrail dc 0 ac 1
 
+* The ac analysis keeps its operating point as plot op1, so it is found once.
+.option keepopinfo
+
 .control
 set num_threads=1
-op
+ac dec 50 1e3 1e9
+setplot op1
 let vrail_v = v(xdut.xcore.vrail)
 let ipass_ma = -i(vdd)*1e3
 print vrail_v ipass_ma
-ac dec 50 1e3 1e9
+setplot ac1
 let zrail = v(xdut.xcore.vrail)
 write zrail.raw zrail
 

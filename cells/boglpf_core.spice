@@ -59,7 +59,7 @@ cwbn2   bankn2 VSS 60f
 * ----------------------------------------------------------------------------
 * The ladder's star point is vrail, where the VSS pin enters, and the ladder
 * takes its rail there. The driver feeds the star, and the replica takes its
-* rail and ground from it (TR1). This replaces the 300 fF once estimated for
+* rail and ground from it. This replaces the 300 fF once estimated for
 * 1.5 mm of rail spine, and adds the resistance of rail and ground. VRAIL and
 * VSS run side by side in TopMetal2, 20 um wide each, at the kit's typical
 * 11 mohm/sq. The routes run between block centres, with blocks taken as

@@ -136,12 +136,9 @@ xdis   VRAIL park  VSS   VSS  sg13_hv_nmos w=8u   l=0.45u  ; discharges the deco
 * draws nothing from the rail, and nothing in the rail loop is added. With
 * IREF absent, xcpq and xkp carry nothing, vclamp falls and xclg cuts the
 * sense path, which holds the pass device off.
-* A stack of two hv NMOS diodes gave the level before: it moved by about
-* 0.1 V between ss and ff, and spread 1.22 to 1.37 V over the corners and
-* crossings, more than the 1.3 to 1.4 V window. ctrip is therefore a Vbe
-* plus a PTAT drop, which the hv NMOS corners do not move. The clamp then
-* sits at 1.30 to 1.37 V, lowest at 10 mA and 2.97 V, where the pass gate
-* leaves xsen and xclg under 0.1 V.
+* ctrip is a Vbe plus a PTAT drop, which the hv NMOS corners do not move.
+* The clamp is lowest at 10 mA and 2.97 V, where the pass gate leaves xsen
+* and xclg under 0.1 V.
 xclg   senm  vclamp VRAIL VSS  sg13_hv_nmos w=450u l=0.45u ng=90 ; 0.25 to 0.41 mA; wider for headroom at 10 mA, 2.97 V, narrower for a lower first rise
 
 * PTAT current: Q1 takes 10 uA from the amplifier's bias, which IREF sets,
