@@ -268,6 +268,8 @@ here are ``make review`` (outside CI, results in the README), the rows of
        80u/0.7u, the second attempt of the failure note on the output common
        mode. The driver's block bench gets a Newton limit of 400, without
        which one clamp operating point at slow_cold does not converge.
+       cm_settle at that crossing is then 1.39 ns (``signoff sim
+       signoff/crossings.toml cm``, extracted core).
      - Crossings row cm_settle_crossing, rows cm_settle, local_loop_pm,
        rail_z_low and rail_z_high at three corners, and the rail rows at the
        crossings.
@@ -349,7 +351,10 @@ here are ``make review`` (outside CI, results in the README), the rows of
        its capacitance, the replica takes its rail and ground from the
        ladder's star point, and the rail impedance is judged at that point.
        Force and sense wiring and stated wiring resistances come with the
-       drawn blocks.
+       drawn blocks. The spine is 0.231 ohm from the driver to the star and
+       0.127 ohm on to the replica, and rail_z_low there is 4.82 ohm at
+       slow_cold, code 0, the highest case (``signoff sim
+       signoff/boglpf.toml zrail``, extracted core).
      - Rows rail_z_low and rail_z_high at the ladder's star point. The drawn
        replica's locked row, in the later step.
    * - TR2
@@ -359,12 +364,15 @@ here are ``make review`` (outside CI, results in the README), the rows of
        loop gain rises by a quarter and loop_pm would fall to about 42 to 45
        degrees.
      - major
-     - The clamp level moves to between 1.3 and 1.4 V under full load at
-       every corner now. The trim's own rows (loop margin at both ends,
-       start-up at the top trim code) come with the trim.
+     - The clamp's level is now an HBT Vbe multiplier plus a PTAT drop, with
+       no MOS corner in it, and lies at 1.305 to 1.370 V from 0.3 to 10 mA
+       of load at the three corners and seven crossings, with its first rise
+       at most 1.397 V (driver block bench, schematic). The trim's own rows
+       (loop margin at both ends, start-up at the top trim code) come with
+       the trim.
      - Row clamp_first_rise and the driver bench's clamp levels at three
-       corners and at ss with bcs passives, 85 C. The trim's rows, in the
-       later step.
+       corners, and the block bench's clamp levels at the crossings (the
+       rail driver's failure note). The trim's rows, in the later step.
    * - TR3
      - The trimmed budget of +-3 % did not close with a binary top bank and
        the offset left at other taps, about 3.1 to 3.8 % in all.
