@@ -28,7 +28,7 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 * slow_cold find no operating point from a rail at zero.
 .nodeset v(xdut.xcore.vrail)=1.0
 
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear noopiter
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdd)

@@ -21,7 +21,7 @@ vsp2  mid  cm   sin(0  50m 1e9   2.5u)
 vsn2  midn cm   sin(0 -50m 1e9   2.5u)
 xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear noopiter
 .control
 set num_threads=1
 save v(outp) v(outn) v(srcp) v(srcn)

@@ -11,7 +11,6 @@ boglpf rail driver local loop gain, broken at the pass gate for ac only
 * The local loop is broken between the sense drain (DRIVE) and the pass gate,
 * with the tuning loop closed through the joined REF pins. The voltage and
 * then the current injection are combined as in the tuning loop bench.
-.param inject_v=1 inject_i=0
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
 xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
@@ -24,19 +23,20 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm ref ref ret fwd
 * Start the operating point near the lock, because a few mismatch samples at
 * slow_cold find no operating point from a rail at zero.
 .nodeset v(xdut.vrail)=1.0
-vinj  fwd ret dc 0 ac {inject_v}
-iinj  0   ret dc 0 ac {inject_i}
+vinj  fwd ret dc 0 ac 1
+iinj  0   ret dc 0 ac 0
 cwref  ref  0 50f   ; as in boglpf_top
 cwgate fwd  0 10f
+
+.option noopiter
 
 .control
 set num_threads=1
 set appendwrite
 ac dec 50 1e3 2e9
 write localloop.raw v(ret) v(fwd)
-alterparam inject_v=0
-alterparam inject_i=1
-reset
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
 ac dec 50 1e3 2e9
 let i_fwd = -i(vinj)
 let i_ret = 1 - i_fwd

@@ -12,7 +12,6 @@ boglpf tuning loop gain, broken at the rail driver's reference for ac only
 * reference, with the driver's local loop closed. A voltage injection and
 * then a current injection at that point give the loop gain without the
 * error of the impedance ratio there.
-.param inject_v=1 inject_i=0
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
 xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
@@ -25,19 +24,20 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm ret fwd gate ga
 * Start the operating point near the lock, because a few mismatch samples at
 * slow_cold find no operating point from a rail at zero.
 .nodeset v(xdut.vrail)=1.0
-vinj  fwd ret dc 0 ac {inject_v}
-iinj  0   ret dc 0 ac {inject_i}
+vinj  fwd ret dc 0 ac 1
+iinj  0   ret dc 0 ac 0
 cwref  fwd  0 50f   ; as in boglpf_top
 cwgate gate 0 10f
+
+.option noopiter
 
 .control
 set num_threads=1
 set appendwrite
 ac dec 50 1e3 1e9
 write loop.raw v(ret) v(fwd)
-alterparam inject_v=0
-alterparam inject_i=1
-reset
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
 ac dec 50 1e3 1e9
 let i_fwd = -i(vinj)
 let i_ret = 1 - i_fwd

@@ -28,7 +28,7 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 iz    0 xdut.xcore.vrail dc 0 ac 1
 
 * The ac analysis keeps its operating point as plot op1, so it is found once.
-.option keepopinfo
+.option keepopinfo noopiter
 
 .control
 set num_threads=1

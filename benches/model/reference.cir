@@ -22,7 +22,7 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 .nodeset v(xdut.xcore.vrail)=1.0
 
 * The rail is read from the ac analysis's own operating point.
-.option keepopinfo
+.option keepopinfo noopiter
 
 .control
 set num_threads=1
