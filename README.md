@@ -32,11 +32,11 @@ The cells are listed in the table below. Each is one SPICE subcircuit under cell
 | boglpf_ring | node ring of four inverters, banked like the sub-units |
 | boglpf_ladder | the ladder: input cell, two gyrators, three rings, floating cmim in anti-parallel halves; drawn by layout/boglpf_ladder.py |
 | boglpf_replica | 128 replica sub-units, five gds-cancelling sub-units, the common-mode reference, and the IREF mirrors built from one hv PMOS unit, with the 22 uA string feed in the same unit array |
-| boglpf_tapsel | rppd string (W = 10 um), fed from the replica, with one tap for each code, eight tap gates and a matched sense gate |
+| boglpf_tapsel | rppd string (W = 10 um), fed from the replica, with a tap for each code centred on the spread over every corner combination (codes 3 and 7 share one), eight tap gates and a matched sense gate |
 | boglpf_erramp | two-stage Miller error amplifier in sg13_hv, 480 um2 per side in its input pair, output parked at VSS while disabled |
-| boglpf_raildrv | hv PMOS pass device in a local loop with a common-gate hv NMOS sense device, enable gated by IREF, rail discharge, series clamp, 51 pF of cmim, about 3.0 nF of lv MOS decoupling and a 2 mA rppd bleed |
+| boglpf_raildrv | hv PMOS pass device in a local loop with a common-gate hv NMOS sense device, enable gated by IREF, rail discharge, series clamp at an HBT level of 1.3 to 1.4 V, 51 pF of cmim, about 3.0 nF of lv MOS decoupling and a 2 mA rppd bleed |
 | boglpf_ctrl | CODE decoder and bank select, synthesised by Yosys and converted to SPICE by scripts/netlist_to_spice.py |
-| boglpf_core, boglpf_top | the blocks connected, with estimated wire loads outside the drawn core |
+| boglpf_core, boglpf_top | the blocks connected, with estimated wire loads and the resistance of the rail and ground spine outside the drawn core |
 
 ## 2 Results
 
@@ -44,24 +44,24 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the filter's ports, o
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| fc_error | within 20 % | -13.13 % (range -13.13 to +6.89 %) | slow_cold, code 1 | extracted core |
-| ripple | at most 2 dB | 1.50 dB | slow_cold, code 7 | extracted core |
+| fc_error | within 20 % | -10.39 % (range -10.39 to +9.68 %) | slow_cold, code 1 | extracted core |
+| ripple | at most 2 dB | 1.51 dB | slow_cold, code 7 | extracted core |
 | ripple_mismatch | at most 2 dB | 1.57 dB | slow_cold, code 7, sample 4 | extracted core |
-| rejection | at least 18 dB | 22.68 dB | fast_hot, code 5 | extracted core |
-| hd3 | at most -35 dBc | -42.29 dBc | fast_hot, code 0 | extracted core |
-| power | at most 40 mW | 26.35 mW | typ, code 7 | extracted core |
-| loop_pm | at least 50 deg | 51.3 deg | slow_cold, code 0 | extracted core |
-| rail_settle | at most 2 us | 0.55 us | fast_hot, code 7 | extracted core |
-| rail_peak | at most 1.3 V | 1.195 V | slow_cold, code 7 | extracted core |
-| rail_level | at most 1.3 V | 1.123 V | slow_cold, code 1 | extracted core |
-| job_gain_typ | within 1 dB | -0.37 dB | typ, code 5 | extracted core |
-| job_gain | within 3 dB | -0.50 dB | fast_hot, code 5 | extracted core |
-| job_discrimination | at least 18 dB | 23.55 dB | fast_hot, code 5 | extracted core |
-| cm_settle | at most 20 ns | 3.6 ns | slow_cold, code 0 | extracted core |
-| fc_error_tight (stretch) | within 10 % | -13.13 %, missed | slow_cold, code 1 | extracted core |
-| hd3_low (stretch) | at most -40 dBc | -42.29 dBc | fast_hot, code 0 | extracted core |
-| model_fc | within 5 % | +0.92 % (range -0.75 to +0.92 %) | fast_hot, code 0 | model against the whole circuit, extracted core |
-| model_gain | within 0.5 dB | +0.058 dB (range +0.008 to +0.058 dB) | fast_hot, code 0 | model against the whole circuit, extracted core |
+| rejection | at least 18 dB | 21.79 dB | fast_hot, code 1 | extracted core |
+| hd3 | at most -35 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
+| power | at most 40 mW | 27.08 mW | typ, code 7 | extracted core |
+| loop_pm | at least 50 deg | 52.7 deg | slow_cold, code 0 | extracted core |
+| rail_settle | at most 2 us | 0.56 us | fast_hot, code 7 | extracted core |
+| rail_peak | at most 1.3 V | 1.186 V | slow_cold, code 7 | extracted core |
+| rail_level | at most 1.3 V | 1.132 V | slow_cold, code 1 | extracted core |
+| job_gain_typ | within 1 dB | -0.36 dB | typ, code 5 | extracted core |
+| job_gain | within 3 dB | -0.49 dB | fast_hot, code 5 | extracted core |
+| job_discrimination | at least 18 dB | 22.90 dB | fast_hot, code 5 | extracted core |
+| cm_settle | at most 20 ns | 3.5 ns | slow_cold, code 0 | extracted core |
+| fc_error_tight (stretch) | within 10 % | -10.39 %, missed (8 of 24 cases outside) | slow_cold, code 1 | extracted core |
+| hd3_low (stretch) | at most -40 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
+| model_fc | within 5 % | -0.97 % (range -0.97 to +0.71 %) | slow_cold, code 0 | model against the whole circuit, extracted core |
+| model_gain | within 0.5 dB | +0.056 dB (range +0.004 to +0.056 dB) | fast_hot, code 0 | model against the whole circuit, extracted core |
 | logic_bench | no failure | 0 of 2,571 checks on each of the RTL and the gate netlist | once | Icarus |
 | flow_violations | none | 0 | once | routed control logic |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 4.893 ns, 4.226 ns | slow corner, 5 % derate | routed control logic |
@@ -73,36 +73,42 @@ The project's own rows are held to the same kind of limits in the same run.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| rail_peak_code1 | at most 1.3 V | 1.198 V | slow_cold, code 1 | extracted core |
-| rail_settle_code1 | at most 2 us | 0.56 us | fast_hot, code 1 | extracted core |
-| step_peak_code1 (code 7 to 1) | at most 1.3 V | 1.195 V | slow_cold | extracted core |
-| step_settle_code1 (code 7 to 1) | at most 2 us | 0 us (never leaves the band) | every corner | extracted core |
-| fc_mismatch (30 samples) | within 20 % | -15.56 % (range -15.56 to +8.83 %) | slow_cold, code 0, sample 10 | extracted core |
-| fc_mismatch_3sigma | within 20 % | -16.34 % (range -16.34 to +11.18 %) | slow_cold, code 0 | extracted core |
-| rail_z_low, 1 kHz to 20 MHz | at most 5 ohm | 4.85 ohm | slow_cold, code 0 | extracted core |
-| rail_z_high, 20 to 200 MHz | at most 20 ohm | 3.58 ohm | typ, code 0 | extracted core |
-| local_loop_pm | at least 50 deg | 55.5 deg | typ, code 7 | extracted core |
-| clamp_first_rise (driver block bench) | at most 1.4 V | 1.347 V | slow_cold | schematic |
+| rail_peak_code1 | at most 1.3 V | 1.193 V | slow_cold, code 1 | extracted core |
+| rail_settle_code1 | at most 2 us | 0.57 us | fast_hot, code 1 | extracted core |
+| step_peak_code1 (code 7 to 1) | at most 1.3 V | 1.186 V | slow_cold | extracted core |
+| step_settle_code1 (code 7 to 1) | at most 2 us | 0.0002 us (the rail leaves the band for 0.2 ns) | fast_hot | extracted core |
+| fc_mismatch (30 samples) | within 20 % | -13.02 % (range -13.02 to +11.60 %) | slow_cold, code 0, sample 10 | extracted core |
+| fc_mismatch_3sigma | within 20 % | -13.74 % (range -13.74 to +13.50 %) | slow_cold, code 0 | extracted core |
+| rail_z_low, 1 kHz to 20 MHz, at the ladder's star | at most 5 ohm | 4.82 ohm | slow_cold, code 0 | extracted core |
+| rail_z_high, 20 to 200 MHz, at the ladder's star | at most 20 ohm | 3.46 ohm | typ, code 0 | extracted core |
+| local_loop_pm | at least 50 deg | 59.0 deg | typ, code 7 | extracted core |
+| clamp_first_rise (driver block bench) | at most 1.4 V | 1.393 V | fast_hot | schematic |
 
-clamp_first_rise comes from the driver's block bench, which steps its load through eight operating points because a dc sweep found no operating point at slow_cold once the driver carried its bleed. `signoff sim signoff/boglpf.toml raildrv --corner typ,slow_cold,fast_hot` and the fresh-clone run give the same 1.347 V.
+clamp_first_rise comes from the driver's block bench, whose clamp case steps a resistor load through eight operating points from 0.29 to 10 mA on top of the driver's bleed. The clamp level lies between 1.305 and 1.370 V over those loads at the three corners and the seven corners of signoff/crossings.toml, with its first rise at most 1.397 V (ff_wcs_hot), from `signoff sim` of the raildrv bench at each corner (schematic, the rail driver's failure note, section 8).
 
 The run catches its three planted faults. tests/faults/miller_tenth.patch, a tenth of the amplifier's Miller capacitance, is caught by loop_pm (-19.0 deg at slow_cold, code 0). tests/faults/gyrator_one_unit.patch, which builds the backward gyrator half x21 from half-width sub-units in the schematic and the layout script, so that it has half the transconductance, is caught by model_fc (+15.8 to +16.5 % at all 24 corners and codes). tests/faults/decoder_swap.patch, which swaps SEL[5] and SEL[6], is caught by logic_bench (512 failed checks).
 
-`signoff run signoff/crossings.toml -j 8` holds the cases that fail or bind at the crossings of the specification's ranges, and the cutoff at ff with wcs passives at 85 C, 3.63 V, to the locked limits. On the final design it meets every row but cm_settle_crossing, which is listed in signoff/pending, so the run ends SIGNOFF OPEN.
+`signoff run signoff/crossings.toml` holds the cases that fail or bind at the crossings of the specification's ranges, and both ends of the cutoff's spread over every corner combination, to the locked limits. In the fresh-clone run of section 6 it met every row but fc_mismatch_highest_3sigma, which is listed in signoff/pending, so the run ended SIGNOFF OPEN. The table gives its figures (ladder core extracted, other blocks schematic).
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| fc_error_crossing | within 20 % | -15.35 % | ss_wcs_hot, code 0 | extracted core |
+| fc_error_crossing | within 20 % | -12.74 % (range -12.74 to +12.40 %) | ss_wcs_hot, code 0 | extracted core |
 | ripple_crossing | at most 2 dB | 1.28 dB | ss_wcs_hot, code 7 | extracted core |
-| rejection_crossing | at least 18 dB | 22.26 dB | ff_bcs_cold, code 7 | extracted core |
-| hd3_crossing | at most -35 dBc | -42.27 dBc | ff_wcs_cold, code 0 | extracted core |
-| rail_peak_crossing (start-up at code 7, step to 0) | at most 1.3 V | 1.219 V | ss_bcs_hot, code 7 | extracted core |
-| rail_settle_crossing | at most 2 us | 1.65 us | ss_bcs_hot, code 7 | extracted core |
-| step_peak_crossing (code 7 to 0) | at most 1.3 V | 1.219 V | ss_bcs_hot | extracted core |
-| step_settle_crossing (code 7 to 0) | at most 2 us | 0.27 us | ss_bcs_hot | extracted core |
-| fc_error_ff_wcs_hot | within 20 % | -18.71 % | ff_wcs_hot (ff, wcs, 85 C, 3.63 V), code 0 | extracted core |
-| rail_peak_code1_crossing (start-up at code 1, step to 6) | at most 1.3 V | 1.263 V | ss_bcs_hot, code 1 | extracted core |
-| cm_settle_crossing | at most 20 ns | 269 ns, unmet | ss_bcs_hot, code 7 | extracted core |
+| rejection_crossing | at least 18 dB | 21.37 dB | ff_bcs_cold, code 0 | extracted core |
+| hd3_crossing | at most -35 dBc | -43.14 dBc | ff_wcs_cold, code 0 | extracted core |
+| rail_peak_crossing (start-up at code 7, step to 0) | at most 1.3 V | 1.246 V | ss_bcs_hot, code 7 | extracted core |
+| rail_settle_crossing | at most 2 us | 0.70 us | ss_bcs_hot, code 7 | extracted core |
+| step_peak_crossing (code 7 to 0) | at most 1.3 V | 1.246 V | ss_bcs_hot | extracted core |
+| step_settle_crossing (code 7 to 0) | at most 2 us | 0.25 us | ss_bcs_hot | extracted core |
+| fc_error_ff_wcs_hot | within 20 % | -16.14 % (range -16.14 to -15.52 %) | ff_wcs_hot (ff, wcs, 85 C, 3.63 V), code 0 | extracted core |
+| rail_peak_code1_crossing (start-up at code 1, step to 6) | at most 1.3 V | 1.261 V | ss_bcs_hot, code 1 | extracted core |
+| cm_settle_crossing | at most 20 ns | 1.35 ns | ss_bcs_hot, code 7 | extracted core |
+| fc_mismatch_lowest (30 samples) | within 20 % | -18.20 % (range -18.20 to -14.94 %) | ff_wcs_hot, code 0, sample 10 | extracted core |
+| fc_mismatch_lowest_3sigma | within 20 % | -18.96 % (mean -16.19 %, sigma 0.92 %) | ff_wcs_hot, code 0 | extracted core |
+| fc_mismatch_highest (30 samples) | within 20 % | +18.79 % (range +13.14 to +18.79 %) | ss_bcs_cold_low (ss, bcs, 0 C, 2.97 V), code 0, sample 24 | extracted core |
+| fc_mismatch_highest_3sigma | within 20 % | +21.36 %, unmet (mean +16.61 %, sigma 1.59 %) | ss_bcs_cold_low, code 0 | extracted core |
+
+Each code's tap is centred so that the lowest and highest nominal cutoff over every combination of `make corners` lie equally far from nominal (the failure note Cutoff beyond 20 % under mismatch, section 8). Every mismatch sample at both ends lies within 20 %, but the sigma at the high end is 1.7 times that at the low end, so the two 3-sigma ends need a window of 1.498:1 against the 1.5:1 of +-20 %, and the high end misses by 1.36 %. The trim of the next step centres each part. cm_settle_crossing is met since the rail driver's pass device was widened to 450u and its sense device cut to 80u/0.7u.
 
 The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peaked at 1.406 V with the first rail driver.
 
@@ -121,7 +127,7 @@ The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peake
 | fault_rail_peak (DR8) | at most 1.3 V | 1.102 V | fast_hot, code 7, IREF 1 us late |
 | fault_sa_peak, fault_sb_peak, fault_tap_peak, fault_vcm_peak (DR8) | at most 1.5 V | 0.533, 0.477, 0.556, 0.505 V | fast_hot, code 7, IREF 1 us late |
 
-`make corners` (`signoff run build/sweeps/corners.toml -j 3`, extracted core) ran the ac bench at codes 0 and 7 over all 36 combinations of MOS ss, tt and ff, passives wcs, typ and bcs, 0 and 85 C, and 2.97 and 3.63 V, and each block's shortest bench at the five crossings. It ended with one failure, cm_settle at ss with bcs passives at 85 C, 2.97 V.
+The `make corners` and `make mc` tables below were run on the design before the taps were centred, the clamp set to its HBT level and the spine added, and were not run again in this step. Centring raised each code's cutoff by a factor of 1.020 to 1.029, so their cutoff figures are low by about that much. `make corners` (`signoff run build/sweeps/corners.toml -j 3`, extracted core) ran the ac bench at codes 0 and 7 over all 36 combinations of MOS ss, tt and ff, passives wcs, typ and bcs, 0 and 85 C, and 2.97 and 3.63 V, and each block's shortest bench at the five crossings. It ended with one failure, cm_settle at ss with bcs passives at 85 C, 2.97 V.
 
 | row | limit | worst figure | where |
 |---|---|---|---|

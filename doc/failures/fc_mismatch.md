@@ -55,3 +55,5 @@ The table gives the two ends with 30 fixed seeds at code 0 (`signoff sim signoff
 | ss_bcs_cold_low | +16.37 % | +16.35 % | 1.58 % | +12.89 % | +18.54 % | +11.60 %       | +21.09 %       |
 
 Every sample lies within 20 %, but the high end's mean plus 3 sigma reaches +21.09 %, because the sigma there, at the least supply and the coldest slow devices, is 1.7 times that of the low end. Centring the two 3-sigma ends instead of the nominal ones would need a window of 1.497:1, which the 1.5:1 of +-20 % only just holds, so the margin would be smaller than the uncertainty of a 30-sample sigma. The miss is listed in signoff/pending. The trim of the next step centres each part on its own.
+
+With the rail and ground spine and the new clamp in boglpf_core, the fresh-clone CI run (`signoff run signoff/crossings.toml` in `.ci/run`, extracted core) gave -16.14 % nominal at ff_wcs_hot, code 0, mean -16.19 % and sigma 0.92 % there (mean less 3 sigma -18.96 %), and mean +16.61 % and sigma 1.59 % at ss_bcs_cold_low, code 0 (mean plus 3 sigma +21.36 %, every sample within +13.14 to +18.79 %).
