@@ -24,7 +24,7 @@ xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 * The ac analysis keeps its operating point as plot op1, so the rail is read
 * there and the point is found once. Newton from the nodeset alone fails at
 * every corner, so noopiter skips that first pass and starts with gmin
-* stepping, as every whole-circuit deck does.
+* stepping, as every whole-circuit deck but the start-up bench does.
 .option keepopinfo noopiter
 
 .control

@@ -18,7 +18,7 @@ vsp   srcp cm 0
 vsn   srcn cm 0
 xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
 
-.option reltol=1e-4 method=gear noopiter
+.option reltol=1e-4 method=gear
 .control
 set num_threads=1
 save xdut.xcore.vrail

@@ -326,7 +326,9 @@ here are ``make review`` (outside CI, results in the README), the rows of
        four periods after 20 ns of settling, within 0.07 dB of its earlier
        figures. Newton from nodesets written at the lock still needs gmin
        stepping after three attempts, and is listed as op_newton in
-       signoff/pending. The Miller fault moves from loop_pm (24 cases) to
+       signoff/pending, so every whole-circuit deck but the start-up bench
+       skips that first Newton pass, and the loop benches change their injection without
+       rebuilding the circuit. The Miller fault moves from loop_pm (24 cases) to
        rail_z_low (6 cases), which it lifts to 11.8 ohm at slow_cold, code
        0. The gyrator fault stays on model_fc. With it the whole circuit's
        cutoff at fast_hot, code 0 falls to -2.5 %, which fc_error does not

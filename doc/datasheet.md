@@ -71,28 +71,28 @@ Every figure below says where it comes from. "Extracted core" means the drawn la
 
 ### 4.1 Specification rows
 
-The locked rows of the specification are given below with the worst figure over the corners, codes and samples that each row names. They come from `signoff run signoff/boglpf.toml`, run by `.ci/run` on a fresh clone of the final design, which ended SIGNOFF PASS. Each worst figure equals, to the digits shown, that of an earlier in-place run of the same circuit.
+The locked rows of the specification are given below with the worst figure over the corners, codes and samples that each row names. They come from `signoff run signoff/boglpf.toml`, run by `.ci/run` on a fresh clone of the design (README, section 6).
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| fc_error | within 20 % | -13.13 % (range -13.13 to +6.89 %) | slow_cold, code 1 | extracted core |
-| ripple | at most 2 dB | 1.50 dB | slow_cold, code 7 | extracted core |
+| fc_error | within 20 % | -10.39 % (range -10.39 to +9.68 %) | slow_cold, code 1 | extracted core |
+| ripple | at most 2 dB | 1.51 dB | slow_cold, code 7 | extracted core |
 | ripple_mismatch (10 samples) | at most 2 dB | 1.57 dB | slow_cold, code 7, sample 4 | extracted core |
-| rejection at 2 x fc | at least 18 dB | 22.68 dB | fast_hot, code 5 | extracted core |
-| hd3, 300 mVppd at fc/5 | at most -35 dBc | -42.29 dBc | fast_hot, code 0 | extracted core |
-| power, code 7 | at most 40 mW | 26.35 mW | typ, code 7 | extracted core |
-| loop_pm | at least 50 deg | 51.3 deg | slow_cold, code 0 | extracted core |
-| rail_settle | at most 2 us | 0.55 us | fast_hot, code 7 | extracted core |
-| rail_peak | at most 1.3 V | 1.195 V | slow_cold, code 7 | extracted core |
-| rail_level | at most 1.3 V | 1.123 V | slow_cold, code 1 | extracted core |
-| job_gain_typ | within 1 dB | -0.37 dB | typ, code 5 | extracted core |
-| job_gain | within 3 dB | -0.50 dB | fast_hot, code 5 | extracted core |
-| job_discrimination | at least 18 dB | 23.55 dB | fast_hot, code 5 | extracted core |
-| cm_settle | at most 20 ns | 3.6 ns | slow_cold, code 0 | extracted core |
-| fc_error_tight (stretch) | within 10 % | -13.13 %, missed | slow_cold, code 1 | extracted core |
-| hd3_low (stretch) | at most -40 dBc | -42.29 dBc | fast_hot, code 0 | extracted core |
-| model_fc | within 5 % | +0.92 % (range -0.75 to +0.92 %) | fast_hot, code 0 | model against the whole circuit with the extracted core |
-| model_gain | within 0.5 dB | +0.058 dB (range +0.008 to +0.058 dB) | fast_hot, code 0 | model against the whole circuit with the extracted core |
+| rejection at 2 x fc | at least 18 dB | 21.79 dB | fast_hot, code 1 | extracted core |
+| hd3, 300 mVppd at fc/5 | at most -35 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
+| power, code 7 | at most 40 mW | 27.08 mW | typ, code 7 | extracted core |
+| loop_pm | at least 50 deg | 52.7 deg | slow_cold, code 0 | extracted core |
+| rail_settle | at most 2 us | 0.56 us | fast_hot, code 7 | extracted core |
+| rail_peak | at most 1.3 V | 1.186 V | slow_cold, code 7 | extracted core |
+| rail_level | at most 1.3 V | 1.132 V | slow_cold, code 1 | extracted core |
+| job_gain_typ | within 1 dB | -0.36 dB | typ, code 5 | extracted core |
+| job_gain | within 3 dB | -0.49 dB | fast_hot, code 5 | extracted core |
+| job_discrimination | at least 18 dB | 22.90 dB | fast_hot, code 5 | extracted core |
+| cm_settle | at most 20 ns | 3.5 ns | slow_cold, code 0 | extracted core |
+| fc_error_tight (stretch) | within 10 % | -10.39 %, missed (8 of 24 cases outside) | slow_cold, code 1 | extracted core |
+| hd3_low (stretch) | at most -40 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
+| model_fc | within 5 % | -0.97 % (range -0.97 to +0.71 %) | slow_cold, code 0 | model against the whole circuit with the extracted core |
+| model_gain | within 0.5 dB | +0.056 dB (range +0.004 to +0.056 dB) | fast_hot, code 0 | model against the whole circuit with the extracted core |
 | logic_bench | 0 failures | 0 failures of 2,571 checks, on each of the RTL and the Yosys gate netlist | once, no analog corner | Icarus |
 | flow_violations | none | 0 | once | routed control logic |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 4.893 ns, 4.226 ns | kit's slow corner, 5 % derate | routed control logic |
@@ -106,29 +106,31 @@ The project holds its own rows, from the review of the plan, to the same kind of
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| rail_peak_code1 | at most 1.3 V | 1.198 V | slow_cold, code 1 | extracted core |
-| rail_settle_code1 | at most 2 us | 0.56 us | fast_hot, code 1 | extracted core |
-| step_peak_code1 (code 7 to 1) | at most 1.3 V | 1.195 V | slow_cold | extracted core |
-| step_settle_code1 (code 7 to 1) | at most 2 us | 0 us, the rail never leaves the band | every corner | extracted core |
-| fc_mismatch (30 samples) | within 20 % | -15.56 % (range -15.56 to +8.83 %) | slow_cold, code 0, sample 10 | extracted core |
-| fc_mismatch_3sigma | within 20 % | -16.34 % (range -16.34 to +11.18 %) | slow_cold, code 0 | extracted core |
-| rail_z_low, 1 kHz to 20 MHz | at most 5 ohm | 4.85 ohm | slow_cold, code 0 | extracted core |
-| rail_z_high, 20 to 200 MHz | at most 20 ohm | 3.58 ohm | typ, code 0 | extracted core |
-| local_loop_pm | at least 50 deg | 55.5 deg | typ, code 7 | extracted core |
-| clamp_first_rise | at most 1.4 V | 1.347 V | slow_cold | schematic, driver block bench (`signoff sim signoff/boglpf.toml raildrv --corner typ,slow_cold,fast_hot`) |
+| rail_peak_code1 | at most 1.3 V | 1.193 V | slow_cold, code 1 | extracted core |
+| rail_settle_code1 | at most 2 us | 0.57 us | fast_hot, code 1 | extracted core |
+| step_peak_code1 (code 7 to 1) | at most 1.3 V | 1.186 V | slow_cold | extracted core |
+| step_settle_code1 (code 7 to 1) | at most 2 us | 0.0002 us, the rail leaves the band for 0.2 ns | fast_hot | extracted core |
+| fc_mismatch (30 samples) | within 20 % | -13.02 % (range -13.02 to +11.60 %) | slow_cold, code 0, sample 10 | extracted core |
+| fc_mismatch_3sigma | within 20 % | -13.74 % (range -13.74 to +13.50 %) | slow_cold, code 0 | extracted core |
+| rail_z_low, 1 kHz to 20 MHz, at the ladder's star | at most 5 ohm | 4.82 ohm | slow_cold, code 0 | extracted core |
+| rail_z_high, 20 to 200 MHz, at the ladder's star | at most 20 ohm | 3.46 ohm | typ, code 0 | extracted core |
+| local_loop_pm | at least 50 deg | 59.0 deg | typ, code 7 | extracted core |
+| clamp_first_rise | at most 1.4 V | 1.393 V | fast_hot | schematic, driver block bench (`signoff sim signoff/boglpf.toml raildrv --corner typ,slow_cold,fast_hot`) |
 
 ### 4.3 Crossings
 
-`signoff run signoff/crossings.toml -j 8` and `make corners` hold the crossings of the specification's ranges to the locked limits. Every row is met there except the common-mode settling at ss with bcs passives at 85 C and 2.97 V, which is listed as pending. The cases that bind are below.
+`signoff run signoff/crossings.toml` holds the crossings of the specification's ranges and both ends of the cutoff's spread over every corner combination to the locked limits. Every row is met there except fc_mismatch_highest_3sigma, which is listed as pending. The cases that bind are below (fresh-clone run, README section 6).
 
 | figure | limit | worst figure | where | source |
 |---|---|---|---|---|
-| f-3dB error | within 20 % | -18.71 % | ff, wcs, 85 C, 3.63 V, code 0 | extracted core |
-| rail peak, start-up at code 1 and step to 6 | at most 1.3 V | 1.263 V | ss, bcs, 85 C, 2.97 V | extracted core |
-| rail settling | at most 2 us | 1.65 us | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
-| cm_settle_crossing | at most 20 ns | 269 ns, unmet | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
+| f-3dB error, lowest combination | within 20 % | -16.14 % | ff, wcs, 85 C, 3.63 V, code 0 | extracted core |
+| f-3dB error, 30 samples, lowest combination | within 20 % | -18.20 %, mean less 3 sigma -18.96 % | ff, wcs, 85 C, 3.63 V, code 0 | extracted core |
+| f-3dB error, 30 samples, highest combination | within 20 % | +18.79 %, mean plus 3 sigma +21.36 %, unmet | ss, bcs, 0 C, 2.97 V, code 0 | extracted core |
+| rail peak, start-up at code 1 and step to 6 | at most 1.3 V | 1.261 V | ss, bcs, 85 C, 2.97 V | extracted core |
+| rail settling | at most 2 us | 0.70 us | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
+| cm_settle_crossing | at most 20 ns | 1.35 ns | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
 
-At that crossing the pass device needs 1.62 V of gate drive, so the local loop's sense device enters triode, the rail impedance peaks at 13.6 ohm near 1.2 MHz and the output common mode carries a 2.7 mV tail that decays with the tuning loop. A rail driver with a 450u pass device and an 80u/0.7u sense device gave 1.41 ns there in `signoff sim` runs and kept every rail row that was run on it, but it is not in the design yet, because its whole CI run has not been made.
+Each code's tap is centred so that the lowest and highest nominal cutoff over every combination lie equally far from nominal. The mismatch sigma at the highest combination is 1.59 %, 1.7 times that at the lowest, so its mean plus 3 sigma misses by 1.36 %. The trim of the next step centres each part.
 
 ### 4.4 Response and power at each code
 
@@ -264,9 +266,9 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 
 | fault | slip | caught by | result |
 |---|---|---|---|
-| tests/faults/miller_tenth.patch | error amplifier with a tenth of its Miller capacitance | loop_pm | caught in `signoff run signoff/boglpf.toml`, -19.0 deg at slow_cold, code 0 |
+| tests/faults/miller_tenth.patch | error amplifier with a tenth of its Miller capacitance | rail_z_low | caught in `signoff run signoff/boglpf.toml`, 5.66 to 42.18 ohm in all six cases, worst at slow_cold, code 7 |
 | tests/faults/ladder_cap_node.patch | lower half of C2 drawn with its bottom plate on node 1p | LVS of the ladder core | caught in `signoff run signoff/ladder.toml` |
-| tests/faults/gyrator_one_unit.patch | backward gyrator half x21 built from half-width sub-units, in the schematic and the layout script, so half its transconductance | model_fc | caught in `signoff run signoff/boglpf.toml`, +15.8 to +16.5 % at all 24 corners and codes |
+| tests/faults/gyrator_one_unit.patch | backward gyrator half x21 built from half-width sub-units, in the schematic and the layout script, so half its transconductance | model_fc | caught in `signoff run signoff/boglpf.toml`, +15.54 to +16.25 % at all 24 corners and codes |
 | tests/faults/decoder_swap.patch | SEL[5] and SEL[6] swapped in the RTL | logic_bench | caught in `signoff run signoff/boglpf.toml`, 512 failed checks |
 
 ## 10 Runs behind this datasheet

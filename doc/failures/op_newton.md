@@ -35,4 +35,6 @@ Three attempts are recorded. Nodesets on about 14 top-level nodes near the lock,
 
 The ac bench and the model's whole-circuit reference read the rail from the ac analysis's own operating point (`.option keepopinfo`, plot op1), so each finds its operating point once. This cut an ac run at ff with wcs passives, 85 C, code 0 from 30.4 to 16.8 CPU seconds (`ngspice -b` on a copy of the run deck of `signoff sim signoff/crossings.toml ac`, extracted core), and gave the same rail to 10 digits.
 
-Every whole-circuit deck now also sets `.option noopiter`, because the first Newton pass from the nodesets failed in every deck of the fresh-clone run (each log shows dynamic gmin stepping), and skipping it took about 100 iterations off each operating point. The loop benches change their injection with `alter` instead of `alterparam` and `reset`, so the circuit is not rebuilt for the second analysis. `signoff sim signoff/boglpf.toml ac zrail loop localloop cm hd3 startup codestep job model --corner typ --samples 0` (extracted core) then gave the same 87 figures as the fresh-clone run, to four digits, and cut a run of the loop bench from 27.0 to 19.7 CPU seconds, startup from 101 to 67 and codestep from 149 to 61.
+Every whole-circuit deck but the start-up bench now also sets `.option noopiter`, because the first Newton pass from the nodesets failed in every deck of the fresh-clone run (each log shows dynamic gmin stepping), and skipping it took about 100 iterations off each operating point. The loop benches change their injection with `alter` instead of `alterparam` and `reset`, so the circuit is not rebuilt for the second analysis. `signoff sim signoff/boglpf.toml ac zrail loop localloop cm hd3 startup codestep job model --corner typ --samples 0` (extracted core) then gave the same 87 figures as the fresh-clone run, to four digits, and cut a run of the loop bench from 27.0 to 19.7 CPU seconds, startup from 101 to 67 and codestep from 149 to 61.
+
+In the next fresh-clone run the start-up bench at slow_cold, code 1 found no operating point with noopiter: dynamic and true gmin stepping, source stepping and the transient operating point all failed, although the same deck had converged through the first Newton pass and gmin stepping before. The start-up bench, whose operating point is the disabled circuit with the rail at zero, therefore keeps the first Newton pass.
