@@ -86,7 +86,7 @@ The project's own rows are held to the same kind of limits in the same run.
 
 clamp_first_rise comes from the driver's block bench, whose clamp case steps a resistor load through eight operating points from 0.29 to 10 mA on top of the driver's bleed. The clamp level lies between 1.305 and 1.370 V over those loads at the three corners and the seven corners of signoff/crossings.toml, with its first rise at most 1.397 V (ff_wcs_hot), from `signoff sim` of the raildrv bench at each corner (schematic, the rail driver's failure note, section 8).
 
-The run catches its three planted faults. tests/faults/miller_tenth.patch, a tenth of the amplifier's Miller capacitance, is caught by loop_pm (-19.0 deg at slow_cold, code 0). tests/faults/gyrator_one_unit.patch, which builds the backward gyrator half x21 from half-width sub-units in the schematic and the layout script, so that it has half the transconductance, is caught by model_fc (+15.8 to +16.5 % at all 24 corners and codes). tests/faults/decoder_swap.patch, which swaps SEL[5] and SEL[6], is caught by logic_bench (512 failed checks).
+The run catches its three planted faults. tests/faults/miller_tenth.patch, a tenth of the amplifier's Miller capacitance, is caught by rail_z_low, the shortest row found that catches it (six cases against the 24 of loop_pm): all six cases lie outside, from 5.66 to 42.18 ohm, worst at slow_cold, code 7. tests/faults/gyrator_one_unit.patch, which builds the backward gyrator half x21 from half-width sub-units in the schematic and the layout script, so that it has half the transconductance, is caught by model_fc (+15.54 to +16.25 % at all 24 corners and codes). tests/faults/decoder_swap.patch, which swaps SEL[5] and SEL[6], is caught by logic_bench (512 failed checks).
 
 `signoff run signoff/crossings.toml` holds the cases that fail or bind at the crossings of the specification's ranges, and both ends of the cutoff's spread over every corner combination, to the locked limits. In the fresh-clone run of section 6 it met every row but fc_mismatch_highest_3sigma, which is listed in signoff/pending, so the run ended SIGNOFF OPEN. The table gives its figures (ladder core extracted, other blocks schematic).
 
