@@ -282,7 +282,8 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - major
      - Each code's tap is re-centred on the extracted core, so that the two
        ends of the spread lie equally far from nominal (-16.3 and +16.4 %
-       at code 0). Codes 3 and 7 share a tap, because their centred taps
+       at code 0 in ``signoff sim signoff/crossings.toml ac``, extracted
+       core, before the spine was added). Codes 3 and 7 share a tap, because their centred taps
        lie closer than the string's shortest segment.
      - Crossings rows fc_mismatch_lowest and fc_mismatch_lowest_3sigma (30
        samples at ff with wcs passives, 85 C, 3.63 V, code 0),
@@ -389,9 +390,12 @@ here are ``make review`` (outside CI, results in the README), the rows of
        3 sigma need a window of about 1.53:1 against the 1.5:1 of +-20 %.
      - major
      - The ends of the spread over every combination are centred, each code
-       on its own, and both ends run with 30 samples in CI. A miss stays
-       listed with its figure, because it is at the limit of the kit's
-       passives.
+       on its own, and both ends run with 30 samples in CI. In the
+       fresh-clone CI run the low end met both rows (worst sample -18.20 %,
+       mean less 3 sigma -18.96 %), and the high end met every sample
+       (+18.79 %) but missed at mean plus 3 sigma, +21.36 %, because its
+       sigma is 1.59 % against 0.92 %. The miss is listed in
+       signoff/pending, at the limit of the kit's passives.
      - Crossings rows fc_mismatch_lowest, fc_mismatch_lowest_3sigma,
        fc_mismatch_highest and fc_mismatch_highest_3sigma.
    * - TR5
@@ -400,7 +404,8 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - critical
      - The budget is itemised per configuration and bench from each
        simulation's user time: at most 180 CPU-minutes now, 220 with the
-       trim and 300 with the drawn blocks.
+       trim and 300 with the drawn blocks. The fresh-clone CI run took
+       143.2 CPU-minutes (README, section 6).
      - The CPU-minutes that make check prints at its end.
    * - TR6
      - The clamp's capacitor xccl was 89 x 89 um, against the kit's limit of

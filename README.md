@@ -40,7 +40,7 @@ The cells are listed in the table below. Each is one SPICE subcircuit under cell
 
 ## 2 Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the filter's ports, operating conditions, characteristics at each code, noise estimate, model records and area. The figures below come from the `.ci/run` of section 6 on a fresh clone of the final design, whose `signoff run signoff/boglpf.toml` ended SIGNOFF PASS, with the drawn ladder core extracted and every other block as its schematic (transistors, the control logic as kit cells), at the corners typ, slow_cold and fast_hot. Each figure is the worst over the corners, codes and samples that its row names. Each worst figure equals, to the digits shown, that of the earlier in-place run of the same circuit (the two tables compared row by row).
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the filter's ports, operating conditions, characteristics at each code, noise estimate, model records and area. The figures below come from the `.ci/run` of section 6 on a fresh clone of the design, whose `signoff run signoff/boglpf.toml` ended SIGNOFF PASS, with the drawn ladder core extracted and every other block as its schematic (transistors, the control logic as kit cells), at the corners typ, slow_cold and fast_hot. Each figure is the worst over the corners, codes and samples that its row names.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the filter's ports, o
 | rail_level | at most 1.3 V | 1.132 V | slow_cold, code 1 | extracted core |
 | job_gain_typ | within 1 dB | -0.36 dB | typ, code 5 | extracted core |
 | job_gain | within 3 dB | -0.49 dB | fast_hot, code 5 | extracted core |
-| job_discrimination | at least 18 dB | 22.90 dB | fast_hot, code 5 | extracted core |
+| job_discrimination | at least 18 dB | 22.92 dB | fast_hot, code 5 | extracted core |
 | cm_settle | at most 20 ns | 3.5 ns | slow_cold, code 0 | extracted core |
 | fc_error_tight (stretch) | within 10 % | -10.39 %, missed (8 of 24 cases outside) | slow_cold, code 1 | extracted core |
 | hd3_low (stretch) | at most -40 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
@@ -112,7 +112,7 @@ Each code's tap is centred so that the lowest and highest nominal cutoff over ev
 
 The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peaked at 1.406 V with the first rail driver.
 
-`make review` (`signoff run sweeps/review.toml`, schematic replica, tap and driver, extracted ladder where the bench holds the whole circuit) ran on the final design. Thirteen of its fifteen rows are met; the two misses are listed in signoff/pending as replica_lock_product and rail_window.
+`make review` (`signoff run sweeps/review.toml`, schematic replica, tap and driver, extracted ladder where the bench holds the whole circuit) ran on the design before this step, before the string's feed units moved into the replica, the taps were centred and the clamp and spine changed, and was not run again. Thirteen of its fifteen rows are met; the two misses are listed in signoff/pending as replica_lock_product and rail_window.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
@@ -162,7 +162,7 @@ Every row and part of the specification is now built. The figures still unmet, a
 
 ## 3 Layout
 
-The ladder core is drawn by layout/boglpf_ladder.py from the kit's PCells, one tile for each sub-unit and one row of eleven tiles for each unit and ring, with the input and gyrator rows interleaved and the cmim halves in anti-parallel beside their node spines. It measures 181.82 x 146.73 um (26,679 um2). `signoff run signoff/ladder.toml` passes DRC, LVS and its row ladder_fc_error (-13.2 % to +8.6 % over eight codes and three corners, extracted core), and LVS catches the planted fault tests/faults/ladder_cap_node.patch. The extracted wiring is about 230, 220 and 160 fF per side at nodes 1, 2 and 3, and the cmim halves were re-centred on the extracted core. The picture below is made by `make layout-png`.
+The ladder core is drawn by layout/boglpf_ladder.py from the kit's PCells, one tile for each sub-unit and one row of eleven tiles for each unit and ring, with the input and gyrator rows interleaved and the cmim halves in anti-parallel beside their node spines. It measures 181.82 x 146.73 um (26,679 um2). `signoff run signoff/ladder.toml` passes DRC, LVS and its row ladder_fc_error (-10.39 % to +9.68 % over eight codes and three corners, extracted core, in the fresh-clone run of section 6), and LVS catches the planted fault tests/faults/ladder_cap_node.patch. The extracted wiring is about 230, 220 and 160 fF per side at nodes 1, 2 and 3, and the cmim halves were re-centred on the extracted core. The picture below is made by `make layout-png`.
 
 ![ladder core layout](doc/ladder_layout.png)
 
@@ -202,6 +202,17 @@ make clean           # remove build/
 
 ## 6 CI time
 
-CI runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The whole of `.ci/run` on a fresh clone of the final design, with an empty HOME, beside a copy of shared/, took 54 minutes 47 seconds (3,287 s) on the 8 cores. boglpf took 2,532 s for its rows and 722 s for its three faults and ended SIGNOFF PASS, crossings took 696 s and ended SIGNOFF OPEN on cm_settle_crossing, and ladder took about 530 s and ended SIGNOFF PASS. A helper's `signoff sim` runs, two at a time, shared the machine for the first 17 minutes of that run. A second fresh-clone run of the same design, with nothing else running, took 57 minutes 39 seconds (3,459 s; boglpf 2,678 s for its rows and 749 s for its faults) and gave the same verdicts and the same worst figures in every row of boglpf and crossings. That is well above the 30 minutes aimed at, though inside the 120 minutes that CI allows.
+CI runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The whole of `.ci/run` on a fresh clone of the design, with an empty HOME, beside a copy of shared/, took 22 minutes 37 seconds (1,357 s) on the 8 cores, with nothing else running. boglpf ended SIGNOFF PASS with every row and its three faults, crossings SIGNOFF OPEN on fc_mismatch_highest_3sigma alone, which is listed in signoff/pending, and ladder SIGNOFF PASS.
 
-The time is bound by the simulations themselves. The 180 mismatch runs of the 30-sample rows take the largest share, then the transients, the model's bench (24 runs of about a minute, each with its own block runs and whole-circuit reference) and its planted fault, which reruns model_fc at all 24 corners and codes. Each ac run spends most of its time on the operating point, which it finds twice, once for the locked rail and once for the ac analysis. The sparse solver KLU was tried on one ac and one hd3 deck and gave a 25 % longer ac run and an 8 % shorter hd3 run, so it is not used. The previous design step's fresh-clone run, without the model, the logic bench and the flow, took 2,744 s.
+`make check` prints at its end the CPU-minutes of each configuration and bench (scripts/cpu_minutes.py). A bench's figure is the sum of its simulations' own user time, which each deck records through scripts/ngspice_cpu.sh and each command bench through its own script. A configuration's whole run is the user and system time of its `signoff run`, so it adds the builds, DRC, LVS, extraction and the measurement scripts. The table gives that run's figures, with each configuration's largest terms.
+
+| configuration | whole run | largest terms |
+|---|---|---|
+| boglpf | 115.6 CPU-minutes | ac, 204 runs, 42.6; startup, 9 runs, 14.4; gyrator fault's model runs, 24 runs, 9.3; model, 24 runs, 8.6; loop, 24 runs, 7.6; hd3, 6 runs, 7.2 |
+| crossings | 22.4 CPU-minutes | ac, 66 runs, 14.1; startup, 2 runs, 4.5 |
+| ladder | 5.2 CPU-minutes | ac, 24 runs, 4.6 |
+| total | 143.2 CPU-minutes (139.3 in the simulations) | |
+
+The total is within the budget of 180 CPU-minutes. On a machine of 2 cores that is at least about 72 minutes with both cores busy, inside the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). The signed-off design before this step took 356 CPU-minutes and about 52 minutes on the 8 cores. The ac bench and the model's reference now read the rail from the ac analysis's own operating point instead of finding it twice, every whole-circuit deck but the start-up bench skips the first Newton pass, which failed in every deck, the loop benches change their injection without rebuilding the circuit, hd3 ends four periods after 20 ns of settling, and the Miller fault is aimed at rail_z_low (6 runs) instead of loop_pm (24). The operating point itself is still found by gmin stepping, about 650 to 1240 Newton iterations, and is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping). Parsing the kit's models and the circuit takes about 3 s of each run, and the ac sweep itself well under 1 s. The sparse solver KLU was tried earlier on one ac and one hd3 deck and gave a 25 % longer ac run and an 8 % shorter hd3 run, so it is not used.
+
+Two earlier fresh-clone runs of this step did not pass. In the first (27 minutes 40 seconds, 183.0 CPU-minutes), signoff took the code step's settling time of 0.0002 us at fast_hot, code 1, for a unit error, so the codestep bench now declares settle_us as printed. In the second (21 minutes 7 seconds, 139.6 CPU-minutes), the start-up bench found no operating point at slow_cold, code 1 without its first Newton pass, so that bench keeps it.

@@ -87,7 +87,7 @@ The locked rows of the specification are given below with the worst figure over 
 | rail_level | at most 1.3 V | 1.132 V | slow_cold, code 1 | extracted core |
 | job_gain_typ | within 1 dB | -0.36 dB | typ, code 5 | extracted core |
 | job_gain | within 3 dB | -0.49 dB | fast_hot, code 5 | extracted core |
-| job_discrimination | at least 18 dB | 22.90 dB | fast_hot, code 5 | extracted core |
+| job_discrimination | at least 18 dB | 22.92 dB | fast_hot, code 5 | extracted core |
 | cm_settle | at most 20 ns | 3.5 ns | slow_cold, code 0 | extracted core |
 | fc_error_tight (stretch) | within 10 % | -10.39 %, missed (8 of 24 cases outside) | slow_cold, code 1 | extracted core |
 | hd3_low (stretch) | at most -40 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
@@ -224,11 +224,11 @@ The table gives its statistics.
 | 0 | 30 | -3.82 | 1.23 | -6.48 | -2.28 |
 | 7 | 30 | -2.94 | 1.27 | -5.71 | -1.33 |
 
-`make mc` (`signoff run sweeps/mc.toml -j 3`, extracted core, 30 fixed seeds) gives the same statistics at four corners, and passed all four of its rows. The cutoff sigma there is 0.96 to 1.41 %, and the worst sample is -17.41 % at ss with wcs passives at 85 C, code 0. At ff with wcs passives, 85 C and 3.63 V the nominal cutoff is -18.7 % at code 0 and no mismatch run was made there. With the sigma above, mean less 3 sigma would lie near -22.6 %, which is an estimate and not a run, and it is listed as pending.
+Both ends of the cutoff's spread over every corner combination run with 30 fixed seeds in signoff/crossings.toml (section 4.3). At ff with wcs passives, 85 C and 3.63 V, code 0, the mean is -16.19 % with a sigma of 0.92 %, and at ss with bcs passives, 0 C and 2.97 V, code 0, the mean is +16.61 % with a sigma of 1.59 %, so mean plus 3 sigma there reaches +21.36 % and is listed as pending.
 
 ## 7 Layout and area
 
-The ladder core is drawn by layout/boglpf_ladder.py from the kit's PCells, one tile for each sub-unit and one row of eleven tiles for each unit and ring, with the input and gyrator rows interleaved and the cmim halves in anti-parallel beside their node spines. `signoff run signoff/ladder.toml` passes DRC and LVS, and its row ladder_fc_error gives -13.2 % to +8.6 % over eight codes and three corners on the extracted core. The picture below is made by `make layout-png`.
+The ladder core is drawn by layout/boglpf_ladder.py from the kit's PCells, one tile for each sub-unit and one row of eleven tiles for each unit and ring, with the input and gyrator rows interleaved and the cmim halves in anti-parallel beside their node spines. `signoff run signoff/ladder.toml` passes DRC and LVS, and its row ladder_fc_error gives -10.39 % to +9.68 % over eight codes and three corners on the extracted core (the fresh-clone run of the README, section 6). The picture below is made by `make layout-png`.
 
 ![ladder core layout](ladder_layout.png)
 
