@@ -29,6 +29,12 @@ RPPD_HEADS     = 2.00
 RPPD_SIDES     = 0.80
 CMIM_ENCLOSURE = 1.20
 
+# The kit's npn13G2 PCell, as drawn by KLayout: 6.70 um wide at Nx = 1 and
+# 19.65 um at Nx = 8, 7.11 um tall.
+HBT_BASE_WIDTH    = 4.85
+HBT_EMITTER_PITCH = 1.85
+HBT_HEIGHT        = 7.11
+
 # Wells, guard rings, spacing and wiring, as a factor on each footprint.
 # Large devices are drawn as dense arrays and get the smaller factor. The
 # logic is placed at the usual row utilisation.
@@ -154,6 +160,10 @@ def device_area(model, settings, parameters):
     if model == "cap_cmim":
         width, length = length_um("w"), length_um("l")
         return width * length, (width + CMIM_ENCLOSURE) * (length + CMIM_ENCLOSURE)
+    if model == "npn13g2":
+        emitters = count("Nx", 1)
+        area = (HBT_BASE_WIDTH + HBT_EMITTER_PITCH * emitters) * HBT_HEIGHT
+        return area, area
     return None
 
 

@@ -142,16 +142,16 @@ The table gives the figures of each code at typ. The response columns and the ra
 
 | code | nominal MHz | f-3dB MHz | error % | ripple dB | rejection dB | rail V | HD3 dBc | power mW |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 250 | 240.4 | -3.84 | 1.05 | 26.00 | 0.982 | -48.0 | 18.73 |
-| 1 | 300 | 288.1 | -3.96 | 1.08 | 26.08 | 1.037 | -49.6 | 21.91 |
-| 2 | 350 | 337.6 | -3.53 | 1.13 | 25.95 | 0.990 | -48.0 | 20.40 |
-| 3 | 400 | 385.3 | -3.67 | 1.15 | 26.02 | 1.030 | -49.3 | 23.03 |
-| 4 | 450 | 435.5 | -3.22 | 1.20 | 25.90 | 0.997 | -48.0 | 22.20 |
-| 5 | 500 | 483.9 | -3.21 | 1.22 | 25.93 | 1.030 | -49.1 | 24.59 |
-| 6 | 550 | 533.9 | -2.94 | 1.27 | 25.86 | 1.005 | -48.0 | 24.12 |
-| 7 | 600 | 582.1 | -2.98 | 1.29 | 25.89 | 1.032 | -48.9 | 26.35 |
+| 0 | 250 | 247.8 | -0.87 | 1.05 | 25.13 | 0.991 | -48.6 | 19.28 |
+| 1 | 300 | 297.3 | -0.91 | 1.08 | 25.19 | 1.047 | -49.9 | 22.64 |
+| 2 | 350 | 347.1 | -0.83 | 1.13 | 25.17 | 0.998 | -48.5 | 20.98 |
+| 3 | 400 | 397.2 | -0.71 | 1.15 | 25.17 | 1.040 | -49.7 | 23.80 |
+| 4 | 450 | 446.3 | -0.82 | 1.21 | 25.21 | 1.005 | -48.5 | 22.80 |
+| 5 | 500 | 495.2 | -0.97 | 1.22 | 25.28 | 1.038 | -49.4 | 25.25 |
+| 6 | 550 | 545.5 | -0.82 | 1.28 | 25.25 | 1.012 | -48.5 | 24.74 |
+| 7 | 600 | 595.4 | -0.77 | 1.30 | 25.26 | 1.040 | -49.3 | 27.07 |
 
-The power rises with the number of sub-units that the banks switch on, from 18.7 mW at code 0 to 26.3 mW at code 7, against the 40 mW of the power row. Within one bank setting the odd code draws more, because its rail is higher.
+The power rises with the number of sub-units that the banks switch on, from 19.3 mW at code 0 to 27.1 mW at code 7, against the 40 mW of the power row. Within one bank setting the odd code draws more, because its rail is higher.
 
 The cutoff error at every code and the three corners is shown below (`datasheet_cutoff_error.png`, response run), with the limits of 20 %.
 
@@ -161,9 +161,9 @@ The table gives the same figures.
 
 | corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| typ | -3.84 | -3.96 | -3.53 | -3.67 | -3.22 | -3.21 | -2.94 | -2.98 |
-| slow_cold | -12.88 | -13.13 | -12.59 | -12.79 | -12.27 | -12.32 | -11.94 | -12.04 |
-| fast_hot | +6.12 | +6.17 | +6.44 | +6.38 | +6.69 | +6.75 | +6.89 | +6.89 |
+| typ | -0.87 | -0.91 | -0.83 | -0.71 | -0.82 | -0.97 | -0.82 | -0.77 |
+| slow_cold | -10.18 | -10.39 | -10.16 | -10.16 | -10.11 | -10.30 | -10.04 | -10.06 |
+| fast_hot | +9.42 | +9.55 | +9.41 | +9.68 | +9.34 | +9.24 | +9.23 | +9.33 |
 
 ### 4.5 Noise
 
@@ -172,19 +172,19 @@ Integrated output noise is an estimate from .noise at typ on the extracted core,
 | figure | code 0 | code 7 |
 |---|---|---|
 | band | 250 Hz to 250 MHz | 600 Hz to 600 MHz |
-| output noise, uV rms | 227.1 | 216.5 |
-| dynamic range at 300 mVppd, dB | 53.4 | 53.8 |
-| lv MOS, uV | 226.2 | 214.2 |
-| of which channel thermal (idid), uV | 186.0 | 184.2 |
-| of which induced gate (igig), uV | 95.0 | 91.1 |
-| of which flicker, uV | 86.3 | 59.6 |
-| hv MOS, uV | 0.024 | 0.013 |
-| rppd, uV | 0.017 | 0.009 |
-| 100 ohm source, uV | 19.1 | 30.3 |
-| other bench elements, uV | 0.151 | 0.224 |
-| ladder core, uV | 226.2 | 214.2 |
-| replica, uV | 1.16 | 1.55 |
-| tap string, amplifier, driver, logic, uV | 0.008, 0.027, 0.007, 0.052 | 0.004, 0.014, 0.004, 0.084 |
+| output noise, uV rms | 224.5 | 214.5 |
+| dynamic range at 300 mVppd, dB | 53.5 | 53.9 |
+| lv MOS, uV | 223.6 | 212.2 |
+| of which channel thermal (idid), uV | 183.5 | 182.4 |
+| of which induced gate (igig), uV | 93.4 | 89.9 |
+| of which flicker, uV | 86.6 | 59.8 |
+| hv MOS, uV | 0.025 | 0.013 |
+| rppd, uV | 0.018 | 0.010 |
+| 100 ohm source, uV | 19.3 | 30.5 |
+| other bench elements, uV | 0.147 | 0.220 |
+| ladder core, uV | 223.6 | 212.2 |
+| replica, uV | 1.13 | 1.53 |
+| tap string, amplifier, driver, logic, uV | 0.007, 0.028, 0.007, 0.051 | 0.004, 0.015, 0.005, 0.083 |
 
 The terms of every device are taken from ngspice's own integrated totals of the same run and grouped by device type and by block. Their powers add up to the total within 1 %, which the bench's post script (boglpf_meas/noise.py) checks, together with its own integral of the spectrum against ngspice's total. The PSP MOS devices of the ladder make almost all the noise, through their channel thermal (idid), induced gate (igig) and flicker terms. Flicker noise is a large share at code 0 because the band starts at 250 Hz, so a band that starts higher gives less. The rppd resistors make noise too (the r3_cmc body thermal and end resistance terms), but they reach the output only through the rail, which the tuning loop and the rail driver hold, so their share is small. The hv devices of the amplifier and driver reach it the same way. In ngspice 45 the summary line of each device of the kit's compiled (OSDI) models does not match the sum of its named terms, so only the named terms are summed. The output noise density is shown below (`datasheet_noise.png`, typ run).
 
@@ -192,7 +192,7 @@ The terms of every device are taken from ngspice's own integrated totals of the 
 
 ## 5 Tuning loop
 
-The replica loop sets the rail's DC level, with its crossover at 1.4 to 1.8 MHz at typ (table below). Its loop gain is found by a voltage and a current injection at the rail driver's reference, with the loop closed for DC (loop bench). The rail driver's local loop holds the rail against the load steps of a code change or an input common-mode step.
+The replica loop sets the rail's DC level, with its crossover at 1.4 to 1.7 MHz at typ (table below). Its loop gain is found by a voltage and a current injection at the rail driver's reference, with the loop closed for DC (loop bench). The rail driver's local loop holds the rail against the load steps of a code change or an input common-mode step.
 
 ![tuning loop gain, codes 0 and 7, typ](datasheet_loop_gain.png)
 
@@ -206,8 +206,8 @@ The table gives the figures of those runs, at typ on the extracted core.
 
 | code | loop PM deg | crossover MHz | rail settle us | rail peak V | cm settle ns |
 |---|---|---|---|---|---|
-| 0 | 66.9 | 1.79 | 0.39 | 1.034 | 3.24 |
-| 7 | 71.2 | 1.38 | 0.45 | 1.071 | 1.48 |
+| 0 | 67.6 | 1.74 | 0.40 | 1.041 | 3.11 |
+| 7 | 71.6 | 1.36 | 0.45 | 1.077 | 1.45 |
 
 The worst figures over the corners are those of sections 4.1 and 4.2.
 
@@ -221,8 +221,8 @@ The table gives its statistics.
 
 | code | samples | mean % | sigma % | least % | greatest % |
 |---|---|---|---|---|---|
-| 0 | 30 | -3.82 | 1.23 | -6.48 | -2.28 |
-| 7 | 30 | -2.94 | 1.27 | -5.71 | -1.33 |
+| 0 | 30 | -0.90 | 1.24 | -3.65 | +0.84 |
+| 7 | 30 | -0.80 | 1.25 | -3.17 | +1.17 |
 
 Both ends of the cutoff's spread over every corner combination run with 30 fixed seeds in signoff/crossings.toml (section 4.3). At ff with wcs passives, 85 C and 3.63 V, code 0, the mean is -16.19 % with a sigma of 0.92 %, and at ss with bcs passives, 0 C and 2.97 V, code 0, the mean is +16.61 % with a sigma of 1.59 %, so mean plus 3 sigma there reaches +21.36 % and is listed as pending.
 
@@ -232,17 +232,17 @@ The ladder core is drawn by layout/boglpf_ladder.py from the kit's PCells, one t
 
 ![ladder core layout](ladder_layout.png)
 
-The area of every block is given below, from `scripts/area.py` (run by `make datasheet-area`). The ladder core is measured from its drawn layout. The other blocks are estimates from their SPICE cells, because they are not drawn. Each MOS finger is counted as (W/ng + 0.6 um) by (L + 0.6 um) plus one end diffusion, each rppd with 2 um of contact heads and 0.8 um of side margin, and each cmim with 1.2 um of plate enclosure. That footprint is multiplied by 2.0 for wells, guard rings, spacing and wiring, or by 1.2 for devices of 100 um2 or more, which are drawn as dense arrays. The control logic is its kit cells' area at 70 % utilisation.
+The area of every block is given below, from `scripts/area.py` (run by `make datasheet-area`). The ladder core is measured from its drawn layout. The other blocks are estimates from their SPICE cells, because they are not drawn. Each MOS finger is counted as (W/ng + 0.6 um) by (L + 0.6 um) plus one end diffusion, each rppd with 2 um of contact heads and 0.8 um of side margin, each cmim with 1.2 um of plate enclosure, and each npn13G2 HBT at the size of the kit's PCell. That footprint is multiplied by 2.0 for wells, guard rings, spacing and wiring, or by 1.2 for devices of 100 um2 or more, which are drawn as dense arrays. The control logic is its kit cells' area at 70 % utilisation.
 
 | block | contents | MOS W x L, um2 | rppd W x L, um2 | cmim W x L, um2 | area, um2 | source |
 |---|---|---|---|---|---|---|
 | boglpf_ladder | ladder core | 441 | 0 | 394 | 26,679 | layout, 181.82 x 146.73 um |
-| boglpf_replica | replica, 128 sub-units, sense sources and IREF mirrors | 5,066 | 0 | 0 | 15,645 | estimate |
-| boglpf_tapsel | rppd string, tap gates and matched gate | 100 | 1,277 | 0 | 2,612 | estimate |
+| boglpf_replica | replica, 128 sub-units, sense sources, string feed and IREF mirrors | 5,154 | 0 | 0 | 15,936 | estimate |
+| boglpf_tapsel | rppd string, tap gates and matched gate | 12 | 1,241 | 0 | 2,271 | estimate |
 | boglpf_erramp | error amplifier | 2,349 | 31 | 1,764 | 6,102 | estimate |
-| boglpf_raildrv | rail driver, clamp and rail decoupling | 240,526 | 508 | 41,785 | 378,709 | estimate |
+| boglpf_raildrv | rail driver, clamp and rail decoupling | 244,873 | 1,506 | 45,114 | 391,399 | estimate |
 | boglpf_ctrl | control logic, 46 kit cells | - | - | - | 601 | estimate |
-| total | | | | | 430,349 | estimate |
+| total | | | | | 442,988 | estimate |
 
 Note that the same rules give 7,601 um2 for the ladder core against the 26,679 um2 drawn, because its many small tiles are dominated by their wiring. The replica's sub-units and the tap gates, which are built of small devices in the same way, may therefore take about three and a half times their estimate. The rail decoupling, about 3.0 nF of lv MOS and 51 pF of cmim in the driver, takes nearly nine tenths of the estimated total in any case.
 
@@ -252,11 +252,11 @@ The Verilog-A model (model/boglpf.va, compiled by `make model` with OpenVAF) des
 
 Its parameters come from block runs that the bench named model makes at the same corner and code as its comparison: a sweep of the sub-unit and of the input sub-unit over VRAIL, a sweep of the replica and tap string for the lock rail, and current injection into the ladder's nodes at the lock rail for the capacitance matrix and node conductances. The fitting code is boglpf_meas/fit.py. The same run simulates the whole circuit with its loop closed as the reference, with the ladder core extracted and every other block as its schematic, and the rows model_fc and model_gain of section 4.1 hold the two to each other at every corner and code.
 
-The records below are too long for CI and come from the model alone (`make model-records`, scripts/model_records.py, fitted at each point). Both are at the typ corner (tt, 3.3 V, typical passives). The first fits and runs the model at every code from 0 to 85 C in 5 C steps. Its cutoff error runs from -2.33 % (code 6, 0 C) to -5.46 % (code 1, 85 C) and falls by about 2.3 % over the range at every code. The cause of that slope was not separated by a run.
+The records below are too long for CI and come from the model alone (`make model-records`, scripts/model_records.py, fitted at each point). Both are at the typ corner (tt, 3.3 V, typical passives). The first fits and runs the model at every code from 0 to 85 C in 5 C steps. Its cutoff error runs from -0.19 % (code 3, 0 C) to -2.81 % (code 5, 85 C) and falls by 2.3 to 2.4 % over the range at every code. The cause of that slope was not separated by a run.
 
 ![model cutoff error against temperature, every code, typ](datasheet_model_fc_temperature.png)
 
-The second steps the code between every pair of codes at 27 C and gives the time until the rail stays within 1 % of its final value. The longest is 0.28 us (code 0 to 1), and the rail never rises above its final value. Note that the model's loop crossover is set to 1 MHz and not fitted, against the 1.4 to 1.8 MHz that the loop bench gives at typ (section 5), so this record shows which steps move the rail and by how much, and its times are an estimate. A step inside one bank setting (code 0 to 2, for example) does not leave the 1 % band.
+The second steps the code between every pair of codes at 27 C and gives the time until the rail stays within 1 % of its final value. The longest is 0.28 us (code 0 to 1), and the rail never rises above its final value. Note that the model's loop crossover is set to 1 MHz and not fitted, against the 1.4 to 1.7 MHz that the loop bench gives at typ (section 5), so this record shows which steps move the rail and by how much, and its times are an estimate. A step inside one bank setting (code 0 to 2, for example) does not leave the 1 % band.
 
 ![model rail settling for every pair of codes, typ](datasheet_model_settle.png)
 
@@ -273,16 +273,16 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 
 ## 10 Runs behind this datasheet
 
-The curves and tables of sections 4.4 to 8 come from `make datasheet`, which runs the steps below with `signoff sim` on sweeps/datasheet.toml, each run one ngspice thread, with the ladder core extracted. Each step writes its own folder under build/datasheet. The whole target was run once on a fresh clone of the project, as `make datasheet DATASHEET_JOBS=6 JOBS=6` (six simulations at a time, two other simulations running beside it on the 8 cores), and took 30 minutes of wall time and 146 CPU-minutes. Without the two variables it runs two simulations at a time.
+The curves and tables of sections 4.4 to 8 come from `make datasheet`, which runs the steps below with `signoff sim` on sweeps/datasheet.toml, each run one ngspice thread, with the ladder core extracted. Each step writes its own folder under build/datasheet. The target was run in the working tree as `make datasheet DATASHEET_JOBS=8 JOBS=8`, with nothing else running on the 8 cores. Its area step stopped first on the clamp's HBTs, for which scripts/area.py had no rule, so the area, layout picture, model records and curves were made again once the rule was added, without running the simulations again. Without the two variables the target runs two simulations at a time.
 
 The table gives each step of that run, its runs and its time.
 
 | step | command | runs | wall time | CPU time |
 |---|---|---|---|---|
-| typ run | `signoff sim -j 6 sweeps/datasheet.toml hd3 loop startup cm noise --corner typ --out build/datasheet/typ` | hd3 at codes 0 to 7, loop, startup, cm and noise at codes 0 and 7 | 693 s | 3,129 s |
-| response run | `signoff sim -j 6 sweeps/datasheet.toml ac --corner typ,slow_cold,fast_hot --samples 0 --out build/datasheet/response` | ac at codes 0 to 7 at three corners | 208 s | 1,126 s |
-| mismatch run | `signoff sim -j 6 sweeps/datasheet.toml ac --corner typ --at code=0,7 --samples 30 --out build/datasheet/mismatch` | ac at codes 0 and 7, nominal and 30 samples each | 447 s | 2,522 s |
-| model records | `make model-records` (scripts/model_records.py) | the model's block runs and the model at 144 points of code and temperature, and 56 code steps | about 400 s | about 2,100 s |
-| area, layout picture, curves and tables | `make datasheet-area`, `make layout-png`, `make datasheet-plots` | none | under 30 s | under 30 s |
+| typ run | `signoff sim -j 8 sweeps/datasheet.toml hd3 loop startup cm noise --corner typ --out build/datasheet/typ` | hd3 at codes 0 to 7, loop, startup, cm and noise at codes 0 and 7 | 168 s | 1,068 s |
+| response run | `signoff sim -j 8 sweeps/datasheet.toml ac --corner typ,slow_cold,fast_hot --samples 0 --out build/datasheet/response` | ac at codes 0 to 7 at three corners | 46 s | 304 s |
+| mismatch run | `signoff sim -j 8 sweeps/datasheet.toml ac --corner typ --at code=0,7 --samples 30 --out build/datasheet/mismatch` | ac at codes 0 and 7, nominal and 30 samples each | 108 s | 788 s |
+| layout picture and model records | `make layout-png model-records JOBS=8` (scripts/model_records.py) | the model's block runs and the model at 144 points of code and temperature, and 56 code steps | 351 s | 1,761 s |
+| area and curves | `make datasheet-area`, `make datasheet-plots DATASHEET_MODEL="--model build/model"` | none | under 30 s | under 30 s |
 
-The model records' times are what remains of the whole run's time after the other steps, which were timed one by one, so they also hold the build of the Python packages, the logic, the layout and the model. scripts/datasheet_plots.py draws every datasheet_*.png in doc/ from those folders and writes the tables of sections 4.4 to 6 to build/datasheet/tables.md. The PNG files are generated and committed with their generator, and are not edited by hand. The tables of sections 4.1 to 4.3 are from the signoff runs named there.
+scripts/datasheet_plots.py draws every datasheet_*.png in doc/ from those folders and writes the tables of sections 4.4 to 6 to build/datasheet/tables.md. The PNG files are generated and committed with their generator, and are not edited by hand. The tables of sections 4.1 to 4.3 are from the signoff runs named there.
