@@ -127,36 +127,36 @@ The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peake
 | fault_rail_peak (DR8) | at most 1.3 V | 1.102 V | fast_hot, code 7, IREF 1 us late |
 | fault_sa_peak, fault_sb_peak, fault_tap_peak, fault_vcm_peak (DR8) | at most 1.5 V | 0.533, 0.477, 0.556, 0.505 V | fast_hot, code 7, IREF 1 us late |
 
-The `make corners` and `make mc` tables below were run on the design before the taps were centred, the clamp set to its HBT level and the spine added, and were not run again in this step. Centring raised each code's cutoff by a factor of 1.020 to 1.029, so their cutoff figures are low by about that much. `make corners` (`signoff run build/sweeps/corners.toml -j 3`, extracted core) ran the ac bench at codes 0 and 7 over all 36 combinations of MOS ss, tt and ff, passives wcs, typ and bcs, 0 and 85 C, and 2.97 and 3.63 V, and each block's shortest bench at the five crossings. It ended with one failure, cm_settle at ss with bcs passives at 85 C, 2.97 V.
+`make corners` (`signoff run build/sweeps/corners.toml -j 8`, extracted core) ran the ac bench at codes 0 and 7 over all 36 combinations of MOS ss, tt and ff, passives wcs, typ and bcs, 0 and 85 C, and 2.97 and 3.63 V, and each block's shortest bench at the five crossings, on the design of section 6. It ended SIGNOFF PASS in 455 s on the 8 cores (56 CPU-minutes).
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| fc_error | within 20 % | -18.71 % (range -18.71 to +13.43 %) | ff, wcs, 85 C, 3.63 V, code 0 |
-| ripple | at most 2 dB | 1.50 dB | ss, wcs, 0 C, 3.63 V, code 7 |
-| rejection | at least 18 dB | 21.27 dB | ss, bcs, 0 C, 2.97 V, code 0 |
-| rail_level | at most 1.3 V | 1.183 V | ss, bcs, 85 C, 2.97 V, code 7 |
-| rail_peak (start-up and step to the other end code) | at most 1.3 V | 1.263 V | ss, bcs, 85 C, 2.97 V, code 1 |
-| rail_settle | at most 2 us | 1.65 us | ss, bcs, 85 C, 2.97 V, code 7 |
-| hd3 | at most -35 dBc | -42.27 dBc | ff, wcs, 0 C, 3.63 V, code 0 |
-| loop_pm | at least 50 deg | 65.6 deg | ss, bcs, 85 C, 2.97 V, code 0 |
-| cm_settle | at most 20 ns | 269 ns, missed (1.3 to 1.6 ns at the other four crossings) | ss, bcs, 85 C, 2.97 V, code 7 |
+| fc_error | within 20 % | +16.62 % (range -16.14 to +16.62 %) | ss, bcs, 0 C, 2.97 V, code 0 |
+| ripple | at most 2 dB | 1.51 dB | ss, wcs, 0 C, 3.63 V, code 7 |
+| rejection | at least 18 dB | 20.38 dB | ss, bcs, 0 C, 2.97 V, code 0 |
+| rail_level | at most 1.3 V | 1.193 V | ss, bcs, 85 C, 2.97 V, code 7 |
+| rail_peak (start-up and step to the other end code) | at most 1.3 V | 1.261 V | ss, bcs, 85 C, 2.97 V, code 1 |
+| rail_settle | at most 2 us | 0.70 us | ss, bcs, 85 C, 2.97 V, code 7 |
+| hd3 | at most -35 dBc | -42.50 dBc | ff, bcs, 85 C, 2.97 V, code 0 |
+| loop_pm | at least 50 deg | 66.3 deg | ff, bcs, 0 C, 3.63 V, code 0 |
+| cm_settle | at most 20 ns | 1.60 ns | ss, wcs, 85 C, 2.97 V, code 7 |
 
-The miss has a cause found by reading the operating point: at ss with bcs passives, 85 C and 2.97 V the pass device needs 1.62 V of gate drive for 8.9 mA, so its gate, the sense device's drain, sits 0.15 V above the sense device's source. The sense device is then in triode, the local loop's gain collapses, and the rail's impedance peaks at 13.6 ohm at 1.2 MHz (`signoff sim signoff/crossings.toml zrail --corner ss_bcs_hot --at code=7`). The output common mode then carries a 2.7 mV tail that decays over about 1 us, the time scale of the tuning loop. The case is row cm_settle_crossing of signoff/crossings.toml and is listed in signoff/pending. The cutoff at ff with wcs passives at 85 C and the rail peak at code 1 at ss with bcs passives at 85 C bind, and are rows of signoff/crossings.toml too.
+The lowest cutoff of every combination lies at ff with wcs passives, 85 C, 3.63 V, and the highest at ss with bcs passives, 0 C, 2.97 V, both at code 0, which are the two ends that signoff/crossings.toml runs with 30 samples. With the spine added after the taps were centred, the ends lie at -16.14 and +16.62 %, 0.24 % off centre. At the crossing where the first rail driver ran out of headroom (ss, bcs, 85 C, 2.97 V) the common mode now settles in 1.35 ns at code 7, against 269 ns before the pass device was widened (the failure note Output common mode after an input common-mode step).
 
-`make mc` (`signoff run sweeps/mc.toml -j 3`, extracted core, 30 fixed seeds) passed all four of its rows. Its table, printed by scripts/mc_table.py, is below.
+`make mc` (`signoff run sweeps/mc.toml -j 8`, extracted core, 30 fixed seeds) passed all four of its rows on the design of section 6, in 411 s on the 8 cores (52 CPU-minutes). Its table, printed by scripts/mc_table.py, is below.
 
 | corner | code | cutoff error mean | sigma | worst | ripple mean | sigma | worst | rejection mean | sigma | worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0 | -3.82 % | 1.23 % | -6.48 % | 1.09 dB | 0.11 dB | 1.36 dB | 26.05 dB | 0.34 dB | 25.47 dB |
-| typ | 7 | -2.94 % | 1.27 % | -5.71 % | 1.30 dB | 0.08 dB | 1.49 dB | 25.91 dB | 0.35 dB | 25.42 dB |
-| slow_cold | 0 | -12.85 % | 1.17 % | -15.56 % | 1.31 dB | 0.16 dB | 1.66 dB | 29.09 dB | 0.34 dB | 28.51 dB |
-| slow_cold | 7 | -12.02 % | 1.13 % | -14.48 % | 1.52 dB | 0.10 dB | 1.75 dB | 28.90 dB | 0.33 dB | 28.41 dB |
-| fast_hot | 0 | +6.15 % | 1.31 % | +7.90 % | 0.93 dB | 0.03 dB | 1.03 dB | 22.74 dB | 0.35 dB | 22.18 dB |
-| fast_hot | 7 | +6.94 % | 1.41 % | +8.83 % | 1.06 dB | 0.02 dB | 1.10 dB | 22.70 dB | 0.38 dB | 22.14 dB |
-| ss, wcs, 85 C | 0 | -15.33 % | 0.96 % | -17.41 % | 1.08 dB | 0.10 dB | 1.31 dB | 29.65 dB | 0.30 dB | 29.14 dB |
-| ss, wcs, 85 C | 7 | -14.41 % | 0.98 % | -16.54 % | 1.28 dB | 0.07 dB | 1.44 dB | 29.45 dB | 0.31 dB | 29.02 dB |
+| typ | 0 | -0.90 % | 1.24 % | -3.65 % | 1.09 dB | 0.11 dB | 1.35 dB | 25.20 dB | 0.33 dB | 24.71 dB |
+| typ | 7 | -0.80 % | 1.25 % | -3.17 % | 1.30 dB | 0.08 dB | 1.49 dB | 25.29 dB | 0.34 dB | 24.72 dB |
+| slow_cold | 0 | -10.22 % | 1.17 % | -13.02 % | 1.32 dB | 0.16 dB | 1.66 dB | 28.26 dB | 0.33 dB | 27.81 dB |
+| slow_cold | 7 | -10.10 % | 1.11 % | -12.07 % | 1.52 dB | 0.10 dB | 1.75 dB | 28.30 dB | 0.32 dB | 27.78 dB |
+| fast_hot | 0 | +9.40 % | 1.33 % | +11.24 % | 0.93 dB | 0.03 dB | 1.02 dB | 21.86 dB | 0.34 dB | 21.33 dB |
+| fast_hot | 7 | +9.32 % | 1.39 % | +11.60 % | 1.06 dB | 0.02 dB | 1.10 dB | 22.05 dB | 0.37 dB | 21.43 dB |
+| ss, wcs, 85 C | 0 | -12.77 % | 0.96 % | -14.90 % | 1.08 dB | 0.10 dB | 1.31 dB | 28.82 dB | 0.29 dB | 28.39 dB |
+| ss, wcs, 85 C | 7 | -12.54 % | 0.96 % | -14.44 % | 1.29 dB | 0.06 dB | 1.44 dB | 28.86 dB | 0.30 dB | 28.36 dB |
 
-The cutoff sigma is 0.96 to 1.41 %, inside the 2 % that the mismatch budget asks for. At ff with wcs passives, 85 C, 3.63 V the nominal cutoff is -18.7 % at code 0, and no mismatch run was made there; with the sigma above, mean less 3 sigma would lie near -22.6 % (an estimate from -18.7 % less three times 1.3 %, not a run). This is listed in signoff/pending.
+The cutoff sigma is 0.96 to 1.39 %, inside the 2 % that the mismatch budget asks for. Both ends of the spread over every combination run with 30 samples in signoff/crossings.toml (section 2), where the high end's mean plus 3 sigma misses by 1.36 %.
 
 Every row and part of the specification is now built. The figures still unmet, and the project's own open items, are listed with their reasons in signoff/pending, which CI prints.
 
