@@ -20,7 +20,7 @@ xpass  VRAIL GATE  VDD   VDD  sg13_hv_pmos w=450u l=0.45u ng=90  ; 5 um fingers 
 * leaves into the rail and replaces part of the pass current.
 * The sense device is kept small, because its capacitance on DRIVE costs more
 * local-loop margin than the pass gate's. Its saturation voltage is about 0.25 V.
-xsen   DRIVE REF   senm  VSS  sg13_hv_nmos w=80u  l=0.7u  ng=16
+xsen   DRIVE REF   senm  VSS  sg13_hv_nmos w=80u  l=0.7u  ng=16  ; half the old width, less Cgs on DRIVE
 xrg    VDD   DRIVE VSS   rppd w=1u l=36u                         ; 9.2 kohm, sets the second pole
 
 * The current source carries most of the sense current, so that xrg can be

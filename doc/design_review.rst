@@ -268,8 +268,8 @@ here are ``make review`` (outside CI, results in the README), the rows of
        80u/0.7u, the second attempt of the failure note on the output common
        mode. The driver's block bench gets a Newton limit of 400, without
        which one clamp operating point at slow_cold does not converge.
-       cm_settle at that crossing is then 1.39 ns (``signoff sim
-       signoff/crossings.toml cm``, extracted core).
+       cm_settle at that crossing is then 1.35 ns (the fresh-clone CI run
+       of the README, section 6, extracted core).
      - Crossings row cm_settle_crossing, rows cm_settle, local_loop_pm,
        rail_z_low and rail_z_high at three corners, and the rail rows at the
        crossings.
@@ -283,12 +283,13 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - Each code's tap is re-centred on the extracted core, so that the two
        ends of the spread lie equally far from nominal (-16.3 and +16.4 %
        at code 0 in ``signoff sim signoff/crossings.toml ac``, extracted
-       core, before the spine was added). Codes 3 and 7 share a tap, because their centred taps
-       lie closer than the string's shortest segment.
+       core, before the spine was added, and -16.14 and +16.62 % in
+       ``make corners`` with it). Codes 3 and 7 share a tap, because their
+       centred taps lie closer than the string's shortest segment.
      - Crossings rows fc_mismatch_lowest and fc_mismatch_lowest_3sigma (30
        samples at ff with wcs passives, 85 C, 3.63 V, code 0),
        fc_mismatch_highest and fc_mismatch_highest_3sigma (30 samples at ss
-       with bcs passives, 0 C, 2.97 V, code 7), and fc_error at three
+       with bcs passives, 0 C, 2.97 V, code 0), and fc_error at three
        corners.
    * - SD3
      - The passive corners alone move R x C from 0.81 to 1.21 of typical, so
@@ -311,7 +312,8 @@ here are ``make review`` (outside CI, results in the README), the rows of
        locked row replica_fc_error, when the tuning blocks are drawn.
    * - SD5
      - The rail decoupling, about 3.0 nF of lv MOS and 51 pF of cmim, takes
-       about 0.38 of the 0.43 mm2 estimated for the macro.
+       about 0.39 of the 0.44 mm2 estimated for the macro (``make
+       datasheet-area``).
      - minor
      - None in the schematic. The cmim is to be drawn above the MOS
        decoupling in one footprint when the rail driver is drawn.
@@ -328,12 +330,14 @@ here are ``make review`` (outside CI, results in the README), the rows of
        figures. Newton from nodesets written at the lock still needs gmin
        stepping after three attempts, and is listed as op_newton in
        signoff/pending, so every whole-circuit deck but the start-up bench
-       skips that first Newton pass, and the loop benches change their injection without
-       rebuilding the circuit. The Miller fault moves from loop_pm (24 cases) to
-       rail_z_low (6 cases), which it lifts to 11.8 ohm at slow_cold, code
-       0. The gyrator fault stays on model_fc. With it the whole circuit's
-       cutoff at fast_hot, code 0 falls to -2.5 %, which fc_error does not
-       catch, and no shorter row was found that does.
+       skips that first Newton pass, and the loop benches change their
+       injection without rebuilding the circuit. The Miller fault moves from
+       loop_pm (24 cases) to rail_z_low (6 cases), which it lifts to 5.66
+       to 42.18 ohm in all six cases in the fresh-clone CI run. The gyrator
+       fault stays on model_fc. With it the whole circuit's cutoff at
+       fast_hot, code 0 falls to -2.5 % (``signoff sim signoff/boglpf.toml
+       ac`` on a patched copy, before the spine was added), which fc_error
+       does not catch, and no shorter row was found that does.
      - The CPU-minutes that make check prints at its end, against a budget
        of 180.
    * - SD7

@@ -213,6 +213,6 @@ CI runs the three configurations side by side, so that crossings and ladder use 
 | ladder | 5.2 CPU-minutes | ac, 24 runs, 4.6 |
 | total | 143.2 CPU-minutes (139.3 in the simulations) | |
 
-The total is within the budget of 180 CPU-minutes. On a machine of 2 cores that is at least about 72 minutes with both cores busy, inside the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). The signed-off design before this step took 356 CPU-minutes and about 52 minutes on the 8 cores. The ac bench and the model's reference now read the rail from the ac analysis's own operating point instead of finding it twice, every whole-circuit deck but the start-up bench skips the first Newton pass, which failed in every deck, the loop benches change their injection without rebuilding the circuit, hd3 ends four periods after 20 ns of settling, and the Miller fault is aimed at rail_z_low (6 runs) instead of loop_pm (24). The operating point itself is still found by gmin stepping, about 650 to 1240 Newton iterations, and is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping). Parsing the kit's models and the circuit takes about 3 s of each run, and the ac sweep itself well under 1 s. The sparse solver KLU was tried earlier on one ac and one hd3 deck and gave a 25 % longer ac run and an 8 % shorter hd3 run, so it is not used.
+The total is within the budget of 180 CPU-minutes. On a machine of 2 cores that is at least about 72 minutes with both cores busy, inside the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). The signed-off design before this step took 356 CPU-minutes and about 52 minutes on the 8 cores. The ac bench and the model's reference now read the rail from the ac analysis's own operating point instead of finding it twice, every whole-circuit deck but the start-up bench skips the first Newton pass, which failed in every deck, the loop benches change their injection without rebuilding the circuit, hd3 ends four periods after 20 ns of settling, and the Miller fault is aimed at rail_z_low (6 runs) instead of loop_pm (24). The operating point itself is still found by gmin stepping, about 650 to 1240 Newton iterations, and is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping). Parsing the kit's models and the circuit takes about 3 s of each run, and the ac sweep itself well under 1 s (`ngspice -b` on copies of an ac run deck, cut to a parse alone and to a two-point sweep). The sparse solver KLU was tried earlier on one ac and one hd3 deck and gave a 25 % longer ac run and an 8 % shorter hd3 run, so it is not used.
 
 Two earlier fresh-clone runs of this step did not pass. In the first (27 minutes 40 seconds, 183.0 CPU-minutes), signoff took the code step's settling time of 0.0002 us at fast_hot, code 1, for a unit error, so the codestep bench now declares settle_us as printed. In the second (21 minutes 7 seconds, 139.6 CPU-minutes), the start-up bench found no operating point at slow_cold, code 1 without its first Newton pass, so that bench keeps it.
