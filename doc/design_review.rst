@@ -408,8 +408,8 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - critical
      - The budget is itemised per configuration and bench from each
        simulation's user time: at most 180 CPU-minutes now, 220 with the
-       trim and 300 with the drawn blocks. The fresh-clone CI run took
-       143.2 CPU-minutes (README, section 6).
+       trim and 300 with the drawn blocks. Two fresh-clone CI runs of the
+       same design took 143.2 and 167.8 CPU-minutes (README, section 6).
      - The CPU-minutes that make check prints at its end.
    * - TR6
      - The clamp's capacitor xccl was 89 x 89 um, against the kit's limit of

@@ -202,17 +202,17 @@ make clean           # remove build/
 
 ## 6 CI time
 
-CI runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The whole of `.ci/run` on a fresh clone of the design, with an empty HOME, beside a copy of shared/, took 22 minutes 37 seconds (1,357 s) on the 8 cores, with nothing else running. boglpf ended SIGNOFF PASS with every row and its three faults, crossings SIGNOFF OPEN on fc_mismatch_highest_3sigma alone, which is listed in signoff/pending, and ladder SIGNOFF PASS.
+CI runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The whole of `.ci/run` on a fresh clone of the design, with an empty HOME, beside a copy of shared/, took 26 minutes 17 seconds (1,577 s) on the 8 cores, with nothing else running. boglpf ended SIGNOFF PASS with every row and its three faults, crossings SIGNOFF OPEN on fc_mismatch_highest_3sigma alone, which is listed in signoff/pending, and ladder SIGNOFF PASS. An earlier fresh-clone run of the same circuit and decks took 22 minutes 37 seconds (1,357 s) and gave the same verdicts and the same figures in every row of the three configurations.
 
-`make check` prints at its end the CPU-minutes of each configuration and bench (scripts/cpu_minutes.py). A bench's figure is the sum of its simulations' own user time, which each deck records through scripts/ngspice_cpu.sh and each command bench through its own script. A configuration's whole run is the user and system time of its `signoff run`, so it adds the builds, DRC, LVS, extraction and the measurement scripts. The table gives that run's figures, with each configuration's largest terms.
+`make check` prints at its end the CPU-minutes of each configuration and bench (scripts/cpu_minutes.py). A bench's figure is the sum of its simulations' own user time, which each deck records through scripts/ngspice_cpu.sh and each command bench through its own script. A configuration's whole run is the user and system time of its `signoff run`, so it adds the builds, DRC, LVS, extraction and the measurement scripts. The table gives the figures of both runs, with each configuration's largest terms from the later one.
 
-| configuration | whole run | largest terms |
-|---|---|---|
-| boglpf | 115.6 CPU-minutes | ac, 204 runs, 42.6; startup, 9 runs, 14.4; gyrator fault's model runs, 24 runs, 9.3; model, 24 runs, 8.6; loop, 24 runs, 7.6; hd3, 6 runs, 7.2 |
-| crossings | 22.4 CPU-minutes | ac, 66 runs, 14.1; startup, 2 runs, 4.5 |
-| ladder | 5.2 CPU-minutes | ac, 24 runs, 4.6 |
-| total | 143.2 CPU-minutes (139.3 in the simulations) | |
+| configuration | whole run, later run | whole run, earlier run | largest terms, later run |
+|---|---|---|---|
+| boglpf | 133.4 CPU-minutes | 115.6 CPU-minutes | ac, 204 runs, 47.8; startup, 9 runs, 17.5; model, 24 runs, 10.7; gyrator fault's model runs, 24 runs, 10.0; loop, 24 runs, 9.5; hd3, 6 runs, 9.0 |
+| crossings | 27.8 CPU-minutes | 22.4 CPU-minutes | ac, 66 runs, 17.4; startup, 2 runs, 5.7 |
+| ladder | 6.6 CPU-minutes | 5.2 CPU-minutes | ac, 24 runs, 5.8 |
+| total | 167.8 CPU-minutes (163.0 in the simulations) | 143.2 CPU-minutes (139.3 in the simulations) | |
 
-The total is within the budget of 180 CPU-minutes. On a machine of 2 cores that is at least about 72 minutes with both cores busy, inside the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). The signed-off design before this step took 356 CPU-minutes and about 52 minutes on the 8 cores. The ac bench and the model's reference now read the rail from the ac analysis's own operating point instead of finding it twice, every whole-circuit deck but the start-up bench skips the first Newton pass, which failed in every deck, the loop benches change their injection without rebuilding the circuit, hd3 ends four periods after 20 ns of settling, and the Miller fault is aimed at rail_z_low (6 runs) instead of loop_pm (24). The operating point itself is still found by gmin stepping, about 650 to 1240 Newton iterations, and is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping). Parsing the kit's models and the circuit takes about 3 s of each run, and the ac sweep itself well under 1 s (`ngspice -b` on copies of an ac run deck, cut to a parse alone and to a two-point sweep). The sparse solver KLU was tried earlier on one ac and one hd3 deck and gave a 25 % longer ac run and an 8 % shorter hd3 run, so it is not used.
+Both totals are within the budget of 180 CPU-minutes, but the same simulations took 17 % more CPU time in the later run, so the margin is small. On a machine of 2 cores 167.8 CPU-minutes is at least about 84 minutes with both cores busy, inside the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). The signed-off design before this step took 356 CPU-minutes and about 52 minutes on the 8 cores. The ac bench and the model's reference now read the rail from the ac analysis's own operating point instead of finding it twice, every whole-circuit deck but the start-up bench skips the first Newton pass, which failed in every deck, the loop benches change their injection without rebuilding the circuit, hd3 ends four periods after 20 ns of settling, and the Miller fault is aimed at rail_z_low (6 runs) instead of loop_pm (24). The operating point itself is still found by gmin stepping, about 650 to 1240 Newton iterations, and is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping). Parsing the kit's models and the circuit takes about 3 s of each run, and the ac sweep itself well under 1 s (`ngspice -b` on copies of an ac run deck, cut to a parse alone and to a two-point sweep). The sparse solver KLU was tried earlier on one ac and one hd3 deck and gave a 25 % longer ac run and an 8 % shorter hd3 run, so it is not used.
 
 Two earlier fresh-clone runs of this step did not pass. In the first (27 minutes 40 seconds, 183.0 CPU-minutes), signoff took the code step's settling time of 0.0002 us at fast_hot, code 1, for a unit error, so the codestep bench now declares settle_us as printed. In the second (21 minutes 7 seconds, 139.6 CPU-minutes), the start-up bench found no operating point at slow_cold, code 1 without its first Newton pass, so that bench keeps it.
