@@ -11,13 +11,18 @@ set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdce
 set ::env(TMPDIR) /tmp
 
 # Output drivers, in port order. The bank lines run across the whole ladder,
-# so their wire adds to the 0.3 pF of gates and they get buf_4.
+# so their wire adds to the 0.3 pF of gates and they get buf_4. The
+# trim lines are static and each drives at most eight sub-units.
 set drivers {
-    sel     8  sg13g2_buf_2
-    sel_n   8  sg13g2_buf_2
-    bank    3  sg13g2_buf_4
-    bank_n  3  sg13g2_buf_4
-    en_buf  1  sg13g2_buf_2
+    sel          8  sg13g2_buf_2
+    sel_n        8  sg13g2_buf_2
+    bank         3  sg13g2_buf_4
+    bank_n       3  sg13g2_buf_4
+    trim_bank    2  sg13g2_buf_1
+    trim_bank_n  2  sg13g2_buf_1
+    trim_seg     7  sg13g2_buf_1
+    trim_seg_n   7  sg13g2_buf_1
+    en_buf       1  sg13g2_buf_2
 }
 
 file mkdir $out_dir
