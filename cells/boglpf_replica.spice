@@ -7,13 +7,15 @@
 * opposite directions, so their shared switch nodes stay a virtual ground,
 * as in the ladder under a differential signal. The dummy switches are gated
 * from DVDD so that the sense works from a rail at zero.
-.subckt boglpf_replica SA SB VCM IREF FEED IBIAS IDET VRAIL VDD DVDD VSS
+.subckt boglpf_replica SA SB VCM IREF FEED IBIAS IDET VRAIL VDD DVDD VSS TRIM_BANK0 TRIM_BANK1 TRIM_BANK_N0 TRIM_BANK_N1 TRIM_SEG0 TRIM_SEG1 TRIM_SEG2 TRIM_SEG3 TRIM_SEG4 TRIM_SEG5 TRIM_SEG6 TRIM_SEG_N0 TRIM_SEG_N1 TRIM_SEG_N2 TRIM_SEG_N3 TRIM_SEG_N4 TRIM_SEG_N5 TRIM_SEG_N6
 
 * ----------------------------------------------------------------------------
-* Replica, M = 128 sub-units
+* Replica, M = 96 to 158 sub-units
 * ----------------------------------------------------------------------------
 * Every sub-unit is its own instance so that each draws its own mismatch.
 * The trip offset between SA and SB then falls as 1/sqrt(M).
+
+* base, always on
 xm000 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
 xm001 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
 xm002 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
@@ -110,43 +112,90 @@ xm092 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
 xm093 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
 xm094 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
 xm095 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm096 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm097 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm098 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm099 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm100 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm101 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm102 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm103 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm104 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm105 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm106 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm107 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm108 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm109 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm110 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm111 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm112 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm113 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm114 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm115 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm116 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm117 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm118 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm119 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm120 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm121 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm122 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm123 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm124 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm125 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm126 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
-xm127 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
+
+* trim banks of 2 and 4, TRIM[1:0]
+* A trimmed sub-unit is cut at both rails. Its header gate sits at DVDD,
+* below a rail that a trim can raise to 1.37 V, so the footer is the cut
+* that holds.
+xb00 SA SB SB SA VRAIL VSS TRIM_BANK0 TRIM_BANK_N0 boglpf_gm
+xb01 SA SB SB SA VRAIL VSS TRIM_BANK0 TRIM_BANK_N0 boglpf_gm
+xb10 SA SB SB SA VRAIL VSS TRIM_BANK1 TRIM_BANK_N1 boglpf_gm
+xb11 SA SB SB SA VRAIL VSS TRIM_BANK1 TRIM_BANK_N1 boglpf_gm
+xb12 SA SB SB SA VRAIL VSS TRIM_BANK1 TRIM_BANK_N1 boglpf_gm
+xb13 SA SB SB SA VRAIL VSS TRIM_BANK1 TRIM_BANK_N1 boglpf_gm
+
+* trim segments of 8, TRIM[4:2] thermometer-decoded
+* A step changes at most one segment and the banks, 14 sub-units, so the
+* locked g stays monotonic in TRIM under mismatch.
+xs00 SA SB SB SA VRAIL VSS TRIM_SEG0 TRIM_SEG_N0 boglpf_gm
+xs01 SA SB SB SA VRAIL VSS TRIM_SEG0 TRIM_SEG_N0 boglpf_gm
+xs02 SA SB SB SA VRAIL VSS TRIM_SEG0 TRIM_SEG_N0 boglpf_gm
+xs03 SA SB SB SA VRAIL VSS TRIM_SEG0 TRIM_SEG_N0 boglpf_gm
+xs04 SA SB SB SA VRAIL VSS TRIM_SEG0 TRIM_SEG_N0 boglpf_gm
+xs05 SA SB SB SA VRAIL VSS TRIM_SEG0 TRIM_SEG_N0 boglpf_gm
+xs06 SA SB SB SA VRAIL VSS TRIM_SEG0 TRIM_SEG_N0 boglpf_gm
+xs07 SA SB SB SA VRAIL VSS TRIM_SEG0 TRIM_SEG_N0 boglpf_gm
+
+xs10 SA SB SB SA VRAIL VSS TRIM_SEG1 TRIM_SEG_N1 boglpf_gm
+xs11 SA SB SB SA VRAIL VSS TRIM_SEG1 TRIM_SEG_N1 boglpf_gm
+xs12 SA SB SB SA VRAIL VSS TRIM_SEG1 TRIM_SEG_N1 boglpf_gm
+xs13 SA SB SB SA VRAIL VSS TRIM_SEG1 TRIM_SEG_N1 boglpf_gm
+xs14 SA SB SB SA VRAIL VSS TRIM_SEG1 TRIM_SEG_N1 boglpf_gm
+xs15 SA SB SB SA VRAIL VSS TRIM_SEG1 TRIM_SEG_N1 boglpf_gm
+xs16 SA SB SB SA VRAIL VSS TRIM_SEG1 TRIM_SEG_N1 boglpf_gm
+xs17 SA SB SB SA VRAIL VSS TRIM_SEG1 TRIM_SEG_N1 boglpf_gm
+
+xs20 SA SB SB SA VRAIL VSS TRIM_SEG2 TRIM_SEG_N2 boglpf_gm
+xs21 SA SB SB SA VRAIL VSS TRIM_SEG2 TRIM_SEG_N2 boglpf_gm
+xs22 SA SB SB SA VRAIL VSS TRIM_SEG2 TRIM_SEG_N2 boglpf_gm
+xs23 SA SB SB SA VRAIL VSS TRIM_SEG2 TRIM_SEG_N2 boglpf_gm
+xs24 SA SB SB SA VRAIL VSS TRIM_SEG2 TRIM_SEG_N2 boglpf_gm
+xs25 SA SB SB SA VRAIL VSS TRIM_SEG2 TRIM_SEG_N2 boglpf_gm
+xs26 SA SB SB SA VRAIL VSS TRIM_SEG2 TRIM_SEG_N2 boglpf_gm
+xs27 SA SB SB SA VRAIL VSS TRIM_SEG2 TRIM_SEG_N2 boglpf_gm
+
+xs30 SA SB SB SA VRAIL VSS TRIM_SEG3 TRIM_SEG_N3 boglpf_gm
+xs31 SA SB SB SA VRAIL VSS TRIM_SEG3 TRIM_SEG_N3 boglpf_gm
+xs32 SA SB SB SA VRAIL VSS TRIM_SEG3 TRIM_SEG_N3 boglpf_gm
+xs33 SA SB SB SA VRAIL VSS TRIM_SEG3 TRIM_SEG_N3 boglpf_gm
+xs34 SA SB SB SA VRAIL VSS TRIM_SEG3 TRIM_SEG_N3 boglpf_gm
+xs35 SA SB SB SA VRAIL VSS TRIM_SEG3 TRIM_SEG_N3 boglpf_gm
+xs36 SA SB SB SA VRAIL VSS TRIM_SEG3 TRIM_SEG_N3 boglpf_gm
+xs37 SA SB SB SA VRAIL VSS TRIM_SEG3 TRIM_SEG_N3 boglpf_gm
+
+xs40 SA SB SB SA VRAIL VSS TRIM_SEG4 TRIM_SEG_N4 boglpf_gm
+xs41 SA SB SB SA VRAIL VSS TRIM_SEG4 TRIM_SEG_N4 boglpf_gm
+xs42 SA SB SB SA VRAIL VSS TRIM_SEG4 TRIM_SEG_N4 boglpf_gm
+xs43 SA SB SB SA VRAIL VSS TRIM_SEG4 TRIM_SEG_N4 boglpf_gm
+xs44 SA SB SB SA VRAIL VSS TRIM_SEG4 TRIM_SEG_N4 boglpf_gm
+xs45 SA SB SB SA VRAIL VSS TRIM_SEG4 TRIM_SEG_N4 boglpf_gm
+xs46 SA SB SB SA VRAIL VSS TRIM_SEG4 TRIM_SEG_N4 boglpf_gm
+xs47 SA SB SB SA VRAIL VSS TRIM_SEG4 TRIM_SEG_N4 boglpf_gm
+
+xs50 SA SB SB SA VRAIL VSS TRIM_SEG5 TRIM_SEG_N5 boglpf_gm
+xs51 SA SB SB SA VRAIL VSS TRIM_SEG5 TRIM_SEG_N5 boglpf_gm
+xs52 SA SB SB SA VRAIL VSS TRIM_SEG5 TRIM_SEG_N5 boglpf_gm
+xs53 SA SB SB SA VRAIL VSS TRIM_SEG5 TRIM_SEG_N5 boglpf_gm
+xs54 SA SB SB SA VRAIL VSS TRIM_SEG5 TRIM_SEG_N5 boglpf_gm
+xs55 SA SB SB SA VRAIL VSS TRIM_SEG5 TRIM_SEG_N5 boglpf_gm
+xs56 SA SB SB SA VRAIL VSS TRIM_SEG5 TRIM_SEG_N5 boglpf_gm
+xs57 SA SB SB SA VRAIL VSS TRIM_SEG5 TRIM_SEG_N5 boglpf_gm
+
+xs60 SA SB SB SA VRAIL VSS TRIM_SEG6 TRIM_SEG_N6 boglpf_gm
+xs61 SA SB SB SA VRAIL VSS TRIM_SEG6 TRIM_SEG_N6 boglpf_gm
+xs62 SA SB SB SA VRAIL VSS TRIM_SEG6 TRIM_SEG_N6 boglpf_gm
+xs63 SA SB SB SA VRAIL VSS TRIM_SEG6 TRIM_SEG_N6 boglpf_gm
+xs64 SA SB SB SA VRAIL VSS TRIM_SEG6 TRIM_SEG_N6 boglpf_gm
+xs65 SA SB SB SA VRAIL VSS TRIM_SEG6 TRIM_SEG_N6 boglpf_gm
+xs66 SA SB SB SA VRAIL VSS TRIM_SEG6 TRIM_SEG_N6 boglpf_gm
+xs67 SA SB SB SA VRAIL VSS TRIM_SEG6 TRIM_SEG_N6 boglpf_gm
 
 * gds cancellation
 * A shorted inverter conducts gm + gds, while the ladder's rings cancel gds
 * at every node. Five sub-units cross-coupled between SA and SB take back
-* about 3.9 % of the sense conductance, so the loop locks gm alone.
+* about 3.9 % of the sense conductance at M = 128, so the loop locks gm
+* alone. They stay fixed over the trim, where their share runs from 3.2 %
+* at M = 158 to 5.2 % at M = 96, and the trim search absorbs the difference.
 xx0  SB SA SB SA VRAIL VSS DVDD VSS boglpf_gm
 xx1  SB SA SB SA VRAIL VSS DVDD VSS boglpf_gm
 xx2  SB SA SB SA VRAIL VSS DVDD VSS boglpf_gm
