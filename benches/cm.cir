@@ -14,11 +14,13 @@ boglpf output common mode after an input common-mode step
 
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
-xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
+xpins en code0 code1 code2 trim0 trim1 trim2 trim3 trim4 iref vdd dvdd 0 boglpf_pins
++ code_a={code} code_b={code}
 xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
 vsp   srcp cm pwl(0 0 10n 0 10.1n 0.1)
 vsn   srcn cm pwl(0 0 10n 0 10.1n 0.1)
-xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
+xdut  vdd dvdd 0 iref en code0 code1 code2 trim0 trim1 trim2 trim3 trim4
++ inp inn outp outn vcm boglpf_top
 
 * Start the operating point near the lock, because a few mismatch samples at
 * slow_cold find no operating point from a rail at zero.

@@ -6,10 +6,12 @@
 * Logic pins and reference current
 * ----------------------------------------------------------------------------
 * EN rises at t_en, or is high from the start when t_en is zero. CODE moves
-* from code_a to code_b at t_code. Every pin is driven by a kit buffer from a
-* 100 ps edge. IREF arrives at t_iref with a 100 ns ramp.
-.subckt boglpf_pins EN CODE0 CODE1 CODE2 IREF VDD DVDD VSS
-+ t_en=0 code_a=0 code_b=0 t_code=1 t_iref=0 i_ref=20u
+* from code_a to code_b at t_code, and TRIM from trim_a to trim_b at t_trim.
+* TRIM defaults to 15, which gives the untrimmed cutoff, so a bench that does
+* not trim leaves it out. Every pin is driven by a kit buffer from a 100 ps
+* edge. IREF arrives at t_iref with a 100 ns ramp.
+.subckt boglpf_pins EN CODE0 CODE1 CODE2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF VDD DVDD VSS
++ t_en=0 code_a=0 code_b=0 t_code=1 trim_a=15 trim_b=15 t_trim=1 t_iref=0 i_ref=20u
 .param en_0 = {t_en > 0 ? 0 : dvdd}
 .param a0 = {dvdd * (floor(code_a / 1) - 2 * floor(code_a / 2))}
 .param a1 = {dvdd * (floor(code_a / 2) - 2 * floor(code_a / 4))}
@@ -17,20 +19,45 @@
 .param b0 = {dvdd * (floor(code_b / 1) - 2 * floor(code_b / 2))}
 .param b1 = {dvdd * (floor(code_b / 2) - 2 * floor(code_b / 4))}
 .param b2 = {dvdd * (floor(code_b / 4) - 2 * floor(code_b / 8))}
+.param ta0 = {dvdd * (floor(trim_a / 1) - 2 * floor(trim_a / 2))}
+.param ta1 = {dvdd * (floor(trim_a / 2) - 2 * floor(trim_a / 4))}
+.param ta2 = {dvdd * (floor(trim_a / 4) - 2 * floor(trim_a / 8))}
+.param ta3 = {dvdd * (floor(trim_a / 8) - 2 * floor(trim_a / 16))}
+.param ta4 = {dvdd * (floor(trim_a / 16) - 2 * floor(trim_a / 32))}
+.param tb0 = {dvdd * (floor(trim_b / 1) - 2 * floor(trim_b / 2))}
+.param tb1 = {dvdd * (floor(trim_b / 2) - 2 * floor(trim_b / 4))}
+.param tb2 = {dvdd * (floor(trim_b / 4) - 2 * floor(trim_b / 8))}
+.param tb3 = {dvdd * (floor(trim_b / 8) - 2 * floor(trim_b / 16))}
+.param tb4 = {dvdd * (floor(trim_b / 16) - 2 * floor(trim_b / 32))}
 
 ven  en_src VSS pwl(0 {en_0} {max(t_en, 1p)} {en_0} {max(t_en, 1p) + 100p} {dvdd})
 vc0  c0_src VSS pwl(0 {a0} {t_code} {a0} {t_code + 100p} {b0})
 vc1  c1_src VSS pwl(0 {a1} {t_code} {a1} {t_code + 100p} {b1})
 vc2  c2_src VSS pwl(0 {a2} {t_code} {a2} {t_code + 100p} {b2})
+vt0  t0_src VSS pwl(0 {ta0} {t_trim} {ta0} {t_trim + 100p} {tb0})
+vt1  t1_src VSS pwl(0 {ta1} {t_trim} {ta1} {t_trim + 100p} {tb1})
+vt2  t2_src VSS pwl(0 {ta2} {t_trim} {ta2} {t_trim + 100p} {tb2})
+vt3  t3_src VSS pwl(0 {ta3} {t_trim} {ta3} {t_trim + 100p} {tb3})
+vt4  t4_src VSS pwl(0 {ta4} {t_trim} {ta4} {t_trim + 100p} {tb4})
 ren  en_src en_in 1k
 rc0  c0_src c0_in 1k
 rc1  c1_src c1_in 1k
 rc2  c2_src c2_in 1k
+rt0  t0_src t0_in 1k
+rt1  t1_src t1_in 1k
+rt2  t2_src t2_in 1k
+rt3  t3_src t3_in 1k
+rt4  t4_src t4_in 1k
 
 xben EN    en_in DVDD VSS sg13g2_buf_1
 xbc0 CODE0 c0_in DVDD VSS sg13g2_buf_1
 xbc1 CODE1 c1_in DVDD VSS sg13g2_buf_1
 xbc2 CODE2 c2_in DVDD VSS sg13g2_buf_1
+xbt0 TRIM0 t0_in DVDD VSS sg13g2_buf_1
+xbt1 TRIM1 t1_in DVDD VSS sg13g2_buf_1
+xbt2 TRIM2 t2_in DVDD VSS sg13g2_buf_1
+xbt3 TRIM3 t3_in DVDD VSS sg13g2_buf_1
+xbt4 TRIM4 t4_in DVDD VSS sg13g2_buf_1
 
 * Bench reference with a 10 Mohm output resistance.
 iref VDD IREF pwl(0 {t_iref > 0 ? 0 : i_ref} {max(t_iref, 1p)} {t_iref > 0 ? 0 : i_ref}

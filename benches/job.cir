@@ -13,13 +13,15 @@ boglpf passband and stopband tones from enable at code 5
 * after the rail has settled, and the last 10 ns hold whole periods of both.
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
-xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins t_en=0.1u code_a=5 code_b=5
+xpins en code0 code1 code2 trim0 trim1 trim2 trim3 trim4 iref vdd dvdd 0 boglpf_pins
++ t_en=0.1u code_a=5 code_b=5
 xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
 vsp   srcp mid  sin(0  50m 100e6 2.5u)
 vsn   srcn midn sin(0 -50m 100e6 2.5u)
 vsp2  mid  cm   sin(0  50m 1e9   2.5u)
 vsn2  midn cm   sin(0 -50m 1e9   2.5u)
-xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
+xdut  vdd dvdd 0 iref en code0 code1 code2 trim0 trim1 trim2 trim3 trim4
++ inp inn outp outn vcm boglpf_top
 
 .option reltol=1e-4 method=gear noopiter
 .control

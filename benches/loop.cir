@@ -12,13 +12,17 @@ boglpf tuning loop gain, broken at the rail driver's reference for ac only
 * reference, with the driver's local loop closed. A voltage injection and
 * then a current injection at that point give the loop gain without the
 * error of the impedance ratio there.
+.param trim = 15
+
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
-xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
+xpins en code0 code1 code2 trim0 trim1 trim2 trim3 trim4 iref vdd dvdd 0 boglpf_pins
++ code_a={code} code_b={code} trim_a={trim} trim_b={trim}
 xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
 vsp   srcp cm 0
 vsn   srcn cm 0
-xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm ret fwd gate gate
+xdut  vdd dvdd 0 iref en code0 code1 code2 trim0 trim1 trim2 trim3 trim4
++ inp inn outp outn vcm ret fwd gate gate
 + boglpf_core
 
 * Start the operating point near the lock, because a few mismatch samples at

@@ -11,12 +11,13 @@ boglpf rail start-up from enable and a step to the other end code
 
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
-xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins t_en=0.2u code_a={code}
-+ code_b={7 - code} t_code=3u
+xpins en code0 code1 code2 trim0 trim1 trim2 trim3 trim4 iref vdd dvdd 0 boglpf_pins
++ t_en=0.2u code_a={code} code_b={7 - code} t_code=3u
 xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
 vsp   srcp cm 0
 vsn   srcn cm 0
-xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
+xdut  vdd dvdd 0 iref en code0 code1 code2 trim0 trim1 trim2 trim3 trim4
++ inp inn outp outn vcm boglpf_top
 
 .option reltol=1e-4 method=gear
 .control

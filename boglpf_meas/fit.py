@@ -14,7 +14,9 @@ from .errors import MeasurementError
 # Design constants
 # ----------------------------------------------------------------------------
 
-REPLICA_SUBUNITS = 128
+REPLICA_SUBUNITS = 128       # at the default trim
+TRIM_DEFAULT     = 15
+TRIM_CODES       = 32
 ACTIVE_SUBUNITS  = (5, 5, 7, 7, 9, 9, 11, 11)    # sub-units on in every unit, by code
 POLY_DEGREE      = 3
 FIT_HALF_WIDTH   = 0.15      # V each side of the lock rail
@@ -52,6 +54,13 @@ class Polynomial:
     def slope(self, rail):
         x = np.asarray(rail, dtype=float) - self.center
         return sum(n * c * x ** (n - 1) for n, c in enumerate(self.coefficients) if n)
+
+
+def replica_subunits(trim):
+    """Sub-units in the replica at a TRIM code, 158 at code 0 down to 96 at code 31."""
+    if trim not in range(TRIM_CODES):
+        raise FitError(f"trim {trim} lies outside 0 to {TRIM_CODES - 1}")
+    return REPLICA_SUBUNITS + 2 * (TRIM_DEFAULT - trim)
 
 
 def active_subunits(code):
@@ -207,29 +216,31 @@ def node_capacitance(freq, z, f_node=NODE_FREQUENCY):
 # Loop and model card
 # ============================================================================
 
-def loop_gain(g, rail, crossover=LOOP_CROSSOVER, capacitance=LOOP_CAPACITANCE):
+def loop_gain(g, rail, crossover=LOOP_CROSSOVER, capacitance=LOOP_CAPACITANCE,
+              subunits=REPLICA_SUBUNITS):
     """Model loop's error gain, so that it crosses over at the given frequency at this rail."""
     slope = float(g.slope(rail))
     level = float(g(rail))
-    return 2 * math.pi * crossover * capacitance * REPLICA_SUBUNITS * level ** 2 / slope
+    return 2 * math.pi * crossover * capacitance * subunits * level ** 2 / slope
 
 
-def model_parameters(code, lock, subunit, node_c, node_g):
-    """Parameters of the model at one code, from the fitted blocks."""
+def model_parameters(code, lock, subunit, node_c, node_g, trim=TRIM_DEFAULT):
+    """Parameters of the model at one code and trim, from the fitted blocks."""
     active_subunits(code)
+    replica = replica_subunits(trim)
     names = {"g_s": "gm", "go_s": "go", "gin_s": "gi", "goin_s": "gj"}
     fits = {key: fit_polynomial(subunit["v-sweep"], subunit[key], lock, key) for key in names}
     trip = np.polynomial.polynomial.polyfit(subunit["v-sweep"], subunit["trip_v"], 1)
 
-    parameters = {"code": code,
+    parameters = {"code": code, "trim": trim,
                   "vfit": lock, "vlow": lock - FIT_HALF_WIDTH, "vhigh": lock + FIT_HALF_WIDTH}
     for key, prefix in names.items():
         for order, value in enumerate(fits[key].coefficients):
             parameters[f"{prefix}{order}"] = value
     parameters |= {
         "cm0": float(trip[0]), "cm1": float(trip[1]),
-        "gtap": REPLICA_SUBUNITS * float(fits["g_s"](lock)),
-        "aloop": loop_gain(fits["g_s"], lock),
+        "gtap": replica * float(fits["g_s"](lock)),
+        "aloop": loop_gain(fits["g_s"], lock, subunits=replica),
         "cloop": LOOP_CAPACITANCE,
     }
 

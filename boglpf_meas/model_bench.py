@@ -108,8 +108,8 @@ def fit_subunit(runner):
     return fit.read_subunit_table(runner.folder / "subunit.txt")
 
 
-def fit_lock(runner, code):
-    return fit.lock_rail(runner.run("lock", {"code": code}), "lock.cir")
+def fit_lock(runner, code, trim=fit.TRIM_DEFAULT):
+    return fit.lock_rail(runner.run("lock", {"code": code, "trim": trim}), "lock.cir")
 
 
 def fit_nodes(runner, code, rail):
@@ -121,12 +121,12 @@ def fit_nodes(runner, code, rail):
     return fit.node_capacitance(freq, z), fit.node_conductance(freq, z)
 
 
-def fit_model(runner, code, subunit=None):
+def fit_model(runner, code, subunit=None, trim=fit.TRIM_DEFAULT):
     """Block runs and fits at the runner's corner. Returns the parameters and the lock rail."""
     subunit = fit_subunit(runner) if subunit is None else subunit
-    lock = fit_lock(runner, code)
+    lock = fit_lock(runner, code, trim)
     node_c, node_g = fit_nodes(runner, code, lock)
-    return fit.model_parameters(code, lock, subunit, node_c, node_g), lock
+    return fit.model_parameters(code, lock, subunit, node_c, node_g, trim), lock
 
 
 def run_model(runner, parameters):

@@ -7,15 +7,16 @@
 * GATE for the rail driver's local loop. Both amplifier inputs carry loop
 * signal, because the trip point of the replica moves with the rail, so the
 * replica loop can only be broken at a point that carries all of it.
-.subckt boglpf_core VDD DVDD VSS IREF EN CODE0 CODE1 CODE2 INP INN OUTP OUTN VCM
-+ AMPOUT REF DRIVE GATE
+.subckt boglpf_core VDD DVDD VSS IREF EN CODE0 CODE1 CODE2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
++ INP INN OUTP OUTN VCM AMPOUT REF DRIVE GATE
 
 * ----------------------------------------------------------------------------
 * Control logic
 * ----------------------------------------------------------------------------
-xctrl CODE0 CODE1 CODE2 EN sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
+xctrl CODE0 CODE1 CODE2 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 bank0 bank1 bank2 bankn0 bankn1 bankn2
-+ enbuf DVDD VSS boglpf_ctrl
++ tbank0 tbank1 tbankn0 tbankn1 tseg0 tseg1 tseg2 tseg3 tseg4 tseg5 tseg6
++ tsegn0 tsegn1 tsegn2 tsegn3 tsegn4 tsegn5 tsegn6 enbuf DVDD VSS boglpf_ctrl
 
 * ----------------------------------------------------------------------------
 * Signal path
@@ -25,7 +26,9 @@ xladder INP INN OUTP OUTN vrail VSS bank0 bank1 bank2 bankn0 bankn1 bankn2 boglp
 * ----------------------------------------------------------------------------
 * Tuning loop
 * ----------------------------------------------------------------------------
-xrep  sa sb VCM IREF feed ibias idet vrail_rep VDD DVDD vss_rep boglpf_replica
+xrep  sa sb VCM IREF feed ibias idet vrail_rep VDD DVDD vss_rep
++ tbank0 tbank1 tbankn0 tbankn1 tseg0 tseg1 tseg2 tseg3 tseg4 tseg5 tseg6
++ tsegn0 tsegn1 tsegn2 tsegn3 tsegn4 tsegn5 tsegn6 boglpf_replica
 xtap  sb tap sa sense sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 feed DVDD VSS boglpf_tapsel
 * REF up asks for more rail, so the sense node is the non-inverting input.
@@ -53,6 +56,26 @@ cwb2    bank2  VSS 60f
 cwbn0   bankn0 VSS 60f
 cwbn1   bankn1 VSS 60f
 cwbn2   bankn2 VSS 60f
+
+* trim lines, 150 um across to the replica
+cwtb0   tbank0  VSS 30f
+cwtb1   tbank1  VSS 30f
+cwtbn0  tbankn0 VSS 30f
+cwtbn1  tbankn1 VSS 30f
+cwts0   tseg0   VSS 30f
+cwts1   tseg1   VSS 30f
+cwts2   tseg2   VSS 30f
+cwts3   tseg3   VSS 30f
+cwts4   tseg4   VSS 30f
+cwts5   tseg5   VSS 30f
+cwts6   tseg6   VSS 30f
+cwtsn0  tsegn0  VSS 30f
+cwtsn1  tsegn1  VSS 30f
+cwtsn2  tsegn2  VSS 30f
+cwtsn3  tsegn3  VSS 30f
+cwtsn4  tsegn4  VSS 30f
+cwtsn5  tsegn5  VSS 30f
+cwtsn6  tsegn6  VSS 30f
 
 * ----------------------------------------------------------------------------
 * Rail and ground spine

@@ -11,9 +11,10 @@ module boglpf(inp, inn, outp, outn, vcm, vrail, vss);
     electrical n1p, n1n, n2p, n2n;
 
     // ------------------------------------------------------------------------
-    // Code and banks
+    // Code, banks and trim
     // ------------------------------------------------------------------------
     parameter integer code = 0 from [0:7];
+    parameter integer trim = 15 from [0:31];
 
     // ------------------------------------------------------------------------
     // Sub-unit inverter against VRAIL, fitted about vfit
@@ -83,16 +84,16 @@ module boglpf(inp, inn, outp, outn, vcm, vrail, vss);
     // ------------------------------------------------------------------------
     // Tuning loop
     // ------------------------------------------------------------------------
-    parameter real replica = 128;
     parameter real gtap    = 23e-3 from (0:inf);
     parameter real aloop   = 1e-6 from (0:inf);
     parameter real cloop   = 1e-9 from (0:inf);
 
-    real active, rail, x, xc, g, go, gi, gj, dg, dgo, dgi, dgj, mid;
+    real active, replica, rail, x, xc, g, go, gi, gj, dg, dgo, dgi, dgj, mid;
     real vip, vin, v1p, v1n, v2p, v2n, v3p, v3n;
 
     analog begin
-        active = 5 + 2 * floor(code / 2);
+        active  = 5 + 2 * floor(code / 2);
+        replica = 158 - 2 * trim;
 
         // fitted functions of the rail, extended linearly beyond the fit
         rail = V(vrail, vss);

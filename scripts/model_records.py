@@ -3,10 +3,11 @@
 # model_records.py  long records of boglpf from the fitted model
 # ============================================================================
 
-"""Cutoff against temperature and rail settling between codes, from the model."""
+"""Cutoff against temperature and TRIM, and rail settling between codes, from the model."""
 
 import argparse
 import csv
+import math
 import os
 import subprocess
 import sys
@@ -26,16 +27,21 @@ from boglpf_meas.settle import peak, settle_time                # noqa: E402
 CONFIG       = ROOT / "build" / "model" / "records.toml"
 POINTS       = ROOT / "build" / "model" / "records"
 CUTOFF_CSV   = ROOT / "build" / "model" / "fc_temperature.csv"
+TRIM_CSV     = ROOT / "build" / "model" / "fc_trim.csv"
 SETTLING_CSV = ROOT / "build" / "model" / "rail_settle.csv"
 
 CODES        = range(8)
 TEMPS        = range(0, 90, 5)
+TRIMS        = range(fit.TRIM_CODES)
+TRIM_CODE    = 3          # the code that a receiver trims at
 CORNER       = "typ"
 SETTLE_BAND  = 0.01       # relative, as the start-up rows
 CELLS        = ["boglpf_gm", "boglpf_ladder", "boglpf_replica", "boglpf_tapsel",
                 "boglpf_erramp", "boglpf_raildrv"]
 
 CUTOFF_FIELDS   = ["code", "temp_c", "f3db_mhz", "fc_error_pct", "gain_db", "vrail_v", "corner"]
+TRIM_FIELDS     = ["trim", "code", "replica", "f3db_mhz", "fc_error_pct", "vrail_v", "corner",
+                   "temp_c"]
 SETTLING_FIELDS = ["code_from", "code_to", "settle_us", "rail_from_v", "rail_to_v", "peak_v",
                    "corner", "temp_c"]
 
@@ -54,8 +60,8 @@ def runner_here():
                   os.environ["SIGNOFF_NETLIST"], os.environ["SPICE_USERINIT_DIR"])
 
 
-def point_name(kind):
-    return f"{kind}_{os.environ['SIGNOFF_CORNER']}_{float(os.environ['SIGNOFF_TEMP']):g}c.csv"
+def point_name(kind, tag=""):
+    return f"{kind}_{os.environ['SIGNOFF_CORNER']}_{float(os.environ['SIGNOFF_TEMP']):g}c{tag}.csv"
 
 
 def write_rows(path, fields, rows):
@@ -79,6 +85,27 @@ def cutoff_point():
                      "gain_db": f"{gain:.6g}", "vrail_v": f"{rail:.6g}"})
     write_rows(POINTS / point_name("cutoff"), CUTOFF_FIELDS, rows)
     print(f"codes_done = {len(rows)}")
+
+
+def trim_point():
+    """Each TRIM code's lock is found from the sense block, so the fit is centred on it."""
+    runner = runner_here()
+    try:
+        value = float(os.environ["SIGNOFF_TRIM"])
+    except (KeyError, ValueError):
+        value = math.nan
+    if not value.is_integer():
+        raise MeasurementError("SIGNOFF_TRIM is not set to a whole number")
+    trim = int(value)
+    parameters, _ = fit_model(runner, TRIM_CODE, trim=trim)
+    rail, (f3db, _) = run_model(runner, parameters)
+    row = {"corner": os.environ["SIGNOFF_CORNER"], "temp_c": os.environ["SIGNOFF_TEMP"],
+           "trim": trim, "code": TRIM_CODE, "replica": fit.replica_subunits(trim),
+           "f3db_mhz": f"{f3db / 1e6:.6g}",
+           "fc_error_pct": f"{100 * (f3db / nominal_cutoff(TRIM_CODE) - 1):.6g}",
+           "vrail_v": f"{rail:.6g}"}
+    write_rows(POINTS / point_name("trim", f"_{trim}"), TRIM_FIELDS, [row])
+    print("trims_done = 1")
 
 
 def settling_point():
@@ -138,6 +165,12 @@ cell    = [{cells}]
 minutes = 30
 
 [[bench]]
+name    = "trim"
+command = "{command} trim"
+cell    = [{cells}]
+minutes = 30
+
+[[bench]]
 name    = "settling"
 command = "{command} settling"
 cell    = [{cells}]
@@ -162,6 +195,8 @@ def records(jobs):
     temps = ",".join(str(temp) for temp in TEMPS)
     runs = [["signoff", "sim", str(CONFIG.relative_to(ROOT)), "cutoff", "--corner", CORNER,
              "--at", f"temp={temps}", "-j", str(jobs)],
+            ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "trim", "--corner", CORNER,
+             "--at", "trim=" + ",".join(str(trim) for trim in TRIMS), "-j", str(jobs)],
             ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "settling", "--corner", CORNER,
              "-j", "1"]]
     status = 0
@@ -170,16 +205,18 @@ def records(jobs):
         status |= subprocess.run(command, cwd=ROOT).returncode
 
     cutoff = gather("cutoff_*.csv", CUTOFF_FIELDS, CUTOFF_CSV)
+    trims = gather("trim_*.csv", TRIM_FIELDS, TRIM_CSV)
     settling = gather("settling_*.csv", SETTLING_FIELDS, SETTLING_CSV)
-    wanted = (len(TEMPS) * len(CODES), len(CODES) * (len(CODES) - 1))
+    wanted = (len(TEMPS) * len(CODES), len(TRIMS), len(CODES) * (len(CODES) - 1))
     print(f"{CUTOFF_CSV.relative_to(ROOT)}: {cutoff} of {wanted[0]} rows")
-    print(f"{SETTLING_CSV.relative_to(ROOT)}: {settling} of {wanted[1]} rows")
-    return 1 if status or (cutoff, settling) != wanted else 0
+    print(f"{TRIM_CSV.relative_to(ROOT)}: {trims} of {wanted[1]} rows")
+    print(f"{SETTLING_CSV.relative_to(ROOT)}: {settling} of {wanted[2]} rows")
+    return 1 if status or (cutoff, trims, settling) != wanted else 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Records of boglpf from the fitted model.")
-    parser.add_argument("point", nargs="?", choices=["cutoff", "settling"],
+    parser.add_argument("point", nargs="?", choices=["cutoff", "trim", "settling"],
                         help="one point, as signoff runs it; without it, every record")
     parser.add_argument("--jobs", type=int, default=3)
     options = parser.parse_args(argv)
@@ -187,6 +224,8 @@ def main(argv=None):
     try:
         if options.point == "cutoff":
             cutoff_point()
+        elif options.point == "trim":
+            trim_point()
         elif options.point == "settling":
             settling_point()
         else:

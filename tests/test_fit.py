@@ -267,3 +267,23 @@ def test_code_as_signoff_passes_it():
 def test_bad_code_refused(text):
     with pytest.raises(BenchError):
         code_of(text)
+
+
+def test_replica_count_follows_trim():
+    counts = [fit.replica_subunits(trim) for trim in range(fit.TRIM_CODES)]
+    assert (counts[0], counts[fit.TRIM_DEFAULT], counts[-1]) == (158, 128, 96)
+    assert all(a - b == 2 for a, b in zip(counts, counts[1:]))
+
+
+@pytest.mark.parametrize("trim", [-1, 32])
+def test_trim_outside_range_refused(trim):
+    with pytest.raises(FitError, match="outside 0 to 31"):
+        fit.replica_subunits(trim)
+
+
+def test_model_parameters_at_a_trim(tmp_path):
+    table = fit.read_subunit_table(_subunit_table(tmp_path / "subunit.txt"))
+    node_c = np.diag([0.2e-12, 1.14e-12, 0.54e-12, 0.95e-12])
+    parameters = fit.model_parameters(3, LOCK, table, node_c, np.zeros(3), trim=31)
+    assert parameters["trim"] == 31
+    assert parameters["gtap"] == pytest.approx(96 * G_TRUE[0], rel=1e-6)

@@ -10,13 +10,17 @@ boglpf model reference: ac response of the transistor circuit with its loop clos
 .include $ROOT/cells/boglpf_core.spice
 .include $ROOT/cells/boglpf_top.spice
 
+.param trim = 15
+
 vdd  vdd   0 {vdd}
 vdv  dvdd  0 {dvdd}
-xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins code_a={code} code_b={code}
+xpins en code0 code1 code2 trim0 trim1 trim2 trim3 trim4 iref vdd dvdd 0 boglpf_pins
++ code_a={code} code_b={code} trim_a={trim} trim_b={trim}
 xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
 vsp   srcp cm dc 0 ac 0.5
 vsn   srcn cm dc 0 ac 0.5 180
-xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
+xdut  vdd dvdd 0 iref en code0 code1 code2 trim0 trim1 trim2 trim3 trim4
++ inp inn outp outn vcm boglpf_top
 
 * Start the operating point near the lock, as the ac bench does.
 .nodeset v(xdut.xcore.vrail)=1.0

@@ -21,12 +21,13 @@ boglpf rail under a missing or late reference and a supply ramp
 
 vdd   vdd   0 pwl(0 {ramp > 0 ? 0 : vdd} {max(ramp, 1n)} {vdd})
 vdv   dvdd  0 {dvdd}
-xpins en code0 code1 code2 iref vdd dvdd 0 boglpf_pins t_en={t_en} code_a={code}
-+ code_b={code} t_code=1 t_iref={t_iref} i_ref={i_ref}
+xpins en code0 code1 code2 trim0 trim1 trim2 trim3 trim4 iref vdd dvdd 0 boglpf_pins
++ t_en={t_en} code_a={code} code_b={code} t_code=1 t_iref={t_iref} i_ref={i_ref}
 xsig  srcp srcn cm inp inn outp outn vcm 0 boglpf_signal
 vsp   srcp cm 0
 vsn   srcn cm 0
-xdut  vdd dvdd 0 iref en code0 code1 code2 inp inn outp outn vcm boglpf_top
+xdut  vdd dvdd 0 iref en code0 code1 code2 trim0 trim1 trim2 trim3 trim4
++ inp inn outp outn vcm boglpf_top
 
 .option reltol=1e-4 method=gear
 .save xdut.xcore.vrail xdut.xcore.sa xdut.xcore.sb xdut.xcore.tap vcm
