@@ -43,8 +43,9 @@ def row(name, figure, limit, unit, codes, corners, about):
              f'name    = "{name}"',
              f'figure  = "{figure}"',
              limit,
-             f'unit    = "{unit}"',
-             f"at      = {{code = [{', '.join(str(code) for code in codes)}]}}"]
+             f'unit    = "{unit}"']
+    if codes is not None:
+        lines.append(f"at      = {{code = [{', '.join(str(code) for code in codes)}]}}")
     if corners is not None:
         lines += ["corners = [" + ", ".join(f'"{corner}"' for corner in corners) + "]",
                   'reason  = "the shortest bench of each block runs at the crossings only"']
@@ -86,6 +87,10 @@ def configuration():
          "replica loop phase margin"),
         ("cm_settle",    "cm.settle_ns",        "max     = 20",  "ns",  [7],    CROSSINGS,
          "output common-mode settling after a 100 mV input step"),
+        ("trim_error",   "trim.trimmed_error_pct", "min     = -3\nmax     = 3", "%", None, CROSSINGS,
+         "worst f-3dB error over codes 0 to 7 after one TRIM search at code 3"),
+        ("trim_rail",    "trim.rail_max_v",     "max     = 1.3", "V",   None,   CROSSINGS,
+         "highest locked rail over codes 0 to 7 at the TRIM code found"),
     ]
     for entry in rows:
         blocks += [row(*entry), ""]
