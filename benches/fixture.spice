@@ -53,12 +53,12 @@ cln  OUTN VSS 200f
 .ends boglpf_signal
 
 * ----------------------------------------------------------------------------
-* Replica and tap block at a fixed code, for the review benches
+* Replica and tap block at a fixed code and trim, for the review benches
 * ----------------------------------------------------------------------------
 * The rail is a port, so that a deck can sweep or hold it. The amplifier's
 * bias pin and the reference-detect pin are held by sources at voltages
 * inside their mirrors' compliance.
-.subckt boglpf_sense_block VRAIL SA SB TAP SENSE VCM VDD DVDD VSS code=0
+.subckt boglpf_sense_block VRAIL SA SB TAP SENSE VCM VDD DVDD VSS code=0 trim=15
 iref  VDD   iref 20u
 rref  VDD   iref 10meg
 vhi   hi    VSS {dvdd}
@@ -67,10 +67,18 @@ vdet  idet  VSS 1
 vc0   c0    VSS {dvdd * (floor(code / 1) - 2 * floor(code / 2))}
 vc1   c1    VSS {dvdd * (floor(code / 2) - 2 * floor(code / 4))}
 vc2   c2    VSS {dvdd * (floor(code / 4) - 2 * floor(code / 8))}
+vt0   t0    VSS {dvdd * (floor(trim / 1) - 2 * floor(trim / 2))}
+vt1   t1    VSS {dvdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+vt2   t2    VSS {dvdd * (floor(trim / 4) - 2 * floor(trim / 8))}
+vt3   t3    VSS {dvdd * (floor(trim / 8) - 2 * floor(trim / 16))}
+vt4   t4    VSS {dvdd * (floor(trim / 16) - 2 * floor(trim / 32))}
 
-xctrl c0 c1 c2 hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 b0 b1 b2 bn0 bn1 bn2 enbuf DVDD VSS boglpf_ctrl
-xrep  SA SB VCM iref feed ibias idet VRAIL VDD DVDD VSS boglpf_replica
+xctrl c0 c1 c2 hi t0 t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 b0 b1 b2 bn0 bn1 bn2
++ tb0 tb1 tbn0 tbn1 ts0 ts1 ts2 ts3 ts4 ts5 ts6 tsn0 tsn1 tsn2 tsn3 tsn4 tsn5 tsn6
++ enbuf DVDD VSS boglpf_ctrl
+xrep  SA SB VCM iref feed ibias idet VRAIL VDD DVDD VSS tb0 tb1 tbn0 tbn1
++ ts0 ts1 ts2 ts3 ts4 ts5 ts6 tsn0 tsn1 tsn2 tsn3 tsn4 tsn5 tsn6 boglpf_replica
 xtap  SB TAP SA SENSE sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 + seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 feed DVDD VSS boglpf_tapsel
 .ends boglpf_sense_block

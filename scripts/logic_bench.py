@@ -19,8 +19,8 @@ CELL_MODEL = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
 
 # Checks each testbench must report, so that a loop cut short is caught.
 BENCHES = {
-    "boglpf_ctrl_tb":       2560,
-    "boglpf_ctrl_reset_tb": 11,
+    "boglpf_ctrl_tb":       184320,
+    "boglpf_ctrl_reset_tb": 43,
 }
 
 SHOWN_FAILURES = 8

@@ -36,9 +36,10 @@ def test_clean_run():
 def test_unknown_outputs_are_counted():
     failures, fail_lines = logic_bench.read_output(read_case("logic_reset_unknown.log"), "reset", RESET_CHECKS)
 
-    assert failures == 6
-    assert len(fail_lines) == 6
+    assert failures == 38
+    assert len(fail_lines) == 38
     assert fail_lines[0] == "FAIL enable low: en_buf is x"
+    assert fail_lines[-1].startswith("FAIL trim 31: 1 outputs unknown")
 
 
 # ============================================================================
@@ -54,7 +55,7 @@ def test_missing_line_is_refused(text):
 
 
 def test_short_run_is_refused():
-    text = read_case("logic_reset_pass.log").replace("checks 11", "checks 10")
+    text = read_case("logic_reset_pass.log").replace("checks 43", "checks 42")
 
     with pytest.raises(logic_bench.BenchError):
         logic_bench.read_output(text, "reset", RESET_CHECKS)
@@ -75,7 +76,7 @@ def test_failures_without_fail_lines_are_refused():
 
 
 def test_two_result_lines_are_refused():
-    text = read_case("logic_reset_pass.log") + "RESULT checks 11 failures 0\n"
+    text = read_case("logic_reset_pass.log") + "RESULT checks 43 failures 0\n"
 
     with pytest.raises(logic_bench.BenchError):
         logic_bench.read_output(text, "reset", RESET_CHECKS)
