@@ -114,9 +114,11 @@ xm094 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
 xm095 SA SB SB SA VRAIL VSS DVDD VSS boglpf_gm
 
 * trim banks of 2 and 4, TRIM[1:0]
-* A trimmed sub-unit is cut at both rails. Its header gate sits at DVDD,
-* below a rail that a trim can raise to 1.37 V, so the footer is the cut
-* that holds.
+* A trimmed sub-unit is off at both rails, but its header gate sits at DVDD,
+* up to 0.29 V below a trimmed-up rail, and the header's leakage reaches SA
+* and SB through the shorted PMOS. At a 1.37 V rail at ss, 85 C an off
+* segment keeps 0.6 % of an on segment's conductance, 0.4 % of the lock at
+* TRIM 31.
 xb00 SA SB SB SA VRAIL VSS TRIM_BANK0 TRIM_BANK_N0 boglpf_gm
 xb01 SA SB SB SA VRAIL VSS TRIM_BANK0 TRIM_BANK_N0 boglpf_gm
 xb10 SA SB SB SA VRAIL VSS TRIM_BANK1 TRIM_BANK_N1 boglpf_gm
