@@ -57,9 +57,11 @@ class Runner:
         text = re.sub(r"(?im)^\.end\s*$", "\n".join(lines + [".end"]), text)
         return text
 
-    def run(self, name, parameters=None):
-        path = self.folder / f"{name}.cir"
-        log = self.folder / f"{name}.log"
+    def run(self, name, parameters=None, label=None):
+        """Run deck NAME, saved with its log under LABEL (default NAME)."""
+        label = label or name
+        path = self.folder / f"{label}.cir"
+        log = self.folder / f"{label}.log"
         path.write_text(self.deck(name, parameters))
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.init_dir), OMP_NUM_THREADS="1")
         with open(log, "w") as stream:
@@ -69,7 +71,7 @@ class Runner:
         bad = SPICE_ERROR.search(text)
         if done.returncode or bad:
             reason = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-            raise BenchError(f"ngspice failed on {name}.cir ({reason}); see {log}")
+            raise BenchError(f"ngspice failed on {path.name} ({reason}); see {log}")
         return text
 
     def plot(self, file_name, names):

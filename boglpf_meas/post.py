@@ -49,6 +49,8 @@ CM_BAND           = 2e-3      # V
 ZRAIL_LOW_BAND    = (1e3, 20e6)     # Hz
 ZRAIL_HIGH_BAND   = (20e6, 200e6)   # Hz
 
+TRIM_CODES        = range(32)
+
 
 def nominal_cutoff(code):
     return CUTOFF_BASE + CUTOFF_STEP * code
@@ -168,6 +170,17 @@ def bench_cm(run):
     return [("settle_ns", settle * 1e9)]
 
 
+def bench_trimsweep(run):
+    plot = run.plot("trimsweep.raw", ["v-sweep", "v(xdut.xcore.vrail)"])
+    rail = plot["v(xdut.xcore.vrail)"]
+    steps = rail_steps(plot["v-sweep"], rail)
+    return [
+        ("min_step_mv",   1e3 * steps.min()),
+        ("rail_trim0_v",  float(rail[0])),
+        ("rail_trim31_v", float(rail[-1])),
+    ]
+
+
 BENCHES = {
     "ac":        bench_ac,
     "hd3":       bench_hd3,
@@ -178,6 +191,7 @@ BENCHES = {
     "codestep":  bench_codestep,
     "job":       bench_job,
     "cm":        bench_cm,
+    "trimsweep": bench_trimsweep,
 }
 
 
@@ -204,6 +218,25 @@ def band_peak(freq, h, f_low, f_high):
     within = (freq > f_low) & (freq < f_high)
     edges = [gain_db_at(freq, h, f) for f in (f_low, f_high)]
     return float(10 ** (max(edges + list(level_db[within])) / 20))
+
+
+def rail_steps(codes, rail):
+    """Rise of the rail from each TRIM code to the next, over codes 0 to 31 in order."""
+    codes = np.asarray(codes)
+    rail = np.asarray(rail)
+    if np.iscomplexobj(codes) or np.iscomplexobj(rail):
+        raise MeasurementError("a TRIM sweep must be real")
+    if codes.ndim != 1 or rail.shape != codes.shape:
+        raise MeasurementError(f"TRIM codes and rail must be 1-D of one length, "
+                               f"not {codes.shape} and {rail.shape}")
+    if codes.size != len(TRIM_CODES):
+        raise MeasurementError(f"the sweep holds {codes.size} points, not one for each of "
+                               f"the {len(TRIM_CODES)} TRIM codes")
+    if not (np.isfinite(codes).all() and np.isfinite(rail).all()):
+        raise MeasurementError("the TRIM sweep holds NaN or infinity")
+    if np.abs(codes - np.arange(len(TRIM_CODES))).max() > 1e-6:
+        raise MeasurementError("the sweep does not step through TRIM codes 0 to 31 in order")
+    return np.diff(rail.astype(float))
 
 
 def _nonzero(vector, name):
