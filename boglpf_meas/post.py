@@ -171,9 +171,9 @@ def bench_cm(run):
 
 
 def bench_trimsweep(run):
-    plot = run.plot("trimsweep.raw", ["v-sweep", "v(xdut.xcore.vrail)"])
+    plot = run.plot("trimsweep.raw", ["v(xdut.xcore.vrail)"])
     rail = plot["v(xdut.xcore.vrail)"]
-    steps = rail_steps(plot["v-sweep"], rail)
+    steps = rail_steps(plot[plot.scale], rail)
     return [
         ("min_step_mv",   1e3 * steps.min()),
         ("rail_trim0_v",  float(rail[0])),

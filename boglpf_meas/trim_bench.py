@@ -137,7 +137,13 @@ class Cases:
 
         rail = fit.read_echoed(text, ("rail_v",), f"{label}.log")["rail_v"]
         cutoff, _ = response_figures(self.runner.plot("reference.raw", RESPONSE))
-        return Case(code, trim, cutoff, rail)
+        case = Case(code, trim, cutoff, rail)
+
+        # run record
+        with open(self.runner.folder / "trim_runs.txt", "a") as stream:
+            stream.write(f"code {code:1d}  trim {trim:2d}  f3db_mhz {cutoff / 1e6:9.3f}  "
+                         f"error_pct {100 * case.error:+8.3f}  rail_v {rail:.5f}\n")
+        return case
 
 
 def runner_from_environment():
