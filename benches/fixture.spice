@@ -66,6 +66,31 @@ rref VDD IREF 10meg
 .ends boglpf_pins
 
 * ----------------------------------------------------------------------------
+* TRIM sweep drive
+* ----------------------------------------------------------------------------
+* boglpf_pins sets TRIM from parameters, which a dc sweep can't step. Here
+* each bit is decoded from the voltage CODE, swept from 0 to 31 V, and
+* reaches its pin through 1 kohm and a kit buffer, so that all 32 codes are
+* points of one dc sweep and each starts from the last one's solution.
+.subckt boglpf_trim_sweep CODE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DVDD VSS
+bt0  t0_src VSS v = {dvdd} * (floor((v(CODE) + 0.5) / 1)  - 2 * floor((v(CODE) + 0.5) / 2))
+bt1  t1_src VSS v = {dvdd} * (floor((v(CODE) + 0.5) / 2)  - 2 * floor((v(CODE) + 0.5) / 4))
+bt2  t2_src VSS v = {dvdd} * (floor((v(CODE) + 0.5) / 4)  - 2 * floor((v(CODE) + 0.5) / 8))
+bt3  t3_src VSS v = {dvdd} * (floor((v(CODE) + 0.5) / 8)  - 2 * floor((v(CODE) + 0.5) / 16))
+bt4  t4_src VSS v = {dvdd} * (floor((v(CODE) + 0.5) / 16) - 2 * floor((v(CODE) + 0.5) / 32))
+rt0  t0_src t0_in 1k
+rt1  t1_src t1_in 1k
+rt2  t2_src t2_in 1k
+rt3  t3_src t3_in 1k
+rt4  t4_src t4_in 1k
+xbt0 TRIM0 t0_in DVDD VSS sg13g2_buf_1
+xbt1 TRIM1 t1_in DVDD VSS sg13g2_buf_1
+xbt2 TRIM2 t2_in DVDD VSS sg13g2_buf_1
+xbt3 TRIM3 t3_in DVDD VSS sg13g2_buf_1
+xbt4 TRIM4 t4_in DVDD VSS sg13g2_buf_1
+.ends boglpf_trim_sweep
+
+* ----------------------------------------------------------------------------
 * Signal source and ADC load
 * ----------------------------------------------------------------------------
 * 100 ohm differential source. Its common mode CM follows VCM through a bench

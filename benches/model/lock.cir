@@ -11,10 +11,12 @@ boglpf model fit: lock rail of the replica and tap at one code
 * The error is the amplifier's input difference, sense node minus tap. The
 * rail is held by a source, the replica's own test condition, and the lock
 * is where the error crosses zero on its way down.
+.param trim = 15
+
 vdd   vdd   0 {vdd}
 vdv   dvdd  0 {dvdd}
 vr    vrail 0 0
-xs    vrail sa sb tap so vcm vdd dvdd 0 boglpf_sense_block code={code}
+xs    vrail sa sb tap so vcm vdd dvdd 0 boglpf_sense_block code={code} trim={trim}
 
 .control
 set num_threads=1
