@@ -15,25 +15,18 @@ from .checks import print_figures
 from .cputime import record_children
 from .errors import MeasurementError
 from .model_bench import RESPONSE, BenchError, Runner, response_figures
+from .post import nominal_cutoff
 
 CODES          = range(8)
-TRIM_CODES     = range(32)
-TRIM_DEFAULT   = 15
+TRIM_CODES     = range(fit.TRIM_CODES)
+TRIM_DEFAULT   = fit.TRIM_DEFAULT
 SEARCH_CODE    = 3
-
-UNITS_AT_ZERO  = 158          # replica sub-units at TRIM 0
 UNITS_PER_TRIM = 2
-
-CUTOFF_BASE    = 250e6        # Hz at code 0
-CUTOFF_STEP    = 50e6         # Hz per code
-
-
-def nominal_cutoff(code):
-    return CUTOFF_BASE + CUTOFF_STEP * code
 
 
 def replica_units(trim):
-    return UNITS_AT_ZERO - UNITS_PER_TRIM * trim
+    """Replica sub-units at TRIM, for a code or an array of codes."""
+    return fit.REPLICA_SUBUNITS + UNITS_PER_TRIM * (TRIM_DEFAULT - trim)
 
 
 # ============================================================================
@@ -53,7 +46,7 @@ def predicted_trim(error, trim=TRIM_DEFAULT):
         raise MeasurementError(f"TRIM {trim!r} lies outside 0 to 31")
 
     units = replica_units(trim) * (1 + error)
-    code = math.floor((UNITS_AT_ZERO - units) / UNITS_PER_TRIM + 0.5)
+    code = math.floor((replica_units(0) - units) / UNITS_PER_TRIM + 0.5)
     return min(max(code, TRIM_CODES[0]), TRIM_CODES[-1])
 
 
