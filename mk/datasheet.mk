@@ -18,8 +18,8 @@ datasheet: datasheet-runs datasheet-area layout-png model-records
 # Simulations
 # ----------------------------------------------------------------------------
 # Every step has its own output folder, because signoff sim empties the one
-# it writes to. The response runs leave the mismatch row out, and the
-# mismatch run is held to codes 0 and 7.
+# it writes to. The response runs leave the mismatch row out, the mismatch
+# run is held to codes 0 and 7, and the trim run searches once per corner.
 datasheet-runs: $(DEPS) ctrl layout model
 	mkdir -p $(DATASHEET_BUILD)
 	$(DATASHEET_TIME) $(DATASHEET_SIM) hd3 loop startup cm noise --corner typ \
@@ -28,6 +28,8 @@ datasheet-runs: $(DEPS) ctrl layout model
 	    --out $(DATASHEET_BUILD)/response
 	$(DATASHEET_TIME) $(DATASHEET_SIM) ac --corner typ --at code=0,7 --samples 30 \
 	    --out $(DATASHEET_BUILD)/mismatch
+	$(DATASHEET_TIME) $(DATASHEET_SIM) trim --corner typ,slow_cold,fast_hot --samples 0 \
+	    --out $(DATASHEET_BUILD)/trim
 
 # ----------------------------------------------------------------------------
 # Area and curves

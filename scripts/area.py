@@ -44,7 +44,7 @@ LARGE_FOOTPRINT   = 100.0     # um2
 LOGIC_UTILISATION = 0.7
 
 BLOCKS = (
-    ("boglpf_replica", "replica, 128 sub-units, sense sources, string feed and IREF mirrors"),
+    ("boglpf_replica", "replica, 158 sub-units of which 96 to 158 are on, sense sources, string feed and IREF mirrors"),
     ("boglpf_tapsel",  "rppd string, tap gates and matched gate"),
     ("boglpf_erramp",  "error amplifier"),
     ("boglpf_raildrv", "rail driver, clamp and rail decoupling"),

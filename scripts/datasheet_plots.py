@@ -94,7 +94,10 @@ class Runs:
 
 def figures(path):
     """The 'name = number' lines of a run's post log."""
-    log = Path(path) / "post.log"
+    return log_figures(Path(path) / "post.log")
+
+
+def log_figures(log):
     try:
         text = log.read_text()
     except OSError:
@@ -107,6 +110,17 @@ def figures(path):
         values[name.strip()] = float(value)
     if not values:
         raise DatasheetError(f"{log}: empty")
+    return values
+
+
+def trim_figures(folder, corner):
+    """The figures that the trim bench printed at one corner."""
+    log = Path(folder) / "spec" / "trim" / corner / "command.log"
+    values = log_figures(log)
+    missing = [name for name in ["trim_code", "untrimmed_error_pct", "rail_max_v"]
+               + [f"code{code}_error_pct" for code in CODES] if name not in values]
+    if missing:
+        raise DatasheetError(f"{log}: no {', '.join(missing)}")
     return values
 
 
@@ -369,6 +383,17 @@ def tables(runs, errors, samples):
               table(("code", "loop PM deg", "crossover MHz", "rail settle us", "rail peak V",
                      "cm settle ns"), rows), ""]
 
+    rows = []
+    for corner in CORNERS:
+        trim = runs["trim"][corner]
+        rows.append((corner, f"{trim['untrimmed_error_pct']:+.2f}", f"{trim['trim_code']:.0f}",
+                     *[f"{trim[f'code{code}_error_pct']:+.2f}" for code in CODES],
+                     f"{trim['rail_max_v']:.3f}"))
+    parts += [f"trimmed f-3dB error in % by corner and code, one search at code {TRIM_CODE} "
+              f"(trim run)", "",
+              table(("corner", f"untrimmed, code {TRIM_CODE}", "TRIM",
+                     *[str(code) for code in CODES], "highest rail V"), rows), ""]
+
     noise = {code: figures(typ["noise"].one("typ", code)) for code in END_CODES}
     items = (
         ("band", lambda n: f"{n['f_low_hz']:.0f} Hz to {n['f_stop_mhz']:.0f} MHz"),
@@ -439,6 +464,7 @@ def main(argv=None):
         runs = {name: Runs(runs_folder / name, "ac") for name in ("response", "mismatch")}
         runs["typ"] = {bench: Runs(runs_folder / "typ", bench)
                        for bench in ("hd3", "loop", "startup", "cm", "noise")}
+        runs["trim"] = {corner: trim_figures(runs_folder / "trim", corner) for corner in CORNERS}
 
         errors = {corner: {code: figures(runs["response"].one(corner, code))["fc_error_pct"]
                            for code in CODES} for corner in CORNERS}
