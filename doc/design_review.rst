@@ -298,7 +298,7 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - major
      - A five-bit cutoff trim in the replica, which is a later step. Until
        then the stretch row fc_error_tight is printed as missed.
-     - The trim's rows, in the later step.
+     - Rows trim_error, trim_rail, trim_error_mismatch and trim_monotonic.
    * - SD4
      - The string feed sat in the tap block and the 128 sense-source units in
        the replica, so once drawn they could not share one common-centroid
@@ -379,7 +379,7 @@ here are ``make review`` (outside CI, results in the README), the rows of
        the trim.
      - Row clamp_first_rise and the driver bench's clamp levels at three
        corners, and the block bench's clamp levels at the crossings (the
-       rail driver's failure note). The trim's rows, in the later step.
+       rail driver's failure note). Rows loop_pm_trim, and trim_top_peak and trim_top_settle in signoff/crossings.toml.
    * - TR3
      - The trimmed budget of +-3 % did not close with a binary top bank and
        the offset left at other taps, about 3.1 to 3.8 % in all.
@@ -387,7 +387,8 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - Seven thermometer segments and binary banks of 2 and 4, each code's
        tap re-centred on the extracted core (done now), and a monotonic
        sweep of all 32 codes, with the trim.
-     - The trim and trimsweep rows, in the later step.
+     - Rows trim_error, trim_error_mismatch and trim_monotonic in
+       signoff/boglpf.toml, and the trim rows of ``make corners``.
    * - TR4
      - A re-centring of +2.5 % alone would leave mean less 3 sigma at ff with
        wcs passives, 85 C near -20.7 to -21.0 %. Even centred, both ends with
@@ -421,5 +422,6 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - Two swapped TRIM bits would go uncaught by a least-error search.
      - minor
      - The fault is aimed at the trim's monotonic sweep.
-     - The trimsweep row and its fault, in the later step.
+     - Row trim_monotonic and tests/faults/trim_swap.patch in
+       signoff/boglpf.toml.
 

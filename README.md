@@ -2,7 +2,7 @@
 
 boglpf is a third-order Chebyshev gm-C low-pass filter for IHP SG13G2, built from Nauta inverter transconductors. It is the anti-alias filter ahead of the ADC in an optical-link receiver. The cutoff is set by CODE[2:0] to 250 + 50 x CODE MHz, from 250 to 600 MHz.
 
-The inverters of the ladder run from one rail, VRAIL. A master replica of 128 sub-units of the same inverters is compared with a length of rppd resistor, and an error amplifier sets the rail until the replica's transconductance matches the selected tap. The cutoff therefore follows the product of the rppd resistor and the cap_cmim capacitors, and not the MOS process or temperature. The rail itself is held by a fast local loop around an hv PMOS pass device, whose reference is the error amplifier's output, so that load steps from a code change or the input common mode are taken by the local loop and not by the slow replica loop. The two upper code bits switch banks of 5, 7, 9 or 11 sub-units in every transconductor, so the rail stays in a narrow window over all eight codes.
+The inverters of the ladder run from one rail, VRAIL. A master replica of 96 to 158 sub-units of the same inverters, 128 at the default TRIM, is compared with a length of rppd resistor, and an error amplifier sets the rail until the replica's transconductance matches the selected tap. The cutoff therefore follows the product of the rppd resistor and the cap_cmim capacitors, and not the MOS process or temperature. The rail itself is held by a fast local loop around an hv PMOS pass device, whose reference is the error amplifier's output, so that load steps from a code change or the input common mode are taken by the local loop and not by the slow replica loop. The two upper code bits switch banks of 5, 7, 9 or 11 sub-units in every transconductor, so the rail stays in a narrow window over all eight codes.
 
 ## 1 Block diagram
 
@@ -31,11 +31,11 @@ The cells are listed in the table below. Each is one SPICE subcircuit under cell
 | boglpf_gm | one transconductor sub-unit (two inverters) with its bank header and footer |
 | boglpf_ring | node ring of four inverters, banked like the sub-units |
 | boglpf_ladder | the ladder: input cell, two gyrators, three rings, floating cmim in anti-parallel halves; drawn by layout/boglpf_ladder.py |
-| boglpf_replica | 128 replica sub-units, five gds-cancelling sub-units, the common-mode reference, and the IREF mirrors built from one hv PMOS unit, with the 22 uA string feed in the same unit array |
+| boglpf_replica | 96 always-on replica sub-units and 62 trim sub-units in banks of 2 and 4 and seven segments of 8, five gds-cancelling sub-units, the common-mode reference, and the IREF mirrors built from one hv PMOS unit, with the 22 uA string feed in the same unit array |
 | boglpf_tapsel | rppd string (W = 10 um), fed from the replica, with a tap for each code centred on the spread over every corner combination (codes 3 and 7 share one), eight tap gates and a matched sense gate |
 | boglpf_erramp | two-stage Miller error amplifier in sg13_hv, 480 um2 per side in its input pair, output parked at VSS while disabled |
 | boglpf_raildrv | hv PMOS pass device in a local loop with a common-gate hv NMOS sense device, enable gated by IREF, rail discharge, series clamp at an HBT level of 1.3 to 1.4 V, 51 pF of cmim, about 3.0 nF of lv MOS decoupling and a 2 mA rppd bleed |
-| boglpf_ctrl | CODE decoder and bank select, synthesised by Yosys and converted to SPICE by scripts/netlist_to_spice.py |
+| boglpf_ctrl | CODE decoder, bank select and TRIM decoder, synthesised by Yosys and converted to SPICE by scripts/netlist_to_spice.py |
 | boglpf_core, boglpf_top | the blocks connected, with estimated wire loads and the resistance of the rail and ground spine outside the drawn core |
 
 ## 2 Results
@@ -108,7 +108,7 @@ The run catches its three planted faults. tests/faults/miller_tenth.patch, a ten
 | fc_mismatch_highest (30 samples) | within 20 % | +18.79 % (range +13.14 to +18.79 %) | ss_bcs_cold_low (ss, bcs, 0 C, 2.97 V), code 0, sample 24 | extracted core |
 | fc_mismatch_highest_3sigma | within 20 % | +21.36 %, unmet (mean +16.61 %, sigma 1.59 %) | ss_bcs_cold_low, code 0 | extracted core |
 
-Each code's tap is centred so that the lowest and highest nominal cutoff over every combination of `make corners` lie equally far from nominal (the failure note Cutoff beyond 20 % under mismatch, section 8). Every mismatch sample at both ends lies within 20 %, but the sigma at the high end is 1.7 times that at the low end, so the two 3-sigma ends need a window of 1.498:1 against the 1.5:1 of +-20 %, and the high end misses by 1.36 %. The trim of the next step centres each part. cm_settle_crossing is met since the rail driver's pass device was widened to 450u and its sense device cut to 80u/0.7u.
+Each code's tap is centred so that the lowest and highest nominal cutoff over every combination of `make corners` lie equally far from nominal (the failure note Cutoff beyond 20 % under mismatch, section 8). Every mismatch sample at both ends lies within 20 %, but the sigma at the high end is 1.7 times that at the low end, so the two 3-sigma ends need a window of 1.498:1 against the 1.5:1 of +-20 %, and the high end misses by 1.36 %. The cutoff trim (section 2.1) centres each part. cm_settle_crossing is met since the rail driver's pass device was widened to 450u and its sense device cut to 80u/0.7u.
 
 The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peaked at 1.406 V with the first rail driver.
 
@@ -159,6 +159,22 @@ The lowest cutoff of every combination lies at ff with wcs passives, 85 C, 3.63 
 The cutoff sigma is 0.96 to 1.39 %, inside the 2 % that the mismatch budget asks for. Both ends of the spread over every combination run with 30 samples in signoff/crossings.toml (section 2), where the high end's mean plus 3 sigma misses by 1.36 %.
 
 Every row and part of the specification is now built. The figures still unmet, and the project's own open items, are listed with their reasons in signoff/pending, which CI prints.
+
+## 2.1 Cutoff trim
+
+TRIM[4:0] (DVDD logic, static) takes replica sub-units out: the replica holds 158 - 2 x TRIM of its 158 sub-units, from 96 at TRIM 31 to 158 at TRIM 0, so the locked g and the cutoff scale by about 128/M. The default TRIM 15 (01111) gives M = 128 and the untrimmed cutoff, and every bench that does not trim holds it. TRIM[1:0] switch binary banks of 2 and 4 sub-units and TRIM[4:2] seven thermometer segments of 8, each cut at both rails. The range is 96 to 158 rather than 98 to 160 so that the default 01111 gives 128 and the top code gives the highest cutoff. A receiver trims once, at code 3: one run at the default, a predicted code, one confirming run and single steps to the least error (boglpf_meas/trim_bench.py), and then holds that code at every CODE.
+
+The figures below come from `signoff sim` runs of single benches in the working tree (ladder core extracted, other blocks schematic). The whole of CI has not yet been run on this design.
+
+| row | limit | figure | where | run |
+|---|---|---|---|---|
+| trim_error | within 3 % | -0.97 % (typ, TRIM 15), -0.83 % (slow_cold, TRIM 21), -0.41 % (fast_hot, TRIM 9) | worst of codes 0 to 7 | `signoff sim signoff/boglpf.toml trim --corner C --samples 0` |
+| trim_rail | at most 1.3 V | 1.164 V | slow_cold, code 1 | the same runs |
+| trim_monotonic | above 0 mV | 3.66 mV (typ), 3.23 mV (slow_cold), 4.56 mV (fast_hot) | code 3 | `signoff sim signoff/boglpf.toml trimsweep --at code=3` |
+| loop_pm_trim | at least 50 deg | 50.8 deg | slow_cold, code 0, TRIM 0 | `signoff sim signoff/boglpf.toml loop --at code=0,7 --at trim=0,31` at three corners |
+| trim_top_peak, trim_top_settle | at most 1.4 V, at most 2 us | 1.346 V, 1.06 us | ss_bcs_hot, code 1, TRIM 31 to 15 at 3 us | `signoff sim signoff/crossings.toml codestep --corner ss_bcs_hot --at code=1 --at code_start=1 --at trim_start=31` |
+
+At ss with bcs passives, 85 C, TRIM 31, the clamp holds the rail at 1.34 V until TRIM returns to the default, and the loop then locks at 1.204 V. The trimsweep run with tests/faults/trim_swap.patch applied in a scratch copy gave a least step of -49.4 mV (TRIM 23 to 24), so the row sees the swap; the fault has not yet been run by signoff. `make corners` ran the trim bench at the five crossings and passed (1,429 s on the 8 cores beside `make mc`, 84 CPU-minutes): the trimmed error lies within -0.73 to +0.47 % and the highest rail is 1.176 V (ss, wcs, 85 C, 2.97 V), from untrimmed errors of -13.3 to +13.4 % at code 3. `make mc` was stopped after 9 of its 60 trimmed samples (typ, samples 1 to 9), which lay within -1.10 to +0.64 %; its other rows were not completed. `make datasheet` and `make model-records` were not run on this design, so the datasheet's curves and tables are still those of the design before the trim.
 
 ## 3 Layout
 

@@ -49,6 +49,7 @@ The top cell boglpf_top has these ports.
 | IREF | input | about 0.9 V | 20 uA reference current into the pin |
 | EN | input | DVDD logic | high runs the loop, low parks the driver and discharges VRAIL |
 | CODE[2:0] | input | DVDD logic | cutoff code, static; a change re-locks the loop |
+| TRIM[4:0] | input | DVDD logic | cutoff trim, static; 15 gives the untrimmed cutoff, each step about 1.5 % (README, section 2.1) |
 | INP, INN | input | VCM +- 75 mV | signal, 300 mVppd differential full scale |
 | OUTP, OUTN | output | VCM +- 75 mV | to the ADC, which loads each side with 200 fF |
 | VCM | output | about VRAIL/2 | the filter's common-mode level, a reference for the driving stage, no DC load |
@@ -130,7 +131,7 @@ The project holds its own rows, from the review of the plan, to the same kind of
 | rail settling | at most 2 us | 0.70 us | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
 | cm_settle_crossing | at most 20 ns | 1.35 ns | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
 
-Each code's tap is centred so that the lowest and highest nominal cutoff over every combination lie equally far from nominal. The mismatch sigma at the highest combination is 1.59 %, 1.7 times that at the lowest, so its mean plus 3 sigma misses by 1.36 %. The trim of the next step centres each part.
+Each code's tap is centred so that the lowest and highest nominal cutoff over every combination lie equally far from nominal. The mismatch sigma at the highest combination is 1.59 %, 1.7 times that at the lowest, so its mean plus 3 sigma misses by 1.36 %. The cutoff trim (README, section 2.1) centres each part.
 
 ### 4.4 Response and power at each code
 
