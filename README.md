@@ -174,7 +174,7 @@ The figures below come from `signoff sim` runs of single benches in the working 
 | loop_pm_trim | at least 50 deg | 50.8 deg | slow_cold, code 0, TRIM 0 | `signoff sim signoff/boglpf.toml loop --at code=0,7 --at trim=0,31` at three corners |
 | trim_top_peak, trim_top_settle | at most 1.4 V, at most 2 us | 1.346 V, 1.06 us | ss_bcs_hot, code 1, TRIM 31 to 15 at 3 us | `signoff sim signoff/crossings.toml codestep --corner ss_bcs_hot --at code=1 --at code_start=1 --at trim_start=31` |
 
-At ss with bcs passives, 85 C, TRIM 31, the clamp holds the rail at 1.34 V until TRIM returns to the default, and the loop then locks at 1.204 V. The trimsweep run with tests/faults/trim_swap.patch applied in a scratch copy gave a least step of -49.4 mV (TRIM 23 to 24), so the row sees the swap; the fault has not yet been run by signoff. `make corners` ran the trim bench at the five crossings and passed (1,429 s on the 8 cores beside `make mc`, 84 CPU-minutes): the trimmed error lies within -0.73 to +0.47 % and the highest rail is 1.176 V (ss, wcs, 85 C, 2.97 V), from untrimmed errors of -13.3 to +13.4 % at code 3. `make mc` was stopped after 9 of its 60 trimmed samples (typ, samples 1 to 9), which lay within -1.10 to +0.64 %; its other rows were not completed. A trimmed-off sub-unit's header has its gate at DVDD, so it leaks once the rail rises above DVDD. In the replica's trim-ends review deck (benches/review/trim_ends.cir, schematic), an off segment keeps 0.03 to 0.76 % of an on segment's conductance at 1.37 V at slow_cold, fast_hot and ss with bcs passives at 85 C, about 0.4 % of the lock in all at the worst of these, against a step of about 1.5 %. At ff, 85 C with DVDD at 1.08 V it keeps 9 %, but parts there lock near 1.02 V, below DVDD, where the leak is small. `make datasheet` and `make model-records` were not run on this design, so the datasheet's curves and tables are still those of the design before the trim.
+At ss with bcs passives, 85 C, TRIM 31, the clamp holds the rail at 1.34 V until TRIM returns to the default, and the loop then locks at 1.204 V. The trimsweep run with tests/faults/trim_swap.patch applied in a scratch copy gave a least step of -49.4 mV (TRIM 23 to 24), so the row sees the swap; the fault has not yet been run by signoff. `make corners` ran the trim bench at the five crossings and passed (1,429 s on the 8 cores beside `make mc`, 84 CPU-minutes): the trimmed error lies within -0.73 to +0.47 % and the highest rail is 1.176 V (ss, wcs, 85 C, 2.97 V), from untrimmed errors of -13.3 to +13.4 % at code 3. `make mc` was stopped after 9 of its 60 trimmed samples (typ, samples 1 to 9), which lay within -1.10 to +0.64 %; its other rows were not completed. A trimmed-off sub-unit's header has its gate at DVDD, so it leaks once the rail rises above DVDD. In the trim-ends review bench (`signoff sim sweeps/review.toml trim_ends`, benches/review/trim_ends.cir, schematic replica, stretch rows trim_lock_product and trim_off_residual), an off segment keeps 0.03 to 0.76 % of an on segment's conductance at 1.37 V at slow_cold, fast_hot and ss with bcs passives at 85 C, about 0.4 % of the lock in all at the worst of these, against a step of about 1.5 %, and the lock product g x M x R_tap runs from 0.987 to 1.019 over TRIM 0 to 31. A run of the same deck at fast_hot with DVDD lowered to 1.08 V, outside every configuration, gave 9 % at 1.37 V, but parts there lock near 1.02 V, below DVDD, where the leak is small. `make review` as a whole was not run on this design. `make datasheet` and `make model-records` were not run on this design, so the datasheet's curves and tables are still those of the design before the trim.
 
 ## 3 Layout
 
