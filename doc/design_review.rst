@@ -374,12 +374,17 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - The clamp's level is now an HBT Vbe multiplier plus a PTAT drop, with
        no MOS corner in it, and lies at 1.305 to 1.370 V from 0.3 to 10 mA
        of load at the three corners and seven crossings, with its first rise
-       at most 1.397 V (driver block bench, schematic). The trim's own rows
-       (loop margin at both ends, start-up at the top trim code) come with
-       the trim.
+       at most 1.397 V (driver block bench, schematic). The TRIM search
+       starts at the default and reaches only codes near its target, and the
+       loop's margin is held with TRIM at both ends (50.8 degrees at worst,
+       slow_cold, code 0, TRIM 0, single-bench run in the README, section
+       2.1).
      - Row clamp_first_rise and the driver bench's clamp levels at three
        corners, and the block bench's clamp levels at the crossings (the
-       rail driver's failure note). Rows loop_pm_trim, and trim_top_peak and trim_top_settle in signoff/crossings.toml.
+       rail driver's failure note). Row loop_pm_trim in
+       signoff/boglpf.toml, and rows trim_top_peak and trim_top_settle in
+       signoff/crossings.toml (start-up at TRIM 31, ss with bcs passives,
+       85 C, code 1).
    * - TR3
      - The trimmed budget of +-3 % did not close with a binary top bank and
        the offset left at other taps, about 3.1 to 3.8 % in all.

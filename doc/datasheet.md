@@ -49,7 +49,7 @@ The top cell boglpf_top has these ports.
 | IREF | input | about 0.9 V | 20 uA reference current into the pin |
 | EN | input | DVDD logic | high runs the loop, low parks the driver and discharges VRAIL |
 | CODE[2:0] | input | DVDD logic | cutoff code, static; a change re-locks the loop |
-| TRIM[4:0] | input | DVDD logic | cutoff trim, static; 15 gives the untrimmed cutoff, each step about 1.5 % (README, section 2.1) |
+| TRIM[4:0] | input | DVDD logic | cutoff trim, static; 15 gives the untrimmed cutoff, each step 1.5 to 1.8 % of the cutoff in the trim runs of the README, section 2.1 |
 | INP, INN | input | VCM +- 75 mV | signal, 300 mVppd differential full scale |
 | OUTP, OUTN | output | VCM +- 75 mV | to the ADC, which loads each side with 200 fF |
 | VCM | output | about VRAIL/2 | the filter's common-mode level, a reference for the driving stage, no DC load |
