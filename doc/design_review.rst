@@ -413,9 +413,12 @@ here are ``make review`` (outside CI, results in the README), the rows of
        hundred more, so the CI budget was not credible.
      - critical
      - The budget is itemised per configuration and bench from each
-       simulation's user time: at most 180 CPU-minutes now, 220 with the
-       trim and 300 with the drawn blocks. Two fresh-clone CI runs of the
-       same design took 143.2 and 167.8 CPU-minutes (README, section 6).
+       simulation's user time: at most 180 CPU-minutes without the trim,
+       220 with it and 300 with the drawn blocks. The trim runs in CI at the
+       three corners and on five samples at typ, and its fault is aimed at
+       the one-run sweep. The fresh-clone CI run with the trim took 225.1
+       CPU-minutes, 5.1 over its budget, which is listed as ci_cpu_minutes
+       (README, section 6).
      - The CPU-minutes that make check prints at its end.
    * - TR6
      - The clamp's capacitor xccl was 89 x 89 um, against the kit's limit of

@@ -46,7 +46,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the filter's ports, o
 |---|---|---|---|---|
 | fc_error | within 20 % | -10.39 % (range -10.39 to +9.68 %) | slow_cold, code 1 | extracted core |
 | ripple | at most 2 dB | 1.51 dB | slow_cold, code 7 | extracted core |
-| ripple_mismatch | at most 2 dB | 1.57 dB | slow_cold, code 7, sample 4 | extracted core |
+| ripple_mismatch | at most 2 dB | 1.68 dB | slow_cold, code 7, sample 9 | extracted core |
 | rejection | at least 18 dB | 21.79 dB | fast_hot, code 1 | extracted core |
 | hd3 | at most -35 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
 | power | at most 40 mW | 27.08 mW | typ, code 7 | extracted core |
@@ -77,8 +77,8 @@ The project's own rows are held to the same kind of limits in the same run.
 | rail_settle_code1 | at most 2 us | 0.57 us | fast_hot, code 1 | extracted core |
 | step_peak_code1 (code 7 to 1) | at most 1.3 V | 1.186 V | slow_cold | extracted core |
 | step_settle_code1 (code 7 to 1) | at most 2 us | 0.0002 us (the rail leaves the band for 0.2 ns) | fast_hot | extracted core |
-| fc_mismatch (30 samples) | within 20 % | -13.02 % (range -13.02 to +11.60 %) | slow_cold, code 0, sample 10 | extracted core |
-| fc_mismatch_3sigma | within 20 % | -13.74 % (range -13.74 to +13.50 %) | slow_cold, code 0 | extracted core |
+| fc_mismatch (30 samples) | within 20 % | +12.29 % (range -12.11 to +12.29 %) | fast_hot, code 7, sample 8 | extracted core |
+| fc_mismatch_3sigma | within 20 % | -13.21 % (range -13.21 to +13.09 %) | slow_cold, code 7 | extracted core |
 | rail_z_low, 1 kHz to 20 MHz, at the ladder's star | at most 5 ohm | 4.82 ohm | slow_cold, code 0 | extracted core |
 | rail_z_high, 20 to 200 MHz, at the ladder's star | at most 20 ohm | 3.46 ohm | typ, code 0 | extracted core |
 | local_loop_pm | at least 50 deg | 59.0 deg | typ, code 7 | extracted core |
@@ -103,16 +103,16 @@ The run catches its three planted faults. tests/faults/miller_tenth.patch, a ten
 | fc_error_ff_wcs_hot | within 20 % | -16.14 % (range -16.14 to -15.52 %) | ff_wcs_hot (ff, wcs, 85 C, 3.63 V), code 0 | extracted core |
 | rail_peak_code1_crossing (start-up at code 1, step to 6) | at most 1.3 V | 1.261 V | ss_bcs_hot, code 1 | extracted core |
 | cm_settle_crossing | at most 20 ns | 1.35 ns | ss_bcs_hot, code 7 | extracted core |
-| fc_mismatch_lowest (30 samples) | within 20 % | -18.20 % (range -18.20 to -14.94 %) | ff_wcs_hot, code 0, sample 10 | extracted core |
-| fc_mismatch_lowest_3sigma | within 20 % | -18.96 % (mean -16.19 %, sigma 0.92 %) | ff_wcs_hot, code 0 | extracted core |
-| fc_mismatch_highest (30 samples) | within 20 % | +18.79 % (range +13.14 to +18.79 %) | ss_bcs_cold_low (ss, bcs, 0 C, 2.97 V), code 0, sample 24 | extracted core |
-| fc_mismatch_highest_3sigma | within 20 % | +21.36 %, unmet (mean +16.61 %, sigma 1.59 %) | ss_bcs_cold_low, code 0 | extracted core |
+| fc_mismatch_lowest (30 samples) | within 20 % | -17.65 % (range -17.65 to -14.77 %) | ff_wcs_hot, code 0, sample 30 | extracted core |
+| fc_mismatch_lowest_3sigma | within 20 % | -18.64 % (mean -16.46 %, sigma 0.73 %) | ff_wcs_hot, code 0 | extracted core |
+| fc_mismatch_highest (30 samples) | within 20 % | +19.25 % (range +13.87 to +19.25 %) | ss_bcs_cold_low (ss, bcs, 0 C, 2.97 V), code 0, sample 8 | extracted core |
+| fc_mismatch_highest_3sigma | within 20 % | +20.04 %, unmet (mean +16.18 %, sigma 1.29 %) | ss_bcs_cold_low, code 0 | extracted core |
 
-Each code's tap is centred so that the lowest and highest nominal cutoff over every combination of `make corners` lie equally far from nominal (the failure note Cutoff beyond 20 % under mismatch, section 8). Every mismatch sample at both ends lies within 20 %, but the sigma at the high end is 1.7 times that at the low end, so the two 3-sigma ends need a window of 1.498:1 against the 1.5:1 of +-20 %, and the high end misses by 1.36 %. The cutoff trim (section 2.1) centres each part. cm_settle_crossing is met since the rail driver's pass device was widened to 450u and its sense device cut to 80u/0.7u.
+Each code's tap is centred so that the lowest and highest nominal cutoff over every combination of `make corners` lie equally far from nominal (the failure note Cutoff beyond 20 % under mismatch, section 8). Every mismatch sample at both ends lies within 20 %, but the sigma at the high end is 1.8 times that at the low end, and the high end's mean plus 3 sigma misses by 0.04 %. The replica's sub-units were renumbered for the trim, so each seed now draws a different mismatch than in the run before, when the miss was 1.36 %. The cutoff trim (section 2.1) centres each part. cm_settle_crossing is met since the rail driver's pass device was widened to 450u and its sense device cut to 80u/0.7u.
 
 The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peaked at 1.406 V with the first rail driver.
 
-`make review` (`signoff run sweeps/review.toml`, schematic replica, tap and driver, extracted ladder where the bench holds the whole circuit) ran on the design before this step, before the string's feed units moved into the replica, the taps were centred and the clamp and spine changed, and was not run again. Thirteen of its fifteen rows are met; the two misses are listed in signoff/pending as replica_lock_product and rail_window.
+`make review` (`signoff run sweeps/review.toml`, schematic replica, tap and driver, extracted ladder where the bench holds the whole circuit) ran on the design before the trim step and the one before it, before the string's feed units moved into the replica, the taps were centred and the clamp and spine changed, and was not run again. Thirteen of its fifteen rows are met; the two misses are listed in signoff/pending as replica_lock_product and rail_window.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
@@ -127,7 +127,7 @@ The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peake
 | fault_rail_peak (DR8) | at most 1.3 V | 1.102 V | fast_hot, code 7, IREF 1 us late |
 | fault_sa_peak, fault_sb_peak, fault_tap_peak, fault_vcm_peak (DR8) | at most 1.5 V | 0.533, 0.477, 0.556, 0.505 V | fast_hot, code 7, IREF 1 us late |
 
-`make corners` (`signoff run build/sweeps/corners.toml -j 8`, extracted core) ran the ac bench at codes 0 and 7 over all 36 combinations of MOS ss, tt and ff, passives wcs, typ and bcs, 0 and 85 C, and 2.97 and 3.63 V, and each block's shortest bench at the five crossings, on the design of section 6. It ended SIGNOFF PASS in 455 s on the 8 cores (56 CPU-minutes).
+`make corners` (`signoff run build/sweeps/corners.toml -j 8`, extracted core) ran the ac bench at codes 0 and 7 over all 36 combinations of MOS ss, tt and ff, passives wcs, typ and bcs, 0 and 85 C, and 2.97 and 3.63 V, and each block's shortest bench and the trim bench at the five crossings, on the design with the trim (`make corners JOBS=4`, beside `make mc`). It ended SIGNOFF PASS in 1,429 s (84 CPU-minutes). Every row below gave the same figure as on the design before the trim, and the trim rows are in section 2.1.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
@@ -143,7 +143,7 @@ The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peake
 
 The lowest cutoff of every combination lies at ff with wcs passives, 85 C, 3.63 V, and the highest at ss with bcs passives, 0 C, 2.97 V, both at code 0, which are the two ends that signoff/crossings.toml runs with 30 samples. With the spine added after the taps were centred, the ends lie at -16.14 and +16.62 %, 0.24 % off centre. At the crossing where the first rail driver ran out of headroom (ss, bcs, 85 C, 2.97 V) the common mode now settles in 1.35 ns at code 7, against 269 ns before the pass device was widened (the failure note Output common mode after an input common-mode step).
 
-`make mc` (`signoff run sweeps/mc.toml -j 8`, extracted core, 30 fixed seeds) passed all four of its rows on the design of section 6, in 411 s on the 8 cores (52 CPU-minutes). Its table, printed by scripts/mc_table.py, is below.
+`make mc` (`signoff run sweeps/mc.toml -j 8`, extracted core, 30 fixed seeds) passed all four of its rows on the design before the trim, in 411 s on the 8 cores (52 CPU-minutes). On the design with the trim it was stopped after 9 of its trimmed samples (section 2.1), so its table is that of the design before the trim. Its table, printed by scripts/mc_table.py, is below.
 
 | corner | code | cutoff error mean | sigma | worst | ripple mean | sigma | worst | rejection mean | sigma | worst |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -164,17 +164,18 @@ Every row and part of the specification is now built. The figures still unmet, a
 
 TRIM[4:0] (DVDD logic, static) takes replica sub-units out: the replica holds 158 - 2 x TRIM of its 158 sub-units, from 96 at TRIM 31 to 158 at TRIM 0, so the locked g and the cutoff scale by about 128/M. The default TRIM 15 (01111) gives M = 128 and the untrimmed cutoff, and every bench that does not trim holds it. TRIM[1:0] switch binary banks of 2 and 4 sub-units and TRIM[4:2] seven thermometer segments of 8, each cut at both rails. The range is 96 to 158 rather than 98 to 160 so that the default 01111 gives 128 and the top code gives the highest cutoff. A receiver trims once, at code 3: one run at the default, a predicted code, one confirming run and single steps to the least error (boglpf_meas/trim_bench.py), and then holds that code at every CODE.
 
-The figures below come from `signoff sim` runs of single benches in the working tree (ladder core extracted, other blocks schematic). The whole of CI has not yet been run on this design.
+The figures below come from the fresh-clone `.ci/run` of section 6, from `signoff run signoff/boglpf.toml` and, for the top-TRIM start-up, `signoff run signoff/crossings.toml` (ladder core extracted, other blocks schematic).
 
 | row | limit | figure | where | run |
 |---|---|---|---|---|
-| trim_error | within 3 % | -0.97 % (typ, TRIM 15), -0.83 % (slow_cold, TRIM 21), -0.41 % (fast_hot, TRIM 9) | worst of codes 0 to 7 | `signoff sim signoff/boglpf.toml trim --corner C --samples 0` |
-| trim_rail | at most 1.3 V | 1.164 V | slow_cold, code 1 | the same runs |
-| trim_monotonic | above 0 mV | 3.66 mV (typ), 3.23 mV (slow_cold), 4.56 mV (fast_hot) | code 3 | `signoff sim signoff/boglpf.toml trimsweep --at code=3` |
-| loop_pm_trim | at least 50 deg | 50.8 deg | slow_cold, code 0, TRIM 0 | `signoff sim signoff/boglpf.toml loop --at code=0,7 --at trim=0,31` at three corners |
-| trim_top_peak, trim_top_settle | at most 1.4 V, at most 2 us | 1.346 V, 1.06 us | ss_bcs_hot, code 1, TRIM 31 to 15 at 3 us | `signoff sim signoff/crossings.toml codestep --corner ss_bcs_hot --at code=1 --at code_start=1 --at trim_start=31` |
+| trim_error | within 3 % | -0.97 % (typ, TRIM 15), -0.83 % (slow_cold, TRIM 21), -0.41 % (fast_hot, TRIM 9) | worst of codes 0 to 7 | trim bench |
+| trim_error_mismatch (5 samples, typ) | within 3 % | -1.10 % (range -1.10 to +0.64 %) | sample 3 | trim bench |
+| trim_rail | at most 1.3 V | 1.164 V | slow_cold, code 1 | trim bench |
+| trim_monotonic | above 0 mV | 3.66 mV (typ), 3.23 mV (slow_cold), 4.56 mV (fast_hot) | code 3 | trimsweep bench |
+| loop_pm_trim | at least 50 deg | 50.8 deg | slow_cold, code 0, TRIM 0 | loop bench at codes 0 and 7, TRIM 0 and 31 |
+| trim_top_peak, trim_top_settle | at most 1.4 V, at most 2 us | 1.346 V, 1.06 us | ss_bcs_hot, code 1, TRIM 31 to 15 at 3 us | codestep bench |
 
-At ss with bcs passives, 85 C, TRIM 31, the clamp holds the rail at 1.34 V until TRIM returns to the default, and the loop then locks at 1.204 V. The trimsweep run with tests/faults/trim_swap.patch applied in a scratch copy gave a least step of -49.4 mV (TRIM 23 to 24), so the row sees the swap; the fault has not yet been run by signoff. `make corners` ran the trim bench at the five crossings and passed (1,429 s on the 8 cores beside `make mc`, 84 CPU-minutes): the trimmed error lies within -0.73 to +0.47 % and the highest rail is 1.176 V (ss, wcs, 85 C, 2.97 V), from untrimmed errors of -13.3 to +13.4 % at code 3. `make mc` was stopped after 9 of its 60 trimmed samples (typ, samples 1 to 9), which lay within -1.10 to +0.64 %; its other rows were not completed. A trimmed-off sub-unit's header has its gate at DVDD, so it leaks once the rail rises above DVDD. In the trim-ends review bench (`signoff sim sweeps/review.toml trim_ends`, benches/review/trim_ends.cir, schematic replica, stretch rows trim_lock_product and trim_off_residual), an off segment keeps 0.03 to 0.76 % of an on segment's conductance at 1.37 V at slow_cold, fast_hot and ss with bcs passives at 85 C, about 0.4 % of the lock in all at the worst of these, against a step of about 1.5 %, and the lock product g x M x R_tap runs from 0.987 to 1.019 over TRIM 0 to 31. A run of the same deck at fast_hot with DVDD lowered to 1.08 V, outside every configuration, gave 9 % at 1.37 V, but parts there lock near 1.02 V, below DVDD, where the leak is small. `make review` as a whole was not run on this design. `make datasheet` and `make model-records` were not run on this design, so the datasheet's curves and tables are still those of the design before the trim.
+At ss with bcs passives, 85 C, TRIM 31, the clamp holds the rail at 1.34 V until TRIM returns to the default, and the loop then locks at 1.204 V. tests/faults/trim_swap.patch, which swaps TRIM[2] and TRIM[3] in the RTL, is caught by trim_monotonic at all three corners (least step -43.5 to -62.6 mV). `make corners` ran the trim bench at the five crossings and passed (1,429 s on the 8 cores beside `make mc`, 84 CPU-minutes): the trimmed error lies within -0.73 to +0.47 % and the highest rail is 1.176 V (ss, wcs, 85 C, 2.97 V), from untrimmed errors of -13.3 to +13.4 % at code 3. `make mc` was stopped after 9 of its 60 trimmed samples (typ, samples 1 to 9), which lay within -1.10 to +0.64 %; its other rows were not completed. A trimmed-off sub-unit's header has its gate at DVDD, so it leaks once the rail rises above DVDD. In the trim-ends review bench (`signoff sim sweeps/review.toml trim_ends`, benches/review/trim_ends.cir, schematic replica, stretch rows trim_lock_product and trim_off_residual), an off segment keeps 0.03 to 0.76 % of an on segment's conductance at 1.37 V at slow_cold, fast_hot and ss with bcs passives at 85 C, about 0.4 % of the lock in all at the worst of these, against a step of about 1.5 %, and the lock product g x M x R_tap runs from 0.987 to 1.019 over TRIM 0 to 31. A run of the same deck at fast_hot with DVDD lowered to 1.08 V, outside every configuration, gave 9 % at 1.37 V, but parts there lock near 1.02 V, below DVDD, where the leak is small. `make review` as a whole was not run on this design. `make datasheet` and `make model-records` were not run on this design, so the datasheet's curves and tables are still those of the design before the trim.
 
 ## 3 Layout
 
@@ -218,17 +219,15 @@ make clean           # remove build/
 
 ## 6 CI time
 
-CI runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The whole of `.ci/run` on a fresh clone of the design, with an empty HOME, beside a copy of shared/, took 26 minutes 17 seconds (1,577 s) on the 8 cores, with nothing else running. boglpf ended SIGNOFF PASS with every row and its three faults, crossings SIGNOFF OPEN on fc_mismatch_highest_3sigma alone, which is listed in signoff/pending, and ladder SIGNOFF PASS. An earlier fresh-clone run of the same circuit and decks took 22 minutes 37 seconds (1,357 s) and gave the same verdicts and the same figures in every row of the three configurations.
+CI runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The whole of `.ci/run` on a fresh clone of the design with the trim, with an empty HOME, beside a copy of shared/, took 33 minutes 15 seconds (1,995 s) on the 8 cores, with nothing else running. boglpf ended SIGNOFF PASS with every row and its four faults, crossings SIGNOFF OPEN on fc_mismatch_highest_3sigma alone, which is listed in signoff/pending, and ladder SIGNOFF PASS. The clone was of the design before the last commits, which changed only documents and sweeps/review.toml, a configuration that CI does not run.
 
-`make check` prints at its end the CPU-minutes of each configuration and bench (scripts/cpu_minutes.py). A bench's figure is the sum of its simulations' own user time, which each deck records through scripts/ngspice_cpu.sh and each command bench through its own script. A configuration's whole run is the user and system time of its `signoff run`, so it adds the builds, DRC, LVS, extraction and the measurement scripts. The table gives the figures of both runs, with each configuration's largest terms from the later one.
+`make check` prints at its end the CPU-minutes of each configuration and bench (scripts/cpu_minutes.py). A bench's figure is the sum of its simulations' own user time, which each deck records through scripts/ngspice_cpu.sh and each command bench through its own script. A configuration's whole run is the user and system time of its `signoff run`, so it adds the builds, DRC, LVS, extraction and the measurement scripts. The table gives the figures of that run, beside the last fresh-clone run before the trim.
 
-| configuration | whole run, later run | whole run, earlier run | largest terms, later run |
+| configuration | whole run | before the trim | largest terms |
 |---|---|---|---|
-| boglpf | 133.4 CPU-minutes | 115.6 CPU-minutes | ac, 204 runs, 47.8; startup, 9 runs, 17.5; model, 24 runs, 10.7; gyrator fault's model runs, 24 runs, 10.0; loop, 24 runs, 9.5; hd3, 6 runs, 9.0 |
-| crossings | 27.8 CPU-minutes | 22.4 CPU-minutes | ac, 66 runs, 17.4; startup, 2 runs, 5.7 |
-| ladder | 6.6 CPU-minutes | 5.2 CPU-minutes | ac, 24 runs, 5.8 |
-| total | 167.8 CPU-minutes (163.0 in the simulations) | 143.2 CPU-minutes (139.3 in the simulations) | |
+| boglpf | 182.5 CPU-minutes | 133.4 CPU-minutes | ac, 204 runs, 53.7; startup, 9 runs, 23.4; trim, 8 searches, 19.1; loop, 36 runs, 16.4; model, 24 runs, 12.4; gyrator fault's model runs, 24 runs, 11.2; hd3, 6 runs, 10.0 |
+| crossings | 33.8 CPU-minutes | 27.8 CPU-minutes | ac, 66 runs, 21.7; startup, 2 runs, 4.9; codestep, 2 runs, 3.1 |
+| ladder | 8.8 CPU-minutes | 6.6 CPU-minutes | ac, 24 runs, 7.9 |
+| total | 225.1 CPU-minutes (219.5 in the simulations) | 167.8 CPU-minutes (163.0 in the simulations) | |
 
-Both totals are within the budget of 180 CPU-minutes, but the same simulations took 17 % more CPU time in the later run, so the margin is small. On a machine of 2 cores 167.8 CPU-minutes is at least about 84 minutes with both cores busy, inside the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). The signed-off design before this step took 356 CPU-minutes and about 52 minutes on the 8 cores. The ac bench and the model's reference now read the rail from the ac analysis's own operating point instead of finding it twice, every whole-circuit deck but the start-up bench skips the first Newton pass, which failed in every deck, the loop benches change their injection without rebuilding the circuit, hd3 ends four periods after 20 ns of settling, and the Miller fault is aimed at rail_z_low (6 runs) instead of loop_pm (24). The operating point itself is still found by gmin stepping, about 650 to 1240 Newton iterations, and is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping). Parsing the kit's models and the circuit takes about 3 s of each run, and the ac sweep itself well under 1 s (`ngspice -b` on copies of an ac run deck, cut to a parse alone and to a two-point sweep). The sparse solver KLU was tried earlier on one ac and one hd3 deck and gave a 25 % longer ac run and an 8 % shorter hd3 run, so it is not used.
-
-Two earlier fresh-clone runs of this step did not pass. In the first (27 minutes 40 seconds, 183.0 CPU-minutes), signoff took the code step's settling time of 0.0002 us at fast_hot, code 1, for a unit error, so the codestep bench now declares settle_us as printed. In the second (21 minutes 7 seconds, 139.6 CPU-minutes), the start-up bench found no operating point at slow_cold, code 1 without its first Newton pass, so that bench keeps it.
+The total is 5.1 CPU-minutes over the budget of 220 set with the trim, and is listed as ci_cpu_minutes in signoff/pending. The trim adds about 35 CPU-minutes: 19.1 for the trim searches at three corners and five samples, 5.5 for the twelve loop runs at the ends of the trim range, 2.5 for the sweep and 3.5 for its fault's sweep, and 3.1 for the top-TRIM start-up in crossings. The rest of the rise is the CPU time of the same work, which varies by 12 to 17 % between runs (the 204 ac runs took 47.8 CPU-minutes before and 53.7 now). On a machine of 2 cores 225 CPU-minutes is at least about 113 minutes with both cores busy, at the edge of the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). The operating point is still found by gmin stepping in every whole-circuit deck, which is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping).

@@ -6,7 +6,7 @@ Third-order Chebyshev gm-C low-pass filter with an R-locked rail, 250 to 600 MHz
 
 boglpf is the anti-alias filter ahead of the ADC in a multi-lane optical-link receiver. It is a doubly terminated third-order Chebyshev ladder with 1 dB ripple, built from Nauta inverter transconductors and cap_cmim integrating capacitors. CODE[2:0] sets the cutoff to 250 + 50 x CODE MHz.
 
-The inverters of the ladder run from one rail, VRAIL. A master replica of 128 sub-units of the same inverters is compared with a length of rppd resistor selected by the code, and a two-stage error amplifier moves the rail until the replica's transconductance matches the tap. The cutoff therefore follows the product of the rppd resistor and the cap_cmim capacitors, and not the MOS process or temperature. An hv PMOS rail driver with its own fast local loop holds the rail against load steps, with the amplifier's output as its reference. The two upper code bits switch banks of 5, 7, 9 or 11 sub-units in every transconductor, so the rail stays in a narrow window over all eight codes. There is no trim, so every error in this datasheet is untrimmed.
+The inverters of the ladder run from one rail, VRAIL. A master replica of 96 to 158 sub-units of the same inverters, 128 at the default TRIM, is compared with a length of rppd resistor selected by the code, and a two-stage error amplifier moves the rail until the replica's transconductance matches the tap. The cutoff therefore follows the product of the rppd resistor and the cap_cmim capacitors, and not the MOS process or temperature. An hv PMOS rail driver with its own fast local loop holds the rail against load steps, with the amplifier's output as its reference. The two upper code bits switch banks of 5, 7, 9 or 11 sub-units in every transconductor, so the rail stays in a narrow window over all eight codes. TRIM[4:0] scales the locked transconductance and the cutoff by about 0.80 to 1.35 at slow_cold and fast_hot, code 0 (trim-ends review bench, README section 2.1). Every error in this datasheet is untrimmed, at the default TRIM 15, except where a row says it is trimmed.
 
 The block diagram shows the tuning loop above the signal path.
 
@@ -31,11 +31,11 @@ The blocks are listed below. Each is one SPICE subcircuit under cells/ with kit 
 | cell | contents |
 |---|---|
 | boglpf_ladder | input cell, two gyrators and three rings of banked sub-units, floating cmim halves in anti-parallel; drawn by layout/boglpf_ladder.py |
-| boglpf_replica | 128 replica sub-units, five gds-cancelling sub-units, the common-mode reference and the IREF mirrors |
+| boglpf_replica | 96 always-on and 62 trim replica sub-units, five gds-cancelling sub-units, the common-mode reference and the IREF mirrors |
 | boglpf_tapsel | 22 uA rppd string with one tap for each code, eight tap gates and a matched sense gate |
 | boglpf_erramp | two-stage Miller error amplifier in sg13_hv |
 | boglpf_raildrv | hv PMOS pass device in a local loop, enable gated by IREF, rail discharge, series clamp, 51 pF of cmim, about 3.0 nF of lv MOS decoupling and a 2 mA rppd bleed |
-| boglpf_ctrl | CODE decoder and bank select in sg13g2 kit cells |
+| boglpf_ctrl | CODE decoder, bank select and TRIM decoder in sg13g2 kit cells |
 
 ## 2 Ports
 
@@ -111,8 +111,8 @@ The project holds its own rows, from the review of the plan, to the same kind of
 | rail_settle_code1 | at most 2 us | 0.57 us | fast_hot, code 1 | extracted core |
 | step_peak_code1 (code 7 to 1) | at most 1.3 V | 1.186 V | slow_cold | extracted core |
 | step_settle_code1 (code 7 to 1) | at most 2 us | 0.0002 us, the rail leaves the band for 0.2 ns | fast_hot | extracted core |
-| fc_mismatch (30 samples) | within 20 % | -13.02 % (range -13.02 to +11.60 %) | slow_cold, code 0, sample 10 | extracted core |
-| fc_mismatch_3sigma | within 20 % | -13.74 % (range -13.74 to +13.50 %) | slow_cold, code 0 | extracted core |
+| fc_mismatch (30 samples) | within 20 % | +12.29 % (range -12.11 to +12.29 %) | fast_hot, code 7, sample 8 | extracted core |
+| fc_mismatch_3sigma | within 20 % | -13.21 % (range -13.21 to +13.09 %) | slow_cold, code 7 | extracted core |
 | rail_z_low, 1 kHz to 20 MHz, at the ladder's star | at most 5 ohm | 4.82 ohm | slow_cold, code 0 | extracted core |
 | rail_z_high, 20 to 200 MHz, at the ladder's star | at most 20 ohm | 3.46 ohm | typ, code 0 | extracted core |
 | local_loop_pm | at least 50 deg | 59.0 deg | typ, code 7 | extracted core |
@@ -125,13 +125,13 @@ The project holds its own rows, from the review of the plan, to the same kind of
 | figure | limit | worst figure | where | source |
 |---|---|---|---|---|
 | f-3dB error, lowest combination | within 20 % | -16.14 % | ff, wcs, 85 C, 3.63 V, code 0 | extracted core |
-| f-3dB error, 30 samples, lowest combination | within 20 % | -18.20 %, mean less 3 sigma -18.96 % | ff, wcs, 85 C, 3.63 V, code 0 | extracted core |
-| f-3dB error, 30 samples, highest combination | within 20 % | +18.79 %, mean plus 3 sigma +21.36 %, unmet | ss, bcs, 0 C, 2.97 V, code 0 | extracted core |
+| f-3dB error, 30 samples, lowest combination | within 20 % | -17.65 %, mean less 3 sigma -18.64 % | ff, wcs, 85 C, 3.63 V, code 0 | extracted core |
+| f-3dB error, 30 samples, highest combination | within 20 % | +19.25 %, mean plus 3 sigma +20.04 %, unmet | ss, bcs, 0 C, 2.97 V, code 0 | extracted core |
 | rail peak, start-up at code 1 and step to 6 | at most 1.3 V | 1.261 V | ss, bcs, 85 C, 2.97 V | extracted core |
 | rail settling | at most 2 us | 0.70 us | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
 | cm_settle_crossing | at most 20 ns | 1.35 ns | ss, bcs, 85 C, 2.97 V, code 7 | extracted core |
 
-Each code's tap is centred so that the lowest and highest nominal cutoff over every combination lie equally far from nominal. The mismatch sigma at the highest combination is 1.59 %, 1.7 times that at the lowest, so its mean plus 3 sigma misses by 1.36 %. The cutoff trim (README, section 2.1) centres each part.
+Each code's tap is centred so that the lowest and highest nominal cutoff over every combination lie equally far from nominal. The mismatch sigma at the highest combination is 1.29 %, 1.8 times that at the lowest, so its mean plus 3 sigma misses by 0.04 % untrimmed. The cutoff trim (README, section 2.1) centres each part.
 
 ### 4.4 Response and power at each code
 
@@ -225,7 +225,7 @@ The table gives its statistics.
 | 0 | 30 | -0.90 | 1.24 | -3.65 | +0.84 |
 | 7 | 30 | -0.80 | 1.25 | -3.17 | +1.17 |
 
-Both ends of the cutoff's spread over every corner combination run with 30 fixed seeds in signoff/crossings.toml (section 4.3). At ff with wcs passives, 85 C and 3.63 V, code 0, the mean is -16.19 % with a sigma of 0.92 %, and at ss with bcs passives, 0 C and 2.97 V, code 0, the mean is +16.61 % with a sigma of 1.59 %, so mean plus 3 sigma there reaches +21.36 % and is listed as pending.
+Both ends of the cutoff's spread over every corner combination run with 30 fixed seeds in signoff/crossings.toml (section 4.3). At ff with wcs passives, 85 C and 3.63 V, code 0, the mean is -16.46 % with a sigma of 0.73 %, and at ss with bcs passives, 0 C and 2.97 V, code 0, the mean is +16.18 % with a sigma of 1.29 %, so mean plus 3 sigma there reaches +20.04 % untrimmed and is listed as pending. Five samples at typ, each trimmed on its own at code 3, lie within -1.10 to +0.64 % at every code (row trim_error_mismatch).
 
 ## 7 Layout and area
 
