@@ -296,8 +296,9 @@ here are ``make review`` (outside CI, results in the README), the rows of
        no untrimmed R-locked cutoff on this kit can meet the +-10 % stretch
        row.
      - major
-     - A five-bit cutoff trim in the replica, which is a later step. Until
-       then the stretch row fc_error_tight is printed as missed.
+     - A five-bit cutoff trim in the replica, searched once at code 3. The
+       stretch row fc_error_tight is untrimmed and is still printed as
+       missed, and the trimmed error is held within 3 % by the trim rows.
      - Rows trim_error, trim_rail, trim_error_mismatch and trim_monotonic.
    * - SD4
      - The string feed sat in the tap block and the 128 sense-source units in
