@@ -394,7 +394,9 @@ here are ``make review`` (outside CI, results in the README), the rows of
        tap re-centred on the extracted core (done now), and a monotonic
        sweep of all 32 codes, with the trim.
      - Rows trim_error, trim_error_mismatch and trim_monotonic in
-       signoff/boglpf.toml, and the trim rows of ``make corners``.
+       signoff/boglpf.toml, the trim rows of ``make corners``, and
+       mc_trim_error of ``make mc`` on 30 samples at typ and at ff with wcs
+       passives, 85 C (-1.67 to +1.18 %).
    * - TR4
      - A re-centring of +2.5 % alone would leave mean less 3 sigma at ff with
        wcs passives, 85 C near -20.7 to -21.0 %. Even centred, both ends with
@@ -402,11 +404,12 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - major
      - The ends of the spread over every combination are centred, each code
        on its own, and both ends run with 30 samples in CI. In the
-       fresh-clone CI run the low end met both rows (worst sample -18.20 %,
-       mean less 3 sigma -18.96 %), and the high end met every sample
-       (+18.79 %) but missed at mean plus 3 sigma, +21.36 %, because its
-       sigma is 1.59 % against 0.92 %. The miss is listed in
-       signoff/pending, at the limit of the kit's passives.
+       fresh-clone CI run with the trim the low end met both rows (worst
+       sample -17.65 %, mean less 3 sigma -18.64 %), and the high end met
+       every sample (+19.25 %) but missed at mean plus 3 sigma, +20.04 %,
+       because its sigma is 1.29 % against 0.73 %. The miss is listed in
+       signoff/pending, at the limit of the kit's passives, and the trim
+       centres each part.
      - Crossings rows fc_mismatch_lowest, fc_mismatch_lowest_3sigma,
        fc_mismatch_highest and fc_mismatch_highest_3sigma.
    * - TR5

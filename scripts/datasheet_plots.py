@@ -37,7 +37,7 @@ MAX_PNG      = 100_000        # bytes
 MODEL_FILES = {
     "fc_temperature": ("fc_temperature.csv", ("code", "temp_c", "f3db_mhz")),
     "rail_settle":    ("rail_settle.csv", ("code_from", "code_to", "settle_us")),
-    "fc_trim":        ("fc_trim.csv", ("trim", "code", "f3db_mhz")),
+    "fc_trim":        ("fc_trim.csv", ("trim", "code", "replica", "f3db_mhz")),
 }
 
 TRIM_DEFAULT   = 15

@@ -165,7 +165,7 @@ cell    = [{cells}]
 minutes = 30
 
 [[bench]]
-name    = "trim"
+name    = "fc_trim"
 command = "{command} trim"
 cell    = [{cells}]
 minutes = 30
@@ -195,7 +195,7 @@ def records(jobs):
     temps = ",".join(str(temp) for temp in TEMPS)
     runs = [["signoff", "sim", str(CONFIG.relative_to(ROOT)), "cutoff", "--corner", CORNER,
              "--at", f"temp={temps}", "-j", str(jobs)],
-            ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "trim", "--corner", CORNER,
+            ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "fc_trim", "--corner", CORNER,
              "--at", "trim=" + ",".join(str(trim) for trim in TRIMS), "-j", str(jobs)],
             ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "settling", "--corner", CORNER,
              "-j", "1"]]

@@ -143,20 +143,20 @@ The step from code 7 to code 0 at ss with bcs passives at 85 C, 2.97 V had peake
 
 The lowest cutoff of every combination lies at ff with wcs passives, 85 C, 3.63 V, and the highest at ss with bcs passives, 0 C, 2.97 V, both at code 0, which are the two ends that signoff/crossings.toml runs with 30 samples. With the spine added after the taps were centred, the ends lie at -16.14 and +16.62 %, 0.24 % off centre. At the crossing where the first rail driver ran out of headroom (ss, bcs, 85 C, 2.97 V) the common mode now settles in 1.35 ns at code 7, against 269 ns before the pass device was widened (the failure note Output common mode after an input common-mode step).
 
-`make mc` (`signoff run sweeps/mc.toml -j 8`, extracted core, 30 fixed seeds) passed all four of its rows on the design before the trim, in 411 s on the 8 cores (52 CPU-minutes). On the design with the trim it was stopped after 9 of its trimmed samples (section 2.1), so its table is that of the design before the trim. Its table, printed by scripts/mc_table.py, is below.
+`make mc` (`signoff run sweeps/mc.toml`, extracted core, 30 fixed seeds) passed all six of its rows on the design with the trim. It was run as `make mc JOBS=5` beside `make datasheet DATASHEET_JOBS=3 JOBS=3`, eight simulations on the 8 cores, and its rows took 2,664 s and 208 CPU-minutes of simulation. The table of its untrimmed rows, printed by scripts/mc_table.py, is below.
 
 | corner | code | cutoff error mean | sigma | worst | ripple mean | sigma | worst | rejection mean | sigma | worst |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0 | -0.90 % | 1.24 % | -3.65 % | 1.09 dB | 0.11 dB | 1.35 dB | 25.20 dB | 0.33 dB | 24.71 dB |
-| typ | 7 | -0.80 % | 1.25 % | -3.17 % | 1.30 dB | 0.08 dB | 1.49 dB | 25.29 dB | 0.34 dB | 24.72 dB |
-| slow_cold | 0 | -10.22 % | 1.17 % | -13.02 % | 1.32 dB | 0.16 dB | 1.66 dB | 28.26 dB | 0.33 dB | 27.81 dB |
-| slow_cold | 7 | -10.10 % | 1.11 % | -12.07 % | 1.52 dB | 0.10 dB | 1.75 dB | 28.30 dB | 0.32 dB | 27.78 dB |
-| fast_hot | 0 | +9.40 % | 1.33 % | +11.24 % | 0.93 dB | 0.03 dB | 1.02 dB | 21.86 dB | 0.34 dB | 21.33 dB |
-| fast_hot | 7 | +9.32 % | 1.39 % | +11.60 % | 1.06 dB | 0.02 dB | 1.10 dB | 22.05 dB | 0.37 dB | 21.43 dB |
-| ss, wcs, 85 C | 0 | -12.77 % | 0.96 % | -14.90 % | 1.08 dB | 0.10 dB | 1.31 dB | 28.82 dB | 0.29 dB | 28.39 dB |
-| ss, wcs, 85 C | 7 | -12.54 % | 0.96 % | -14.44 % | 1.29 dB | 0.06 dB | 1.44 dB | 28.86 dB | 0.30 dB | 28.36 dB |
+| typ | 0 | -1.24 % | 0.98 % | -2.92 % | 1.07 dB | 0.12 dB | 1.33 dB | 25.21 dB | 0.29 dB | 24.62 dB |
+| typ | 7 | -1.11 % | 1.13 % | -3.14 % | 1.28 dB | 0.08 dB | 1.43 dB | 25.33 dB | 0.33 dB | 24.54 dB |
+| slow_cold | 0 | -10.53 % | 0.87 % | -11.94 % | 1.27 dB | 0.18 dB | 1.62 dB | 28.26 dB | 0.27 dB | 27.78 dB |
+| slow_cold | 7 | -10.38 % | 0.94 % | -12.11 % | 1.49 dB | 0.10 dB | 1.68 dB | 28.34 dB | 0.30 dB | 27.65 dB |
+| fast_hot | 0 | +9.03 % | 1.14 % | +11.86 % | 0.96 dB | 0.04 dB | 1.10 dB | 21.89 dB | 0.31 dB | 21.19 dB |
+| fast_hot | 7 | +8.99 % | 1.37 % | +12.29 % | 1.07 dB | 0.02 dB | 1.10 dB | 22.11 dB | 0.38 dB | 21.21 dB |
+| ss, wcs, 85 C | 0 | -13.03 % | 0.76 % | -14.33 % | 1.05 dB | 0.10 dB | 1.28 dB | 28.83 dB | 0.25 dB | 28.33 dB |
+| ss, wcs, 85 C | 7 | -12.77 % | 0.89 % | -14.42 % | 1.27 dB | 0.06 dB | 1.39 dB | 28.89 dB | 0.29 dB | 28.22 dB |
 
-The cutoff sigma is 0.96 to 1.39 %, inside the 2 % that the mismatch budget asks for. Both ends of the spread over every combination run with 30 samples in signoff/crossings.toml (section 2), where the high end's mean plus 3 sigma misses by 1.36 %.
+The cutoff sigma is 0.76 to 1.37 %, inside the 2 % that the mismatch budget asks for. The replica's sub-units were renumbered for the trim, so every seed draws differently than on the design before it. Both ends of the spread over every combination run with 30 samples in signoff/crossings.toml (section 2), where the high end's mean plus 3 sigma misses by 0.04 %. The same run trimmed each of 30 samples on its own at typ and at ff with wcs passives, 85 C, 3.63 V, the combination with the lowest cutoff (section 2.1).
 
 Every row and part of the specification is now built. The figures still unmet, and the project's own open items, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -175,7 +175,7 @@ The figures below come from the fresh-clone `.ci/run` of section 6, from `signof
 | loop_pm_trim | at least 50 deg | 50.8 deg | slow_cold, code 0, TRIM 0 | loop bench at codes 0 and 7, TRIM 0 and 31 |
 | trim_top_peak, trim_top_settle | at most 1.4 V, at most 2 us | 1.346 V, 1.06 us | ss_bcs_hot, code 1, TRIM 31 to 15 at 3 us | codestep bench |
 
-At ss with bcs passives, 85 C, TRIM 31, the clamp holds the rail at 1.34 V until TRIM returns to the default, and the loop then locks at 1.204 V. tests/faults/trim_swap.patch, which swaps TRIM[2] and TRIM[3] in the RTL, is caught by trim_monotonic at all three corners (least step -43.5 to -62.6 mV). `make corners` ran the trim bench at the five crossings and passed (1,429 s on the 8 cores beside `make mc`, 84 CPU-minutes): the trimmed error lies within -0.73 to +0.47 % and the highest rail is 1.176 V (ss, wcs, 85 C, 2.97 V), from untrimmed errors of -13.3 to +13.4 % at code 3. `make mc` was stopped after 9 of its 60 trimmed samples (typ, samples 1 to 9), which lay within -1.10 to +0.64 %; its other rows were not completed. A trimmed-off sub-unit's header has its gate at DVDD, so it leaks once the rail rises above DVDD. In the trim-ends review bench (`signoff sim sweeps/review.toml trim_ends`, benches/review/trim_ends.cir, schematic replica, stretch rows trim_lock_product and trim_off_residual), an off segment keeps 0.03 to 0.76 % of an on segment's conductance at 1.37 V at slow_cold, fast_hot and ss with bcs passives at 85 C, about 0.4 % of the lock in all at the worst of these, against a step of about 1.5 %, and the lock product g x M x R_tap runs from 0.987 to 1.019 over TRIM 0 to 31. A run of the same deck at fast_hot with DVDD lowered to 1.08 V, outside every configuration, gave 9 % at 1.37 V, but parts there lock near 1.02 V, below DVDD, where the leak is small. `make review` as a whole was not run on this design. `make datasheet` and `make model-records` were not run on this design, so the datasheet's curves and tables are still those of the design before the trim.
+At ss with bcs passives, 85 C, TRIM 31, the clamp holds the rail at 1.34 V until TRIM returns to the default, and the loop then locks at 1.204 V. tests/faults/trim_swap.patch, which swaps TRIM[2] and TRIM[3] in the RTL, is caught by trim_monotonic at all three corners (least step -43.5 to -62.6 mV). `make corners` ran the trim bench at the five crossings and passed (1,429 s on the 8 cores beside `make mc`, 84 CPU-minutes): the trimmed error lies within -0.73 to +0.47 % and the highest rail is 1.176 V (ss, wcs, 85 C, 2.97 V), from untrimmed errors of -13.3 to +13.4 % at code 3. `make mc` trimmed 30 samples at typ and 30 at ff with wcs passives, 85 C, 3.63 V, each on its own, and met both its trim rows (section 2). At typ the trimmed error lies within -1.45 to +1.12 % (mean -0.23 %, sigma 0.74 %) at TRIM 14 to 17, and at ff_wcs_hot within -1.67 to +1.18 % (mean -0.44 %, sigma 0.84 %) at TRIM 24 to 26. The highest rail is 1.054 V at typ and 0.956 V at ff_wcs_hot. A trimmed-off sub-unit's header has its gate at DVDD, so it leaks once the rail rises above DVDD. In the trim-ends review bench (`signoff sim sweeps/review.toml trim_ends`, benches/review/trim_ends.cir, schematic replica, stretch rows trim_lock_product and trim_off_residual), an off segment keeps 0.03 to 0.76 % of an on segment's conductance at 1.37 V at slow_cold, fast_hot and ss with bcs passives at 85 C, about 0.4 % of the lock in all at the worst of these, against a step of about 1.5 %, and the lock product g x M x R_tap runs from 0.987 to 1.019 over TRIM 0 to 31. A run of the same deck at fast_hot with DVDD lowered to 1.08 V, outside every configuration, gave 9 % at 1.37 V, but parts there lock near 1.02 V, below DVDD, where the leak is small. `make review` as a whole was not run on this design. The datasheet's section 6 gives the trim's range and step from the model, the trimmed error at each code and corner, and the cutoff's drift with temperature after a trim (`make datasheet`).
 
 ## 3 Layout
 
@@ -198,13 +198,13 @@ make deps            # the Python packages, into build/venv
 make ctrl            # synthesise the control logic and write its SPICE netlist (make all does the same)
 make typ [CODE=k]    # ac and hd3 benches at typ for all eight codes, or code k
 make corners         # every corner combination at codes 0 and 7, and each block's shortest bench at the crossings
-make mc              # 30 mismatch samples at codes 0 and 7 at four corners, with mean, sigma and worst
+make mc              # 30 mismatch samples at codes 0 and 7 at four corners, and 30 trimmed at two
 make review          # the design review runs, through sweeps/review.toml
 make layout          # draw the ladder core into build/layout
 make pex             # DRC, LVS and extraction of the core, then the ac and hd3 benches on it
 make layout-png      # the layout picture in doc/
 make model           # compile model/boglpf.va with OpenVAF into build/model
-make model-records   # cutoff against temperature and rail settling between codes, from the model
+make model-records   # cutoff against temperature and TRIM, and rail settling between codes, from the model
 make logic           # the control logic's self-checking testbench and reset test in Icarus
 make flow            # the stock OpenROAD flow of the control logic, with its slacks and violations
 make datasheet       # the runs, area and curves behind doc/datasheet.md
@@ -230,4 +230,4 @@ CI runs the three configurations side by side, so that crossings and ladder use 
 | ladder | 8.8 CPU-minutes | 6.6 CPU-minutes | ac, 24 runs, 7.9 |
 | total | 225.1 CPU-minutes (219.5 in the simulations) | 167.8 CPU-minutes (163.0 in the simulations) | |
 
-The total is 5.1 CPU-minutes over the budget of 220 set with the trim, and is listed as ci_cpu_minutes in signoff/pending. The trim adds about 35 CPU-minutes: 19.1 for the trim searches at three corners and five samples, 5.5 for the twelve loop runs at the ends of the trim range, 2.5 for the sweep and 3.5 for its fault's sweep, and 3.1 for the top-TRIM start-up in crossings. The rest of the rise is the CPU time of the same work, which varies by 12 to 17 % between runs (the 204 ac runs took 47.8 CPU-minutes before and 53.7 now). On a machine of 2 cores 225 CPU-minutes is at least about 113 minutes with both cores busy, at the edge of the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). The operating point is still found by gmin stepping in every whole-circuit deck, which is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping).
+The total is 5.1 CPU-minutes over the budget of 220 set with the trim, and is listed as ci_cpu_minutes in signoff/pending. The trim adds about 35 CPU-minutes: 19.1 for the trim searches at three corners and five samples, 5.5 for the twelve loop runs at the ends of the trim range, 2.5 for the sweep and 3.5 for its fault's sweep, and 3.1 for the top-TRIM start-up in crossings. The rest of the rise is the CPU time of the same work, which varies by 12 to 17 % between runs (the 204 ac runs took 47.8 CPU-minutes before and 53.7 now). On a machine of 2 cores 225 CPU-minutes is at least about 113 minutes with both cores busy, at the edge of the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). One cut was tried and not taken. The gyrator fault's 24 model runs (11.2 CPU-minutes) could be aimed at fc_error, whose 24 ac runs cost about half as much. With the fault planted, fc_error is -20.88 to -21.52 % at slow_cold and -1.96 to -2.29 % at fast_hot (`signoff sim signoff/boglpf.toml ac --samples 0` at each corner in a patched copy, extracted core), so it would be caught at one corner by 0.9 to 1.5 %, where model_fc catches it by more than 10 % at every case. A catch that thin would be lost to a shift of the slow corner, so the fault stays on model_fc. The operating point is still found by gmin stepping in every whole-circuit deck, which is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping).

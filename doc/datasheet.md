@@ -6,7 +6,7 @@ Third-order Chebyshev gm-C low-pass filter with an R-locked rail, 250 to 600 MHz
 
 boglpf is the anti-alias filter ahead of the ADC in a multi-lane optical-link receiver. It is a doubly terminated third-order Chebyshev ladder with 1 dB ripple, built from Nauta inverter transconductors and cap_cmim integrating capacitors. CODE[2:0] sets the cutoff to 250 + 50 x CODE MHz.
 
-The inverters of the ladder run from one rail, VRAIL. A master replica of 96 to 158 sub-units of the same inverters, 128 at the default TRIM, is compared with a length of rppd resistor selected by the code, and a two-stage error amplifier moves the rail until the replica's transconductance matches the tap. The cutoff therefore follows the product of the rppd resistor and the cap_cmim capacitors, and not the MOS process or temperature. An hv PMOS rail driver with its own fast local loop holds the rail against load steps, with the amplifier's output as its reference. The two upper code bits switch banks of 5, 7, 9 or 11 sub-units in every transconductor, so the rail stays in a narrow window over all eight codes. TRIM[4:0] scales the locked transconductance and the cutoff by about 0.80 to 1.35 at slow_cold and fast_hot, code 0 (trim-ends review bench, README section 2.1). Every error in this datasheet is untrimmed, at the default TRIM 15, except where a row says it is trimmed.
+The inverters of the ladder run from one rail, VRAIL. A master replica of 96 to 158 sub-units of the same inverters, 128 at the default TRIM, is compared with a length of rppd resistor selected by the code, and a two-stage error amplifier moves the rail until the replica's transconductance matches the tap. The cutoff therefore follows the product of the rppd resistor and the cap_cmim capacitors, and not the MOS process or temperature. An hv PMOS rail driver with its own fast local loop holds the rail against load steps, with the amplifier's output as its reference. The two upper code bits switch banks of 5, 7, 9 or 11 sub-units in every transconductor, so the rail stays in a narrow window over all eight codes. TRIM[4:0] scales the locked transconductance and the cutoff by 0.81 to 1.35 (section 6). Every error in this datasheet is untrimmed, at the default TRIM 15, except where a row says it is trimmed.
 
 The block diagram shows the tuning loop above the signal path.
 
@@ -49,7 +49,7 @@ The top cell boglpf_top has these ports.
 | IREF | input | about 0.9 V | 20 uA reference current into the pin |
 | EN | input | DVDD logic | high runs the loop, low parks the driver and discharges VRAIL |
 | CODE[2:0] | input | DVDD logic | cutoff code, static; a change re-locks the loop |
-| TRIM[4:0] | input | DVDD logic | cutoff trim, static; 15 gives the untrimmed cutoff, each step 1.5 to 1.8 % of the cutoff in the trim runs of the README, section 2.1 |
+| TRIM[4:0] | input | DVDD logic | cutoff trim, static; 15 gives the untrimmed cutoff, each step 1.3 to 2.2 % of the cutoff (section 6) |
 | INP, INN | input | VCM +- 75 mV | signal, 300 mVppd differential full scale |
 | OUTP, OUTN | output | VCM +- 75 mV | to the ADC, which loads each side with 200 fF |
 | VCM | output | about VRAIL/2 | the filter's common-mode level, a reference for the driving stage, no DC load |
@@ -66,7 +66,7 @@ Every figure in this datasheet is taken with the filter driven from a 100 ohm di
 
 The crossings of these ranges (ss with wcs passives at 85 C, ff with bcs passives at 0 C, fast_hot at 2.97 V, and the passives against the transistors) are run by signoff/crossings.toml and `make corners`, and are summarised in section 4.3.
 
-Every figure below says where it comes from. "Extracted core" means the drawn ladder core as its extracted netlist, with every other block as its schematic (transistors, and the control logic as kit cells). "Model" means the Verilog-A model of section 8.
+Every figure below says where it comes from. "Extracted core" means the drawn ladder core as its extracted netlist, with every other block as its schematic (transistors, and the control logic as kit cells). "Model" means the Verilog-A model of section 9.
 
 ## 4 Electrical characteristics
 
@@ -135,11 +135,11 @@ Each code's tap is centred so that the lowest and highest nominal cutoff over ev
 
 ### 4.4 Response and power at each code
 
-The response at every code at typ on the extracted core is shown below (`datasheet_response.png`, from the response run of section 10).
+The response at every code at typ on the extracted core is shown below (`datasheet_response.png`, from the response run of section 11).
 
 ![response at all eight codes, typ](datasheet_response.png)
 
-The table gives the figures of each code at typ. The response columns and the rail come from the response run, and HD3 and power from the typ run, both of section 10, on the extracted core. Power is the mean drawn from VDD with the full-scale 300 mVppd tone at fc/5 applied.
+The table gives the figures of each code at typ. The response columns and the rail come from the response run, and HD3 and power from the typ run, both of section 11, on the extracted core. Power is the mean drawn from VDD with the full-scale 300 mVppd tone at fc/5 applied.
 
 | code | nominal MHz | f-3dB MHz | error % | ripple dB | rejection dB | rail V | HD3 dBc | power mW |
 |---|---|---|---|---|---|---|---|---|
@@ -164,11 +164,11 @@ The table gives the same figures.
 |---|---|---|---|---|---|---|---|---|
 | typ | -0.87 | -0.91 | -0.83 | -0.71 | -0.82 | -0.97 | -0.82 | -0.77 |
 | slow_cold | -10.18 | -10.39 | -10.16 | -10.16 | -10.11 | -10.30 | -10.04 | -10.06 |
-| fast_hot | +9.42 | +9.55 | +9.41 | +9.68 | +9.34 | +9.24 | +9.23 | +9.33 |
+| fast_hot | +9.41 | +9.54 | +9.40 | +9.67 | +9.34 | +9.23 | +9.22 | +9.32 |
 
 ### 4.5 Noise
 
-Integrated output noise is an estimate from .noise at typ on the extracted core, with the tuning loop closed (benches/noise.cir, noise bench of the typ run in section 10). The output is the differential voltage OUTP - OUTN, and the spectrum is integrated from a millionth of the nominal cutoff to the nominal cutoff (250 Hz to 250 MHz at code 0, 600 Hz to 600 MHz at code 7). Noise above the cutoff is not counted. The dynamic range is the 300 mVppd full-scale sine (106 mV rms) over that noise. The figures include the thermal noise of the 100 ohm source.
+Integrated output noise is an estimate from .noise at typ on the extracted core, with the tuning loop closed (benches/noise.cir, noise bench of the typ run in section 11). The output is the differential voltage OUTP - OUTN, and the spectrum is integrated from a millionth of the nominal cutoff to the nominal cutoff (250 Hz to 250 MHz at code 0, 600 Hz to 600 MHz at code 7). Noise above the cutoff is not counted. The dynamic range is the 300 mVppd full-scale sine (106 mV rms) over that noise. The figures include the thermal noise of the 100 ohm source.
 
 | figure | code 0 | code 7 |
 |---|---|---|
@@ -212,9 +212,69 @@ The table gives the figures of those runs, at typ on the extracted core.
 
 The worst figures over the corners are those of sections 4.1 and 4.2.
 
-## 6 Mismatch
+## 6 Cutoff trim
 
-The cutoff's spread under device mismatch is set by the trip offset of the replica and the error amplifier's offset against the 56 to 68 mV sense. The replica's 128 sub-units and the amplifier's 480 um2 input pair were sized for a cutoff sigma of 2 % at most. The histogram below is from 30 fixed-seed samples of the ac bench at typ, codes 0 and 7 (`datasheet_mismatch.png`, mismatch run of section 10, extracted core).
+TRIM[4:0] sets how many of the replica's 158 sub-units the loop locks, M = 158 - 2 x TRIM. The loop sets each sub-unit's transconductance to 1/(M x R_tap), so the cutoff at every code scales by about 128/M, and the default code 15 (M = 128) gives the untrimmed cutoff. TRIM[1:0] switch binary banks of 2 and 4 sub-units and TRIM[4:2] seven thermometer segments of 8, so no step changes more than 14 sub-units. A trimmed-off sub-unit is cut at both rails.
+
+The model's cutoff against TRIM at typ, code 3, is shown below with the ratio 128/M (`datasheet_model_fc_trim.png`, `make model-records`).
+
+![model cutoff against TRIM, typ, code 3](datasheet_model_fc_trim.png)
+
+The table gives the range and step of that record.
+
+| figure | value |
+|---|---|
+| cutoff at TRIM 0 against TRIM 15 | 0.806 |
+| cutoff at TRIM 31 against TRIM 15 | 1.347 |
+| least step | 1.32 % (TRIM 0 to 1) |
+| greatest step | 2.17 % (TRIM 30 to 31) |
+
+### 6.1 Trimming
+
+A receiver trims once, at code 3, and keeps the TRIM code at every CODE. It measures the cutoff error e at the default code, and predicts the replica count that cancels it, M = 128 x (1 + e), which gives the TRIM code (158 - M)/2. It measures once more at the nearest code and steps one code at a time toward the nominal cutoff while the error falls. The trim bench (boglpf_meas/trim_bench.py) makes this search in 9 or 10 runs of the whole circuit and then runs codes 0 to 7 at the code found. The table gives the result at the three corners (trim run of section 11, extracted core).
+
+| corner | untrimmed, code 3, % | TRIM | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | highest rail V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | -0.71 | 15 | -0.87 | -0.91 | -0.83 | -0.71 | -0.82 | -0.97 | -0.82 | -0.77 | 1.047 |
+| slow_cold | -10.16 | 21 | -0.52 | -0.76 | -0.57 | -0.58 | -0.59 | -0.83 | -0.59 | -0.63 | 1.163 |
+| fast_hot | +9.67 | 9 | -0.41 | -0.26 | -0.32 | -0.06 | -0.31 | -0.39 | -0.34 | -0.23 | 0.926 |
+
+The columns 0 to 7 are the trimmed f-3dB error in % at each code. Under mismatch, 30 samples each trimmed on its own lie within -1.45 to +1.12 % at typ (TRIM 14 to 17) and within -1.67 to +1.18 % at ff with wcs passives, 85 C, 3.63 V (TRIM 24 to 26), with the rail at most 1.054 V (`make mc`, README section 2). At the five crossings of `make corners` the trimmed error lies within -0.73 to +0.47 %, with the rail at most 1.176 V.
+
+The trim rows of the signoff runs are given below, from the fresh-clone run of the README, section 6 (extracted core).
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| trim_error | within 3 % | -0.97 % | typ, code 5 |
+| trim_error_mismatch (5 samples) | within 3 % | -1.10 % (range -1.10 to +0.64 %) | typ, sample 3 |
+| trim_rail | at most 1.3 V | 1.164 V | slow_cold, code 1 |
+| trim_monotonic, least rise of the rail per TRIM step | above 0 mV | 3.23 mV | slow_cold, code 3 |
+| loop_pm_trim | at least 50 deg | 50.8 deg | slow_cold, code 0, TRIM 0 |
+| trim_top_peak, TRIM 31 then 15 at 3 us | at most 1.4 V | 1.346 V | ss, bcs, 85 C, 2.97 V, code 1 |
+| trim_top_settle | at most 2 us | 1.06 us | ss, bcs, 85 C, 2.97 V, code 1 |
+
+No search picks a high TRIM code where the cutoff is already high, but every code is safe. At ss with bcs passives, 85 C, TRIM 31 asks for a rail above the clamp, which holds it at 1.34 V until TRIM returns to the default, and the loop then locks again.
+
+### 6.2 Drift after a trim
+
+A trim fixes the cutoff at one temperature. The model, trimmed at 25 C at typ, gives the drift below at each code (`make model-records`).
+
+| code | at 0 C, % | at 85 C, % |
+|---|---|---|
+| 0 | +0.56 | -1.80 |
+| 1 | +0.58 | -1.83 |
+| 2 | +0.56 | -1.77 |
+| 3 | +0.58 | -1.78 |
+| 4 | +0.56 | -1.74 |
+| 5 | +0.55 | -1.76 |
+| 6 | +0.55 | -1.74 |
+| 7 | +0.54 | -1.76 |
+
+A part trimmed at 25 C and used from 0 to 85 C therefore keeps its cutoff within -1.83 to +0.58 % of its trimmed value, as in section 9, where the same record is given untrimmed. The cause of the slope was not separated by a run.
+
+## 7 Mismatch
+
+The cutoff's spread under device mismatch is set by the trip offset of the replica and the error amplifier's offset against the 56 to 68 mV sense. The replica's 128 sub-units and the amplifier's 480 um2 input pair were sized for a cutoff sigma of 2 % at most. The histogram below is from 30 fixed-seed samples of the ac bench at typ, codes 0 and 7 (`datasheet_mismatch.png`, mismatch run of section 11, extracted core).
 
 ![cutoff error under mismatch, typ](datasheet_mismatch.png)
 
@@ -222,12 +282,12 @@ The table gives its statistics.
 
 | code | samples | mean % | sigma % | least % | greatest % |
 |---|---|---|---|---|---|
-| 0 | 30 | -0.90 | 1.24 | -3.65 | +0.84 |
-| 7 | 30 | -0.80 | 1.25 | -3.17 | +1.17 |
+| 0 | 30 | -1.24 | 0.98 | -2.92 | +1.02 |
+| 7 | 30 | -1.11 | 1.13 | -3.14 | +1.53 |
 
-Both ends of the cutoff's spread over every corner combination run with 30 fixed seeds in signoff/crossings.toml (section 4.3). At ff with wcs passives, 85 C and 3.63 V, code 0, the mean is -16.46 % with a sigma of 0.73 %, and at ss with bcs passives, 0 C and 2.97 V, code 0, the mean is +16.18 % with a sigma of 1.29 %, so mean plus 3 sigma there reaches +20.04 % untrimmed and is listed as pending. Five samples at typ, each trimmed on its own at code 3, lie within -1.10 to +0.64 % at every code (row trim_error_mismatch).
+Both ends of the cutoff's spread over every corner combination run with 30 fixed seeds in signoff/crossings.toml (section 4.3). At ff with wcs passives, 85 C and 3.63 V, code 0, the mean is -16.46 % with a sigma of 0.73 %, and at ss with bcs passives, 0 C and 2.97 V, code 0, the mean is +16.18 % with a sigma of 1.29 %, so mean plus 3 sigma there reaches +20.04 % untrimmed and is listed as pending. Trimmed on its own at code 3, every sample lies within 3 % at every code (section 6.1).
 
-## 7 Layout and area
+## 8 Layout and area
 
 The ladder core is drawn by layout/boglpf_ladder.py from the kit's PCells, one tile for each sub-unit and one row of eleven tiles for each unit and ring, with the input and gyrator rows interleaved and the cmim halves in anti-parallel beside their node spines. `signoff run signoff/ladder.toml` passes DRC and LVS, and its row ladder_fc_error gives -10.39 % to +9.68 % over eight codes and three corners on the extracted core (the fresh-clone run of the README, section 6). The picture below is made by `make layout-png`.
 
@@ -238,22 +298,22 @@ The area of every block is given below, from `scripts/area.py` (run by `make dat
 | block | contents | MOS W x L, um2 | rppd W x L, um2 | cmim W x L, um2 | area, um2 | source |
 |---|---|---|---|---|---|---|
 | boglpf_ladder | ladder core | 441 | 0 | 394 | 26,679 | layout, 181.82 x 146.73 um |
-| boglpf_replica | replica, 128 sub-units, sense sources, string feed and IREF mirrors | 5,154 | 0 | 0 | 15,936 | estimate |
+| boglpf_replica | replica, 158 sub-units of which 96 to 158 are on, sense sources, string feed and IREF mirrors | 5,248 | 0 | 0 | 17,519 | estimate |
 | boglpf_tapsel | rppd string, tap gates and matched gate | 12 | 1,241 | 0 | 2,271 | estimate |
 | boglpf_erramp | error amplifier | 2,349 | 31 | 1,764 | 6,102 | estimate |
 | boglpf_raildrv | rail driver, clamp and rail decoupling | 244,873 | 1,506 | 45,114 | 391,399 | estimate |
-| boglpf_ctrl | control logic, 46 kit cells | - | - | - | 601 | estimate |
-| total | | | | | 442,988 | estimate |
+| boglpf_ctrl | control logic, 79 kit cells | - | - | - | 936 | estimate |
+| total | | | | | 444,905 | estimate |
 
 Note that the same rules give 7,601 um2 for the ladder core against the 26,679 um2 drawn, because its many small tiles are dominated by their wiring. The replica's sub-units and the tap gates, which are built of small devices in the same way, may therefore take about three and a half times their estimate. The rail decoupling, about 3.0 nF of lv MOS and 51 pF of cmim in the driver, takes nearly nine tenths of the estimated total in any case.
 
-## 8 Model
+## 9 Model
 
-The Verilog-A model (model/boglpf.va, compiled by `make model` with OpenVAF) describes the ladder and the tuning loop by their equations. Each transconductor is its number of sub-units (5, 7, 9 or 11 by code) times a sub-unit inverter's transconductance g and output conductance go, each a cubic in VRAIL. The input cell has its own sub-unit fit, the rings are their width ratios times the same inverter, and a residual conductance per node covers what the widths leave out. The nodes carry the full per-side capacitance matrix of the input and the three nodes, couplings included. The loop is an integrator that moves VRAIL until 128 times g meets the selected tap's target. The model is continuous-time only.
+The Verilog-A model (model/boglpf.va, compiled by `make model` with OpenVAF) describes the ladder and the tuning loop by their equations. Each transconductor is its number of sub-units (5, 7, 9 or 11 by code) times a sub-unit inverter's transconductance g and output conductance go, each a cubic in VRAIL. The input cell has its own sub-unit fit, the rings are their width ratios times the same inverter, and a residual conductance per node covers what the widths leave out. The nodes carry the full per-side capacitance matrix of the input and the three nodes, couplings included. The loop is an integrator that moves VRAIL until M times g meets the selected tap's target, where M = 158 - 2 x TRIM is the replica's count (128 at the default). The model is continuous-time only.
 
 Its parameters come from block runs that the bench named model makes at the same corner and code as its comparison: a sweep of the sub-unit and of the input sub-unit over VRAIL, a sweep of the replica and tap string for the lock rail, and current injection into the ladder's nodes at the lock rail for the capacitance matrix and node conductances. The fitting code is boglpf_meas/fit.py. The same run simulates the whole circuit with its loop closed as the reference, with the ladder core extracted and every other block as its schematic, and the rows model_fc and model_gain of section 4.1 hold the two to each other at every corner and code.
 
-The records below are too long for CI and come from the model alone (`make model-records`, scripts/model_records.py, fitted at each point). Both are at the typ corner (tt, 3.3 V, typical passives). The first fits and runs the model at every code from 0 to 85 C in 5 C steps. Its cutoff error runs from -0.19 % (code 3, 0 C) to -2.81 % (code 5, 85 C) and falls by 2.3 to 2.4 % over the range at every code. The cause of that slope was not separated by a run.
+The records below are too long for CI and come from the model alone (`make model-records`, scripts/model_records.py, fitted at each point). All are at the typ corner (tt, 3.3 V, typical passives). The record of the cutoff against TRIM is in section 6. The first fits and runs the model at every code from 0 to 85 C in 5 C steps. Its cutoff error runs from -0.19 % (code 3, 0 C) to -2.81 % (code 5, 85 C) and falls by 2.3 to 2.4 % over the range at every code. The cause of that slope was not separated by a run.
 
 ![model cutoff error against temperature, every code, typ](datasheet_model_fc_temperature.png)
 
@@ -261,7 +321,7 @@ The second steps the code between every pair of codes at 27 C and gives the time
 
 ![model rail settling for every pair of codes, typ](datasheet_model_settle.png)
 
-## 9 Planted faults
+## 10 Planted faults
 
 Each planted fault is a patch that signoff applies to a copy of the project, and a check that must catch it. The table gives each fault and its catcher.
 
@@ -271,19 +331,21 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 | tests/faults/ladder_cap_node.patch | lower half of C2 drawn with its bottom plate on node 1p | LVS of the ladder core | caught in `signoff run signoff/ladder.toml` |
 | tests/faults/gyrator_one_unit.patch | backward gyrator half x21 built from half-width sub-units, in the schematic and the layout script, so half its transconductance | model_fc | caught in `signoff run signoff/boglpf.toml`, +15.54 to +16.25 % at all 24 corners and codes |
 | tests/faults/decoder_swap.patch | SEL[5] and SEL[6] swapped in the RTL | logic_bench | caught in `signoff run signoff/boglpf.toml`, 512 failed checks |
+| tests/faults/trim_swap.patch | TRIM[2] and TRIM[3] swapped in the RTL | trim_monotonic | caught in `signoff run signoff/boglpf.toml`, least step -43.5 to -62.6 mV at the three corners |
 
-## 10 Runs behind this datasheet
+## 11 Runs behind this datasheet
 
-The curves and tables of sections 4.4 to 8 come from `make datasheet`, which runs the steps below with `signoff sim` on sweeps/datasheet.toml, each run one ngspice thread, with the ladder core extracted. Each step writes its own folder under build/datasheet. The target was run in the working tree as `make datasheet DATASHEET_JOBS=8 JOBS=8`, with nothing else running on the 8 cores. Its area step stopped first on the clamp's HBTs, for which scripts/area.py had no rule, so the area, layout picture, model records and curves were made again once the rule was added, without running the simulations again. Without the two variables the target runs two simulations at a time.
+The curves and tables of sections 4.4 to 9 come from `make datasheet`, which runs the steps below with `signoff sim` on sweeps/datasheet.toml, each run one ngspice thread, with the ladder core extracted. Each step writes its own folder under build/datasheet. The target was run in the working tree as `make datasheet DATASHEET_JOBS=3 JOBS=3` beside `make mc JOBS=5`, eight simulations on the 8 cores. Its model records stopped first on a clash of two bench names in the configuration that scripts/model_records.py writes, and on a column check in scripts/datasheet_plots.py, so `make model-records JOBS=3` and `make datasheet-plots DATASHEET_MODEL="--model build/model"` were run again once both were mended, without running the other simulations again. Without the two variables the target runs two simulations at a time.
 
 The table gives each step of that run, its runs and its time.
 
 | step | command | runs | wall time | CPU time |
 |---|---|---|---|---|
-| typ run | `signoff sim -j 8 sweeps/datasheet.toml hd3 loop startup cm noise --corner typ --out build/datasheet/typ` | hd3 at codes 0 to 7, loop, startup, cm and noise at codes 0 and 7 | 168 s | 1,068 s |
-| response run | `signoff sim -j 8 sweeps/datasheet.toml ac --corner typ,slow_cold,fast_hot --samples 0 --out build/datasheet/response` | ac at codes 0 to 7 at three corners | 46 s | 304 s |
-| mismatch run | `signoff sim -j 8 sweeps/datasheet.toml ac --corner typ --at code=0,7 --samples 30 --out build/datasheet/mismatch` | ac at codes 0 and 7, nominal and 30 samples each | 108 s | 788 s |
-| layout picture and model records | `make layout-png model-records JOBS=8` (scripts/model_records.py) | the model's block runs and the model at 144 points of code and temperature, and 56 code steps | 351 s | 1,761 s |
-| area and curves | `make datasheet-area`, `make datasheet-plots DATASHEET_MODEL="--model build/model"` | none | under 30 s | under 30 s |
+| typ run | `signoff sim -j 3 sweeps/datasheet.toml hd3 loop startup cm noise --corner typ --out build/datasheet/typ` | hd3 at codes 0 to 7, loop, startup, cm and noise at codes 0 and 7 | 466 s | 1,276 s |
+| response run | `signoff sim -j 3 sweeps/datasheet.toml ac --corner typ,slow_cold,fast_hot --samples 0 --out build/datasheet/response` | ac at codes 0 to 7 at three corners | 147 s | 368 s |
+| mismatch run | `signoff sim -j 3 sweeps/datasheet.toml ac --corner typ --at code=0,7 --samples 30 --out build/datasheet/mismatch` | ac at codes 0 and 7, nominal and 30 samples each | 330 s | 936 s |
+| trim run | `signoff sim -j 3 sweeps/datasheet.toml trim --corner typ,slow_cold,fast_hot --samples 0 --out build/datasheet/trim` | one search at code 3 and codes 0 to 7 at the code found, at three corners | 163 s | 444 s |
+| model records | `make model-records JOBS=3` (scripts/model_records.py) | the model's block runs and the model at 144 points of code and temperature, 32 TRIM codes and 56 code steps | 1,108 s | 2,892 s |
+| area, layout picture and curves | `make datasheet-area layout-png`, `make datasheet-plots DATASHEET_MODEL="--model build/model"` | none | under 30 s | under 30 s |
 
-scripts/datasheet_plots.py draws every datasheet_*.png in doc/ from those folders and writes the tables of sections 4.4 to 6 to build/datasheet/tables.md. The PNG files are generated and committed with their generator, and are not edited by hand. The tables of sections 4.1 to 4.3 are from the signoff runs named there.
+scripts/datasheet_plots.py draws every datasheet_*.png in doc/ from those folders and writes the tables of sections 4.4 to 7 to build/datasheet/tables.md. The PNG files are generated and committed with their generator, and are not edited by hand. The tables of sections 4.1 to 4.3 are from the signoff runs named there.
