@@ -1,27 +1,34 @@
 # ============================================================================
-# layout.mk  ladder core layout, extraction and extracted benches
+# layout.mk  drawn blocks, extraction and extracted benches
 # ============================================================================
 
 LAYOUT_BUILD   := build/layout
-LADDER_SCRIPT  := layout/boglpf_ladder.py
+LAYOUT_BLOCKS  := $(patsubst layout/boglpf_%.py,%,$(wildcard layout/boglpf_*.py))
+LAYOUT_GDS     := $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_BUILD)/boglpf_$(block).gds)
 LADDER_GDS     := $(LAYOUT_BUILD)/boglpf_ladder.gds
-LADDER_PNG     := doc/ladder_layout.png
 KLAYOUT_TECH   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_RUN    := KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r
+BLOCK_CONFIGS  := $(filter $(foreach block,$(LAYOUT_BLOCKS),signoff/$(block).toml),$(CONFIGS))
 
 .PHONY: layout pex layout-png
 
-layout: $(LADDER_GDS)
+layout: $(LAYOUT_GDS)
 
-$(LADDER_GDS): $(LADDER_SCRIPT)
+$(LAYOUT_BUILD)/boglpf_%.gds: layout/boglpf_%.py
 	mkdir -p $(LAYOUT_BUILD)
-	$(KLAYOUT_RUN) $(LADDER_SCRIPT) -rd out=$@
+	$(KLAYOUT_RUN) $< -rd out=$@
 
-# DRC, LVS and extraction of the core, its own row at every code and corner,
-# then the whole filter's ac and hd3 benches with the extracted core
+# The replica places the ladder core's sub-unit tile as drawn.
+$(LAYOUT_BUILD)/boglpf_replica.gds: $(LADDER_GDS)
+
+# DRC, LVS and extraction of every drawn block, each block's own row at every
+# corner, then the whole filter's ac and hd3 benches with the blocks extracted
 pex: $(DEPS) ctrl layout model
-	signoff run signoff/ladder.toml -j 2
+	for config in $(BLOCK_CONFIGS); do signoff run $$config -j 2 || exit 1; done
 	signoff sim signoff/boglpf.toml ac hd3 -j 2 --samples 0
 
-layout-png: $(LADDER_GDS)
-	$(KLAYOUT_RUN) layout/ladder_png.py -rd gds=$(LADDER_GDS) -rd png=$(LADDER_PNG)
+layout-png: $(LAYOUT_GDS)
+	for block in $(LAYOUT_BLOCKS); do \
+	    $(KLAYOUT_RUN) layout/picture.py -rd gds=$(LAYOUT_BUILD)/boglpf_$$block.gds \
+	        -rd png=doc/$${block}_layout.png || exit 1; \
+	done

@@ -1,8 +1,8 @@
 # ============================================================================
-# ladder_png.py  picture of the drawn ladder core
+# picture.py  picture of one drawn block
 # ============================================================================
-# Generates doc/ladder_layout.png from the GDS that layout/boglpf_ladder.py
-# writes. Run as: klayout -zz -r layout/ladder_png.py -rd gds=FILE -rd png=FILE
+# Generates doc/BLOCK_layout.png from the GDS that layout/boglpf_BLOCK.py
+# writes. Run as: klayout -zz -r layout/picture.py -rd gds=FILE -rd png=FILE
 
 import os
 import pya

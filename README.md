@@ -200,9 +200,9 @@ make typ [CODE=k]    # ac and hd3 benches at typ for all eight codes, or code k
 make corners         # every corner combination at codes 0 and 7, and each block's shortest bench at the crossings
 make mc              # 30 mismatch samples at codes 0 and 7 at four corners, and 30 trimmed at two
 make review          # the design review runs, through sweeps/review.toml
-make layout          # draw the ladder core into build/layout
-make pex             # DRC, LVS and extraction of the core, then the ac and hd3 benches on it
-make layout-png      # the layout picture in doc/
+make layout          # draw every block that has a script in layout/ into build/layout
+make pex             # each drawn block's configuration, then the ac and hd3 benches on the drawn blocks
+make layout-png      # each drawn block's picture in doc/
 make model           # compile model/boglpf.va with OpenVAF into build/model
 make model-records   # cutoff against temperature and TRIM, and rail settling between codes, from the model
 make logic           # the control logic's self-checking testbench and reset test in Icarus
