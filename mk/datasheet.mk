@@ -36,7 +36,7 @@ datasheet-runs: $(DEPS) ctrl layout model
 # ----------------------------------------------------------------------------
 datasheet-area: layout ctrl
 	mkdir -p $(DATASHEET_BUILD)
-	$(KLAYOUT_RUN) scripts/area.py -rd gds=$(LADDER_GDS) -rd out=$(DATASHEET_BUILD)/area.md \
+	$(KLAYOUT_RUN) scripts/area.py -rd layouts=$(LAYOUT_BUILD) -rd out=$(DATASHEET_BUILD)/area.md \
 	    -rd pdk_root=$(PDK_ROOT)
 	cat $(DATASHEET_BUILD)/area.md
 

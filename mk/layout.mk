@@ -6,13 +6,14 @@ LAYOUT_BUILD   := build/layout
 LAYOUT_BLOCKS  := $(patsubst layout/boglpf_%.py,%,$(wildcard layout/boglpf_*.py))
 LAYOUT_GDS     := $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT_BUILD)/boglpf_$(block).gds)
 LADDER_GDS     := $(LAYOUT_BUILD)/boglpf_ladder.gds
+LADDER_NETLIST := build/extracted/boglpf_ladder.spice
 KLAYOUT_TECH   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_RUN    := KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r
 BLOCK_CONFIGS  := $(filter $(foreach block,$(LAYOUT_BLOCKS),signoff/$(block).toml),$(CONFIGS))
 
 .PHONY: layout pex layout-png
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LADDER_NETLIST)
 
 $(LAYOUT_BUILD)/boglpf_%.gds: layout/boglpf_%.py
 	mkdir -p $(LAYOUT_BUILD)
@@ -20,6 +21,11 @@ $(LAYOUT_BUILD)/boglpf_%.gds: layout/boglpf_%.py
 
 # The replica places the ladder core's sub-unit tile as drawn.
 $(LAYOUT_BUILD)/boglpf_replica.gds: $(LADDER_GDS)
+
+# The other blocks' configurations take the ladder as this netlist, because
+# its schematic carries no wiring and gives a cutoff 25 % high.
+$(LADDER_NETLIST): $(LADDER_GDS) cells/boglpf_ladder.spice cells/boglpf_ring.spice
+	signoff extract signoff/ladder.toml boglpf_ladder
 
 # DRC, LVS and extraction of every drawn block, each block's own row at every
 # corner, then the whole filter's ac and hd3 benches with the blocks extracted
