@@ -244,18 +244,25 @@ via3(ROW_RIGHT - 0.5, DVDD_Y)
 label("Metal4", "DVDD", ROW_RIGHT - 0.5, DVDD_Y)
 
 # VSS carries no DC current in this block: it holds the substrate, the
-# dummy bodies and the gate ties. Its riser at the right end is 1 um of
-# Metal2, 26 um long, 2.3 ohm from the label to the ptap strip.
+# dummy bodies and the gate ties. The star is the label at the right end.
+# The plate from it to the ptap strip is Metal2 (0.088 ohm/sq), 22 um wide
+# and 13 um tall, 0.6 squares or 0.05 ohm, with via rows at both ends.
 ptap_mid = PTAP_Y + 0.39
 for x_riser, y_low in ((1.5, head_y(0, "bottom")), (R_PITCH * 8 + 8.5, head_y(8, "bottom"))):
     rect("Metal2", x_riser - 0.5, y_low - 0.15, x_riser + 0.5, ptap_mid + 0.2)
     for dx in (-0.25, 0.25):
         square("Via1", x_riser + dx, ptap_mid, 0.095)
 x_vss = R_PITCH * 8 + 8.5
-rect("Metal2", x_vss - 0.5, ptap_mid, x_vss + 0.5, VSS_Y + 0.2)
-via2(x_vss, VSS_Y)
-via3(x_vss, VSS_Y)
-rect("Metal4", matched_x[0], VSS_Y - 0.25, x_vss + 0.2, VSS_Y + 0.25)
+plate_left = ROW_RIGHT + 1.0
+rect("Metal2", plate_left, ptap_mid - 0.2, x_vss + 0.5, VSS_Y + 0.25)
+rect("Metal3", plate_left, VSS_Y - 0.25, x_vss + 0.5, VSS_Y + 0.25)
+for step in range(int((x_vss - plate_left - 0.9) / 0.5) + 1):
+    x = plate_left + 0.3 + 0.5 * step
+    square("Via1", x, ptap_mid, 0.095)
+    square("Via2", x, VSS_Y, 0.095)
+    square("Via3", x, VSS_Y, 0.095)
+rect("Metal1", plate_left, ptap_mid - 0.17, x_vss + 0.5, ptap_mid + 0.17)
+rect("Metal4", matched_x[0], VSS_Y - 0.25, x_vss + 0.5, VSS_Y + 0.25)
 label("Metal4", "VSS", x_vss, VSS_Y)
 
 layout.write(OUT)
