@@ -91,6 +91,9 @@ cwtsn6  tsegn6  VSS 30f
 * whose 15,645 um2 estimate is taken three and a half times, as for the drawn
 * ladder core. Capacitance is TopMetal2 to substrate, 3.2 aF/um2 and 31 aF/um
 * of edge, 126 aF per um of route, half of each segment at either end.
+* The drawn driver is 1066.55 x 366.00 um with its star over the pass
+* device, so a floorplan could bring the ladder within about 150 um of it.
+* The 420 um route is kept as the longer case until a top level is drawn.
 rsrd    vrail_drv vrail     0.231    ; 420 um, 21 squares
 rsgd    vss_drv   VSS       0.231    ; as rsrd
 rsrr    vrail     vrail_rep 0.127    ; 230 um, 11.5 squares
