@@ -19,7 +19,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CODE        ?= all
 JOBS        ?= 8
-CPU_BUDGET  ?= 220
+CPU_BUDGET  ?= 300
 
 .PHONY: all deps ctrl typ corners mc test signoff check review clean
 

@@ -30,3 +30,17 @@ The same run passed DRC, LVS, the lock and the planted fault, which LVS caught a
 ## 4. Open item
 
 Three of the six ac runs (typ at both codes, fast_hot at code 0) find no operating point by gmin or source stepping with the replica extracted, and reach it only through ngspice's transient fallback. The locked rail at typ agrees with the run on the schematic replica within 10 uV (0.99088 V at code 0), so the point is the right one, but such a run takes 170 to 230 CPU seconds against about 13 for the schematic replica.
+
+## 5. The replica in the whole filter
+
+The transient fallback of section 4 also holds in the whole filter's configurations. Five attempts were made at typ, code 0, each one `signoff sim` of the ac bench with the replica and the ladder core extracted and a copy of benches/ac.cir changed as listed. Every one failed dynamic gmin, true gmin and source stepping where it ran them, and reached the same point (0.99088 V) by the transient fallback.
+
+| attempt | change to the deck | CPU-seconds |
+|---|---|---|
+| 1 | nodesets on SA (0.50 V), SB (0.42 V) and VCM (0.46 V), the values of the schematic replica's run | 207 |
+| 2 | gminsteps=100 | 206 |
+| 3 | gminsteps=0 and srcsteps=50, source stepping alone | stopped in the transient fallback |
+| 4 | the nodesets of attempt 1 and Newton first, without noopiter | 226 |
+| 5 | rshunt of 1e10 and of 1e8 ohm at every node | 161 and 154 |
+
+The same run with the replica as its schematic takes about 16 CPU-seconds. The cause was not found: the extracted replica has no node without a DC path, and its 367 nets are about as many as the schematic's. The replica therefore stays schematic in signoff/boglpf.toml and signoff/crossings.toml and is extracted only in signoff/replica.toml, whose six runs carry the cost, and the item is listed as replica_whole_filter in signoff/pending.
