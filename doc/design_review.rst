@@ -309,8 +309,12 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - The four feed units are in the replica's unit mirror array, with a
        port FEED to the string. Nominal figures are unchanged (typ, code 0,
        ac bench, -3.84 % before and after).
-     - Rows fc_mismatch and fc_mismatch_3sigma now. The drawn replica's
-       locked row replica_fc_error, when the tuning blocks are drawn.
+     - Rows fc_mismatch and fc_mismatch_3sigma. The drawn replica
+       (layout/boglpf_replica.py) places the 128 sense-source, 33 sink
+       reference, 4 feed and 4 reference units with 6 spares in one
+       point-symmetric array of 5 x 35 with dummies at the row ends, and its
+       locked row replica_fc_error is met on the extracted replica, -10.18
+       to +9.41 % at three corners (``signoff run signoff/replica.toml``).
    * - SD5
      - The rail decoupling, about 3.0 nF of lv MOS and 51 pF of cmim, takes
        about 0.39 of the 0.44 mm2 estimated for the macro (``make
@@ -318,7 +322,13 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - minor
      - None in the schematic. The cmim is to be drawn above the MOS
        decoupling in one footprint when the rail driver is drawn.
-     - The rail driver's drawn area, in the later step.
+     - The drawn rail driver, 1066.55 x 366.00 um (390,357 um2), with the
+       ten cmim above the MOS decoupling in one footprint, and the macro at
+       522,874 um2 as the sum of every layout (``make datasheet-area``).
+       rail_z_low and rail_z_high on the extracted driver are 2.98 to 3.55
+       ohm at typ (``signoff sim signoff/raildrv.toml zrail``, not a row).
+       The driver stays schematic in the whole filter, listed as
+       raildrv_whole_filter.
    * - SD6
      - CI took 55 to 58 minutes on 8 cores, about 351 CPU-minutes, so a
        machine of 2 cores would need about three hours against the 120
@@ -362,7 +372,13 @@ here are ``make review`` (outside CI, results in the README), the rows of
        drawn blocks. The spine is 0.231 ohm from the driver to the star and
        0.127 ohm on to the replica, and rail_z_low there is 4.82 ohm at
        slow_cold, code 0, the highest case (``signoff sim
-       signoff/boglpf.toml zrail``, extracted core).
+       signoff/boglpf.toml zrail``, extracted core). The drawn blocks state
+       their wiring from the star or sense point in their layout scripts:
+       SA 0.051, SB 0.070, VRAIL 0.035 and VSS 0.048 ohm in the replica, with
+       separate force and sense wiring and the sense at the array's centre;
+       VRAIL 0.012 to 0.017 and VSS 0.043 to 0.052 ohm in the driver's top
+       metal; 0.066 to 0.089 ohm of ground in the amplifier; and 0.01 ohm at
+       the string's bottom and 0.05 ohm of ground in the tap string.
      - Rows rail_z_low and rail_z_high at the ladder's star point. The drawn
        replica's locked row, in the later step.
    * - TR2
@@ -429,7 +445,8 @@ here are ``make review`` (outside CI, results in the README), the rows of
        5625 um2 per MIM device.
      - minor
      - It is split into two cmim of at most 75 x 75 um each.
-     - The cell now. DRC of the drawn rail driver, in the later step.
+     - DRC of the drawn rail driver, with xccl1 and xccl2 at 75 x 75 um
+       (``signoff run signoff/raildrv.toml``).
    * - TR7
      - Two swapped TRIM bits would go uncaught by a least-error search.
      - minor

@@ -179,9 +179,33 @@ At ss with bcs passives, 85 C, TRIM 31, the clamp holds the rail at 1.34 V until
 
 ## 3 Layout
 
-The ladder core is drawn by layout/boglpf_ladder.py from the kit's PCells, one tile for each sub-unit and one row of eleven tiles for each unit and ring, with the input and gyrator rows interleaved and the cmim halves in anti-parallel beside their node spines. It measures 181.82 x 146.73 um (26,679 um2). `signoff run signoff/ladder.toml` passes DRC, LVS and its row ladder_fc_error (-10.39 % to +9.68 % over eight codes and three corners, extracted core, in the fresh-clone run of section 6), and LVS catches the planted fault tests/faults/ladder_cap_node.patch. The extracted wiring is about 230, 220 and 160 fF per side at nodes 1, 2 and 3, and the cmim halves were re-centred on the extracted core. The picture below is made by `make layout-png`.
+Every analog block is drawn by its own klayout.db script in layout/, from the kit's PCells placed one at a time, and `make layout` writes each GDS into build/layout. Each drawn block has its own configuration of kind analog (signoff/ladder.toml, replica.toml, tapsel.toml, erramp.toml and raildrv.toml), which passes DRC and LVS and holds the block's locked row with that block extracted and the others schematic. The ladder core comes into the other blocks' configurations as its extracted netlist, which `make layout` writes with `signoff extract`, because its schematic carries no wiring and runs about 25 to 30 % fast. The table gives each block's drawn size, from `make datasheet-area`, and its row as met by the helper runs named in the failure notes and by the fresh-clone CI run of section 6.
+
+| block | script | size, um | area, um2 | locked row on the extracted block |
+|---|---|---|---|---|
+| boglpf_ladder | layout/boglpf_ladder.py | 181.82 x 146.73 | 26,679 | ladder_fc_error, -10.39 to +9.68 % over eight codes and three corners |
+| boglpf_replica | layout/boglpf_replica.py | 169.59 x 442.30 | 75,010 | replica_fc_error, -10.18 to +9.41 % at codes 0 and 7 |
+| boglpf_tapsel | layout/boglpf_tapsel.py | 98.40 x 127.56 | 12,551 | tapsel_fc_error, -10.17 to +9.42 % at codes 0 and 7 |
+| boglpf_erramp | layout/boglpf_erramp.py | 149.40 x 55.40 | 8,277 | erramp_loop_pm, at least 52.87 deg (slow_cold, code 0) |
+| boglpf_raildrv | layout/boglpf_raildrv.py | 1066.55 x 366.00 | 390,357 | raildrv_rail_peak, at most 1.187 V (slow_cold) |
+
+The control logic is placed and routed by the flow on a die of 100 x 100 um, so the macro's blocks add up to 522,874 um2. The rail driver's decoupling, 3.0 nF of lv MOS under the rail's eight cmim and the clamp's two, is three quarters of that.
+
+The ladder core has one tile for each sub-unit and one row of eleven tiles for each unit and ring, with the input and gyrator rows interleaved and the cmim halves in anti-parallel beside their node spines. Its extracted wiring is about 230, 220 and 160 fF per side at nodes 1, 2 and 3, and the cmim halves were re-centred on it. The replica places the ladder's own tiles, read from its GDS, in an array of 20 x 9 inside a ring of dummy tiles, with each trim segment and bank split between a row and its mirror row so that every group is centred on the array. Its 175 unit mirrors (sense sources, sink reference, string feed, reference and spares) share one point-symmetric array. SA, SB, VRAIL and VSS each run on a TopMetal2 spine with the sense and star points at the array's centre. The tap string has one rppd body per segment, 10 um wide, in the string's order between dummy bodies, with the tap gates and the matched gate in one row. The amplifier's input pair and mirror load are common-centroid arrays (ABBA BAAB), with the Miller cmim beside the second stage. The driver's pass device is one array of 90 fingers with the sense device beside it.
+
+LVS catches the planted faults tests/faults/ladder_cap_node.patch (signoff/ladder.toml) and tests/faults/replica_sense_node.patch, which ties one replica sub-unit to SB in the layout script (signoff/replica.toml). Each script states the resistance of its rail, ground and sense wiring from the star or sense point, all below 0.1 ohm, because the extraction gives capacitance only.
+
+In signoff/boglpf.toml and signoff/crossings.toml the ladder core, the tap string and the amplifier are extracted. The replica and the rail driver stay schematic there, each listed in signoff/pending: with the replica extracted, half of the ac runs reach their operating point only by ngspice's transient fallback at about 200 CPU-seconds a run (the failure note First replica layout), and the extracted driver, whose decoupling is 2,400 finger devices, doubles the CPU time of every run. The pictures below are made by `make layout-png`.
 
 ![ladder core layout](doc/ladder_layout.png)
+
+![replica layout](doc/replica_layout.png)
+
+![tap string layout](doc/tapsel_layout.png)
+
+![error amplifier layout](doc/erramp_layout.png)
+
+![rail driver layout](doc/raildrv_layout.png)
 
 ## 4 Tools
 

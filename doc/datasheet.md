@@ -289,23 +289,31 @@ Both ends of the cutoff's spread over every corner combination run with 30 fixed
 
 ## 8 Layout and area
 
-The ladder core is drawn by layout/boglpf_ladder.py from the kit's PCells, one tile for each sub-unit and one row of eleven tiles for each unit and ring, with the input and gyrator rows interleaved and the cmim halves in anti-parallel beside their node spines. `signoff run signoff/ladder.toml` passes DRC and LVS, and its row ladder_fc_error gives -10.39 % to +9.68 % over eight codes and three corners on the extracted core (the fresh-clone run of the README, section 6). The picture below is made by `make layout-png`.
+Every analog block is drawn by its own script in layout/ from the kit's PCells, and passes DRC and LVS in its own configuration, where its locked row is met on the extracted block (README, section 3). The ladder core, the tap string and the error amplifier are extracted in the rows of section 4. The replica and the rail driver are drawn and extracted in their own configurations, but stay schematic in the whole filter's rows, for the reasons that the README gives. The pictures below are made by `make layout-png`.
 
 ![ladder core layout](ladder_layout.png)
 
-The area of every block is given below, from `scripts/area.py` (run by `make datasheet-area`). The ladder core is measured from its drawn layout. The other blocks are estimates from their SPICE cells, because they are not drawn. Each MOS finger is counted as (W/ng + 0.6 um) by (L + 0.6 um) plus one end diffusion, each rppd with 2 um of contact heads and 0.8 um of side margin, each cmim with 1.2 um of plate enclosure, and each npn13G2 HBT at the size of the kit's PCell. That footprint is multiplied by 2.0 for wells, guard rings, spacing and wiring, or by 1.2 for devices of 100 um2 or more, which are drawn as dense arrays. The control logic is its kit cells' area at 70 % utilisation.
+![replica layout](replica_layout.png)
+
+![tap string layout](tapsel_layout.png)
+
+![error amplifier layout](erramp_layout.png)
+
+![rail driver layout](raildrv_layout.png)
+
+The area of every block is given below, from `scripts/area.py` (run by `make datasheet-area`), measured from its drawn layout, and for the control logic from the die on which the flow places and routes it. The device columns are W x L summed over each block's cell. The macro's area is the sum, 522,874 um2, before any top-level wiring.
 
 | block | contents | MOS W x L, um2 | rppd W x L, um2 | cmim W x L, um2 | area, um2 | source |
 |---|---|---|---|---|---|---|
 | boglpf_ladder | ladder core | 441 | 0 | 394 | 26,679 | layout, 181.82 x 146.73 um |
-| boglpf_replica | replica, 158 sub-units of which 96 to 158 are on, sense sources, string feed and IREF mirrors | 5,248 | 0 | 0 | 17,519 | estimate |
-| boglpf_tapsel | rppd string, tap gates and matched gate | 12 | 1,241 | 0 | 2,271 | estimate |
-| boglpf_erramp | error amplifier | 2,349 | 31 | 1,764 | 6,102 | estimate |
-| boglpf_raildrv | rail driver, clamp and rail decoupling | 244,873 | 1,506 | 45,114 | 391,399 | estimate |
-| boglpf_ctrl | control logic, 79 kit cells | - | - | - | 936 | estimate |
-| total | | | | | 444,905 | estimate |
+| boglpf_replica | replica, 158 sub-units of which 96 to 158 are on, sense sources, string feed and IREF mirrors | 5,248 | 0 | 0 | 75,010 | layout, 169.59 x 442.30 um |
+| boglpf_tapsel | rppd string, tap gates and matched gate | 12 | 1,241 | 0 | 12,551 | layout, 98.40 x 127.56 um |
+| boglpf_erramp | error amplifier | 2,349 | 31 | 1,764 | 8,277 | layout, 149.40 x 55.40 um |
+| boglpf_raildrv | rail driver, clamp and rail decoupling | 244,873 | 1,506 | 45,114 | 390,357 | layout, 1066.55 x 366.00 um |
+| boglpf_ctrl | control logic, 79 kit cells | - | - | - | 10,000 | routed die, 100.00 x 100.00 um |
+| total | | | | | 522,874 | sum of 6 layouts and 0 estimates |
 
-Note that the same rules give 7,601 um2 for the ladder core against the 26,679 um2 drawn, because its many small tiles are dominated by their wiring. The replica's sub-units and the tap gates, which are built of small devices in the same way, may therefore take about three and a half times their estimate. The rail decoupling, about 3.0 nF of lv MOS and 51 pF of cmim in the driver, takes nearly nine tenths of the estimated total in any case.
+The rail driver is three quarters of the macro, because its 3.0 nF of lv MOS decoupling sets its footprint and the rail's cmim sit above it. The control logic's 79 kit cells take 655 um2 of its 100 x 100 um die.
 
 ## 9 Model
 
