@@ -81,7 +81,7 @@ test: $(DEPS) ctrl
 # that the long one leaves idle near its end. Each log is printed whole once
 # all have ended, then the pending list and the CPU-minutes of every
 # configuration and bench. Any failure fails the target.
-signoff: $(DEPS) ctrl layout model
+signoff: $(DEPS) ctrl layout extracted model
 	@rm -rf build/signoff-logs; mkdir -p build/signoff-logs; pids=(); \
 	for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

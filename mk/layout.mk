@@ -11,9 +11,13 @@ KLAYOUT_TECH   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_RUN    := KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r
 BLOCK_CONFIGS  := $(filter $(foreach block,$(LAYOUT_BLOCKS),signoff/$(block).toml),$(CONFIGS))
 
-.PHONY: layout pex layout-png
+.PHONY: layout extracted pex layout-png
 
-layout: $(LAYOUT_GDS) $(LADDER_NETLIST)
+layout: $(LAYOUT_GDS)
+
+# A planted layout fault fails the ladder's LVS, which this extraction runs,
+# so it is a step of its own and not part of layout.
+extracted: $(LADDER_NETLIST)
 
 $(LAYOUT_BUILD)/boglpf_%.gds: layout/boglpf_%.py
 	mkdir -p $(LAYOUT_BUILD)
@@ -29,7 +33,7 @@ $(LADDER_NETLIST): $(LADDER_GDS) cells/boglpf_ladder.spice cells/boglpf_ring.spi
 
 # DRC, LVS and extraction of every drawn block, each block's own row at every
 # corner, then the whole filter's ac and hd3 benches with the blocks extracted
-pex: $(DEPS) ctrl layout model
+pex: $(DEPS) ctrl layout extracted model
 	for config in $(BLOCK_CONFIGS); do signoff run $$config -j 2 || exit 1; done
 	signoff sim signoff/boglpf.toml ac hd3 -j 2 --samples 0
 

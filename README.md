@@ -179,7 +179,7 @@ At ss with bcs passives, 85 C, TRIM 31, the clamp holds the rail at 1.34 V until
 
 ## 3 Layout
 
-Every analog block is drawn by its own klayout.db script in layout/, from the kit's PCells placed one at a time, and `make layout` writes each GDS into build/layout. Each drawn block has its own configuration of kind analog (signoff/ladder.toml, replica.toml, tapsel.toml, erramp.toml and raildrv.toml), which passes DRC and LVS and holds the block's locked row with that block extracted and the others schematic. The ladder core comes into the other blocks' configurations as its extracted netlist, which `make layout` writes with `signoff extract`, because its schematic carries no wiring and runs about 25 to 30 % fast. The table gives each block's drawn size, from `make datasheet-area`, and its row as met by the helper runs named in the failure notes and by the fresh-clone CI run of section 6.
+Every analog block is drawn by its own klayout.db script in layout/, from the kit's PCells placed one at a time, and `make layout` writes each GDS into build/layout. Each drawn block has its own configuration of kind analog (signoff/ladder.toml, replica.toml, tapsel.toml, erramp.toml and raildrv.toml), which passes DRC and LVS and holds the block's locked row with that block extracted and the others schematic. The ladder core comes into the other blocks' configurations as its extracted netlist, which `make extracted` writes with `signoff extract`, because its schematic carries no wiring and runs about 25 to 30 % fast. The table gives each block's drawn size, from `make datasheet-area`, and its row as met by the helper runs named in the failure notes and by the fresh-clone CI run of section 6.
 
 | block | script | size, um | area, um2 | locked row on the extracted block |
 |---|---|---|---|---|
@@ -225,6 +225,7 @@ make corners         # every corner combination at codes 0 and 7, and each block
 make mc              # 30 mismatch samples at codes 0 and 7 at four corners, and 30 trimmed at two
 make review          # the design review runs, through sweeps/review.toml
 make layout          # draw every block that has a script in layout/ into build/layout
+make extracted       # the ladder core's extracted netlist, which the other blocks' configurations take
 make pex             # each drawn block's configuration, then the ac and hd3 benches on the drawn blocks
 make layout-png      # each drawn block's picture in doc/
 make model           # compile model/boglpf.va with OpenVAF into build/model
