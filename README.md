@@ -195,7 +195,7 @@ The ladder core has one tile for each sub-unit and one row of eleven tiles for e
 
 LVS catches the planted faults tests/faults/ladder_cap_node.patch (signoff/ladder.toml) and tests/faults/replica_sense_node.patch, which ties one replica sub-unit to SB in the layout script (signoff/replica.toml). Each script states the resistance of its rail, ground and sense wiring from the star or sense point, all below 0.1 ohm, because the extraction gives capacitance only.
 
-In signoff/boglpf.toml and signoff/crossings.toml the ladder core, the tap string and the amplifier are extracted. The replica and the rail driver stay schematic there, each listed in signoff/pending: with the replica extracted, half of the ac runs reach their operating point only by ngspice's transient fallback at about 200 CPU-seconds a run (the failure note First replica layout), and the extracted driver, whose decoupling is 2,400 finger devices, doubles the CPU time of every run. The pictures below are made by `make layout-png`.
+In signoff/boglpf.toml and signoff/crossings.toml only the ladder core is extracted, and the four tuning blocks stay schematic, each reason listed in signoff/pending. With the replica extracted, half of the ac runs reach their operating point only by ngspice's transient fallback at about 200 CPU-seconds a run (the failure note First replica layout). The extracted driver, whose decoupling is 2,400 finger devices, doubles the CPU time of every run. With the tap string and the amplifier extracted, the fresh-clone CI run of ff9513b passed all five block configurations and the ladder's, but two mismatch runs at ff with wcs passives, 85 C, code 0, had not finished after 30 minutes, so crossings failed; both blocks went back to their schematics in the whole filter, and no CI run has been made on that commit yet. The pictures below are made by `make layout-png`.
 
 ![ladder core layout](doc/ladder_layout.png)
 

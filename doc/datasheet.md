@@ -289,7 +289,7 @@ Both ends of the cutoff's spread over every corner combination run with 30 fixed
 
 ## 8 Layout and area
 
-Every analog block is drawn by its own script in layout/ from the kit's PCells, and passes DRC and LVS in its own configuration, where its locked row is met on the extracted block (README, section 3). The ladder core, the tap string and the error amplifier are extracted in the rows of section 4. The replica and the rail driver are drawn and extracted in their own configurations, but stay schematic in the whole filter's rows, for the reasons that the README gives. The pictures below are made by `make layout-png`.
+Every analog block is drawn by its own script in layout/ from the kit's PCells, and passes DRC and LVS in its own configuration, where its locked row is met on the extracted block (README, section 3). The ladder core is extracted in the rows of section 4. The four tuning blocks are drawn and extracted in their own configurations, but stay schematic in the whole filter's rows, for the reasons that the README gives. The pictures below are made by `make layout-png`.
 
 ![ladder core layout](ladder_layout.png)
 
