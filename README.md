@@ -255,4 +255,4 @@ CI runs the three configurations side by side, so that crossings and ladder use 
 | ladder | 8.8 CPU-minutes | 6.6 CPU-minutes | ac, 24 runs, 7.9 |
 | total | 225.1 CPU-minutes (219.5 in the simulations) | 167.8 CPU-minutes (163.0 in the simulations) | |
 
-The total is 5.1 CPU-minutes over the budget of 220 set with the trim, and is listed as ci_cpu_minutes in signoff/pending. The trim adds about 35 CPU-minutes: 19.1 for the trim searches at three corners and five samples, 5.5 for the twelve loop runs at the ends of the trim range, 2.5 for the sweep and 3.5 for its fault's sweep, and 3.1 for the top-TRIM start-up in crossings. The rest of the rise is the CPU time of the same work, which varies by 12 to 17 % between runs (the 204 ac runs took 47.8 CPU-minutes before and 53.7 now). On a machine of 2 cores 225 CPU-minutes is at least about 113 minutes with both cores busy, at the edge of the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). A second fresh-clone run, of the design with the trim and its mismatch and datasheet records (commit bdd7197), ran while three layout jobs of the next step shared the 8 cores. It ended with the same three verdicts and every fault caught, in 2,700 s, and printed 239.6 CPU-minutes (233.8 in the simulations). Its 204 ac runs took 59.5 CPU-minutes against 53.7 in the run above, so the CPU time of the same work rises by about a tenth on a loaded machine, and the first run stands as the figure. A third fresh-clone run, of ff9513b with the tap string and the amplifier extracted in the whole filter, passed the configurations of all five drawn blocks (ladder, replica, tapsel, erramp and raildrv, each SIGNOFF PASS, the ladder's and the replica's planted faults caught by LVS), but crossings failed when two mismatch runs at ff_wcs_hot, code 0, had not finished after 30 minutes, and boglpf's 204 ac runs took 83.4 CPU-minutes, one of them 701 CPU-seconds. That run was stopped before its end, both blocks went back to their schematics in the whole filter (commit b6d80fc), and no CI run has been made on that commit. One cut was tried and not taken. The gyrator fault's 24 model runs (11.2 CPU-minutes) could be aimed at fc_error, whose 24 ac runs cost about half as much. With the fault planted, fc_error is -20.88 to -21.52 % at slow_cold and -1.96 to -2.29 % at fast_hot (`signoff sim signoff/boglpf.toml ac --samples 0` at each corner in a patched copy, extracted core), so it would be caught at one corner by 0.9 to 1.5 %, where model_fc catches it by more than 10 % at every case. A catch that thin would be lost to a shift of the slow corner, so the fault stays on model_fc. The operating point is still found by gmin stepping in every whole-circuit deck, which is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping).
+The total is 5.1 CPU-minutes over the budget of 220 set with the trim, and is listed as ci_cpu_minutes in signoff/pending. The trim adds about 35 CPU-minutes: 19.1 for the trim searches at three corners and five samples, 5.5 for the twelve loop runs at the ends of the trim range, 2.5 for the sweep and 3.5 for its fault's sweep, and 3.1 for the top-TRIM start-up in crossings. The rest of the rise is the CPU time of the same work, which varies by 12 to 17 % between runs (the 204 ac runs took 47.8 CPU-minutes before and 53.7 now). On a machine of 2 cores 225 CPU-minutes is at least about 113 minutes with both cores busy, at the edge of the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). A second fresh-clone run, of the design with the trim and its mismatch and datasheet records (commit bdd7197), ran while three layout jobs of the next step shared the 8 cores. It ended with the same three verdicts and every fault caught, in 2,700 s, and printed 239.6 CPU-minutes (233.8 in the simulations). Its 204 ac runs took 59.5 CPU-minutes against 53.7 in the run above, so the CPU time of the same work rises by about a tenth on a loaded machine, and the first run stands as the figure. A third fresh-clone run, of ff9513b with the tap string and the amplifier extracted in the whole filter, passed the configurations of all five drawn blocks (ladder, replica, tapsel, erramp and raildrv, each SIGNOFF PASS, the ladder's and the replica's planted faults caught by LVS), but crossings failed when two mismatch runs at ff_wcs_hot, code 0, had not finished after 30 minutes, and boglpf failed on runs whose operating point was not found even by the transient fallback (fc_mismatch at slow_cold, code 7, sample 11, and the trim searches at typ and at typ, sample 4). boglpf's 204 ac runs took 83.4 CPU-minutes, one of them 701 CPU-seconds. That run was stopped before its faults and CPU table, both blocks went back to their schematics in the whole filter (commit b6d80fc), and no CI run has been made on that commit. One cut was tried and not taken. The gyrator fault's 24 model runs (11.2 CPU-minutes) could be aimed at fc_error, whose 24 ac runs cost about half as much. With the fault planted, fc_error is -20.88 to -21.52 % at slow_cold and -1.96 to -2.29 % at fast_hot (`signoff sim signoff/boglpf.toml ac --samples 0` at each corner in a patched copy, extracted core), so it would be caught at one corner by 0.9 to 1.5 %, where model_fc catches it by more than 10 % at every case. A catch that thin would be lost to a shift of the slow corner, so the fault stays on model_fc. The operating point is still found by gmin stepping in every whole-circuit deck, which is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping).
