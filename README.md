@@ -179,7 +179,7 @@ At ss with bcs passives, 85 C, TRIM 31, the clamp holds the rail at 1.34 V until
 
 ## 3 Layout
 
-Every analog block is drawn by its own klayout.db script in layout/, from the kit's PCells placed one at a time, and `make layout` writes each GDS into build/layout. Each drawn block has its own configuration of kind analog (signoff/ladder.toml, replica.toml, tapsel.toml, erramp.toml and raildrv.toml), which passes DRC and LVS and holds the block's locked row with that block extracted and the others schematic. The ladder core comes into the other blocks' configurations as its extracted netlist, which `make extracted` writes with `signoff extract`, because its schematic carries no wiring and runs about 25 to 30 % fast. The table gives each block's drawn size, from `make datasheet-area`, and its row as met by the helper runs named in the failure notes and by the fresh-clone CI run of section 6.
+Every analog block is drawn by its own klayout.db script in layout/, from the kit's PCells placed one at a time, and `make layout` writes each GDS into build/layout. Each drawn block has its own configuration of kind analog (signoff/ladder.toml, replica.toml, tapsel.toml, erramp.toml and raildrv.toml), which passes DRC and LVS and holds the block's locked row with that block extracted and the others schematic. The ladder core comes into the other blocks' configurations as its extracted netlist, which `make extracted` writes with `signoff extract`, because its schematic carries no wiring and runs about 25 to 30 % fast. The table gives each block's drawn size, from `make datasheet-area`, and its row's figures from `signoff run signoff/BLOCK.toml -j 2` on each block as it was drawn, with the block extracted. The replica's run took the ladder as a second drawn cell instead of the extracted netlist. The fresh-clone CI run of ff9513b passed every one of these rows again, but its figures were not read.
 
 | block | script | size, um | area, um2 | locked row on the extracted block |
 |---|---|---|---|---|
