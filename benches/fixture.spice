@@ -9,9 +9,10 @@
 * from code_a to code_b at t_code, and TRIM from trim_a to trim_b at t_trim.
 * TRIM defaults to 15, which gives the untrimmed cutoff, so a bench that does
 * not trim leaves it out. Every pin is driven by a kit buffer from a 100 ps
-* edge. IREF arrives at t_iref with a 100 ns ramp.
+* edge. IREF arrives at t_iref with a ramp of t_iref_rise, 100 ns unless set.
 .subckt boglpf_pins EN CODE0 CODE1 CODE2 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IREF VDD DVDD VSS
 + t_en=0 code_a=0 code_b=0 t_code=1 trim_a=15 trim_b=15 t_trim=1 t_iref=0 i_ref=20u
++ t_iref_rise=100n
 .param en_0 = {t_en > 0 ? 0 : dvdd}
 .param a0 = {dvdd * (floor(code_a / 1) - 2 * floor(code_a / 2))}
 .param a1 = {dvdd * (floor(code_a / 2) - 2 * floor(code_a / 4))}
@@ -61,7 +62,7 @@ xbt4 TRIM4 t4_in DVDD VSS sg13g2_buf_1
 
 * Bench reference with a 10 Mohm output resistance.
 iref VDD IREF pwl(0 {t_iref > 0 ? 0 : i_ref} {max(t_iref, 1p)} {t_iref > 0 ? 0 : i_ref}
-+ {max(t_iref, 1p) + 100n} {i_ref})
++ {max(t_iref, 1p) + t_iref_rise} {i_ref})
 rref VDD IREF 10meg
 .ends boglpf_pins
 

@@ -169,7 +169,9 @@ xq3    qm    qmb    VSS   VSS  npn13G2 Nx=1 selft=0             ; Vbe multiplier
 xra    qm    qmb    VSS   rppd w=1u l=170u                      ; 1 + xra/xrb = 1.29
 xrb    qmb   VSS    VSS   rppd w=1u l=588u                      ; about 5 uA
 * Holds vclamp against xclg's gate capacitance on a fast rail rise. Two
-* devices, because MIM.g allows at most 5625 um2 each.
+* devices, because MIM.g allows at most 5625 um2 each. Only xpo charges these
+* 34 pF, from IREF and whether EN is high or low, so EN waits 10 us after
+* power-up (boglpf datasheet, section 3, Operating conditions).
 xccl1  vclamp VSS   cap_cmim w=75u l=75u                          ; 8.4 pF, 5625 um2
 xccl2  vclamp VSS   cap_cmim w=75u l=75u                          ; as xccl1
 xcm1   VSS   vclamp VSS   VSS  sg13_hv_nmos w=100u l=20u ng=10  ; 8.6 pF of gate, 4 mV off the first rise at 3.63 V

@@ -10,7 +10,7 @@ alone, and a second review of the plan later added the cases SR1 and SR2.
 The first whole circuit was then run outside the locked corners and with
 more mismatch samples (LR1 to LR6), and the revised plan of a two-loop rail
 and a larger replica was reviewed again (RR1 to RR5). The design signed off
-at the three locked corners was then read as a design review (SD1 to SD7),
+at the three locked corners was then read as a design review (SD1 to SD8),
 and the plan for the cutoff trim and the drawn tuning blocks was reviewed
 (TR1 to TR7). The
 table gives each finding with its failing case, its severity, the
@@ -358,6 +358,12 @@ here are ``make review`` (outside CI, results in the README), the rows of
      - None. The power row is met with margin, and a bleed that follows the
        bank setting is left to a later power step.
      - Row power, and the datasheet's power at each code.
+   * - SD8
+     - EN tied high or raised early: the IREF-charged clamp reference held
+       the rail back, then let it overshoot.
+     - minor
+     - The datasheet states a 10 us wait before EN.
+     - Start-up review bench case 4, slow_cold, code 7.
    * - TR1
      - Magic extracts capacitance only, so no netlist showed the resistance of
        the rail, ground and sense wiring. Each ohm of rail or ground between

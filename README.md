@@ -38,6 +38,8 @@ The cells are listed in the table below. Each is one SPICE subcircuit under cell
 | boglpf_ctrl | CODE decoder, bank select and TRIM decoder, synthesised by Yosys and converted to SPICE by scripts/netlist_to_spice.py |
 | boglpf_core, boglpf_top | the blocks connected, with estimated wire loads and the resistance of the rail and ground spine outside the drawn core |
 
+The datasheet's section 3, Operating conditions, gives how long EN must stay low after power-up for the rail rows to hold, and why. Every start-up figure below begins with the supplies and IREF settled.
+
 ## 2 Results
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the filter's ports, operating conditions, characteristics at each code, noise estimate, model records and area. The figures below come from the `.ci/run` of section 6 on a fresh clone of the design, whose `signoff run signoff/boglpf.toml` ended SIGNOFF PASS, with the drawn ladder core extracted and every other block as its schematic (transistors, the control logic as kit cells), at the corners typ, slow_cold and fast_hot. Each figure is the worst over the corners, codes and samples that its row names.

@@ -47,7 +47,7 @@ The top cell boglpf_top has these ports.
 | DVDD | supply | 1.2 V +-10 % | control logic and tap gate drive |
 | VSS | ground | 0 V | ground and substrate |
 | IREF | input | about 0.9 V | 20 uA reference current into the pin |
-| EN | input | DVDD logic | high runs the loop, low parks the driver and discharges VRAIL |
+| EN | input | DVDD logic | high runs the loop, low parks the driver and discharges VRAIL; hold low for at least 10 us after VDD, DVDD and IREF reach their levels, and do not tie high (section 3) |
 | CODE[2:0] | input | DVDD logic | cutoff code, static; a change re-locks the loop |
 | TRIM[4:0] | input | DVDD logic | cutoff trim, static; 15 gives the untrimmed cutoff, each step 1.3 to 2.2 % of the cutoff (section 6) |
 | INP, INN | input | VCM +- 75 mV | signal, 300 mVppd differential full scale |
@@ -63,6 +63,8 @@ Every figure in this datasheet is taken with the filter driven from a 100 ohm di
 | typ | tt | typical | 3.3 V | 1.2 V | 27 C |
 | slow_cold | ss | wcs | 2.97 V | 1.08 V | 0 C |
 | fast_hot | ff | bcs | 3.63 V | 1.32 V | 85 C |
+
+EN must stay low for at least 10 us after VDD, DVDD and IREF have reached their levels, for the rail rows to hold. The rail driver's clamp reference, a node with about 34 pF on it, is charged only by a mirror of IREF, whether EN is high or low, and until it is up the series clamp holds the rail below its lock. With EN tied high or raised sooner, the rail settles later than 2 us after EN and can peak above 1.3 V; no such case was run for this datasheet. EN low leaves the reference charged, so EN taken low and high again on a powered part needs no wait. With VDD, DVDD and IREF ramped together from zero in 1 us and EN raised 10 us after the ramp, at slow_cold, code 7, where the reference charges slowest, the reference stood at 2.26 V when EN rose, and the rail settled to 1 % in 0.47 us after EN and peaked at 1.186 V (`signoff sim -j 1 sweeps/review.toml startup_faults --corner slow_cold --at code=7 --at fault=4 --out build/powerup`, case 4 of the start-up review bench benches/review/startup_faults.cir, extracted core; outside CI).
 
 The crossings of these ranges (ss with wcs passives at 85 C, ff with bcs passives at 0 C, fast_hot at 2.97 V, and the passives against the transistors) are run by signoff/crossings.toml and `make corners`, and are summarised in section 4.3.
 
@@ -197,7 +199,7 @@ The replica loop sets the rail's DC level, with its crossover at 1.4 to 1.7 MHz 
 
 ![tuning loop gain, codes 0 and 7, typ](datasheet_loop_gain.png)
 
-The loop gain above is from the loop bench of the typ run (`datasheet_loop_gain.png`). The start-up below (`datasheet_startup.png`, startup bench of the typ run) begins with EN at 0.2 us and the rail at zero, and the code steps to the other end code at 3 us. The common-mode step below (`datasheet_cm_step.png`, cm bench of the typ run) is a 100 mV step of the input common mode at 10 ns, with the 2 mV band of cm_settle.
+The loop gain above is from the loop bench of the typ run (`datasheet_loop_gain.png`). The start-up below (`datasheet_startup.png`, startup bench of the typ run) begins with EN at 0.2 us and the rail at zero, and the code steps to the other end code at 3 us. Every start-up figure of this datasheet, in sections 4.1 to 4.3 and here, begins with VDD, DVDD and IREF already at their levels and the clamp's reference charged, since the bench starts from its operating point; section 3 gives the wait after power-up that this needs. The common-mode step below (`datasheet_cm_step.png`, cm bench of the typ run) is a 100 mV step of the input common mode at 10 ns, with the 2 mV band of cm_settle.
 
 ![rail start-up and code step, typ](datasheet_startup.png)
 
@@ -270,7 +272,7 @@ A trim fixes the cutoff at one temperature. The model, trimmed at 25 C at typ, g
 | 6 | +0.55 | -1.74 |
 | 7 | +0.54 | -1.76 |
 
-A part trimmed at 25 C and used from 0 to 85 C therefore keeps its cutoff within -1.83 to +0.58 % of its trimmed value, as in section 9, where the same record is given untrimmed. The cause of the slope was not separated by a run.
+In the model, a part trimmed at 25 C and used from 0 to 85 C keeps its cutoff within -1.83 to +0.58 % of its trimmed value, as in section 9, where the same record is given untrimmed. The whole circuit was not run for this drift, so that range is the model's alone. The cause of the slope was not separated by a run.
 
 ## 7 Mismatch
 
@@ -355,5 +357,7 @@ The table gives each step of that run, its runs and its time.
 | trim run | `signoff sim -j 3 sweeps/datasheet.toml trim --corner typ,slow_cold,fast_hot --samples 0 --out build/datasheet/trim` | one search at code 3 and codes 0 to 7 at the code found, at three corners | 163 s | 444 s |
 | model records | `make model-records JOBS=3` (scripts/model_records.py) | the model's block runs and the model at 144 points of code and temperature, 32 TRIM codes and 56 code steps | 1,108 s | 2,892 s |
 | area, layout picture and curves | `make datasheet-area layout-png`, `make datasheet-plots DATASHEET_MODEL="--model build/model"` | none | under 30 s | under 30 s |
+
+The power-up run of section 3 is one run of the start-up review bench, outside `make datasheet` and CI, with the command given there (220 s of CPU time).
 
 scripts/datasheet_plots.py draws every datasheet_*.png in doc/ from those folders and writes the tables of sections 4.4 to 7 to build/datasheet/tables.md. The PNG files are generated and committed with their generator, and are not edited by hand. The tables of sections 4.1 to 4.3 are from the signoff runs named there.
