@@ -344,7 +344,7 @@ here are ``make review`` (outside CI, results in the README), the rows of
        skips that first Newton pass, and the loop benches change their
        injection without rebuilding the circuit. The Miller fault moves from
        loop_pm (24 cases) to rail_z_low (6 cases), which it lifts to 5.66
-       to 42.18 ohm in all six cases in the fresh-clone CI run. The gyrator
+       to 42.04 ohm in all six cases in the fresh-clone CI run. The gyrator
        fault stays on model_fc. With it the whole circuit's cutoff at
        fast_hot, code 0 falls to -2.5 % (``signoff sim signoff/boglpf.toml
        ac`` on a patched copy, before the spine was added), which fc_error
@@ -442,9 +442,9 @@ here are ``make review`` (outside CI, results in the README), the rows of
        simulation's user time: at most 180 CPU-minutes without the trim,
        220 with it and 300 with the drawn blocks. The trim runs in CI at the
        three corners and on five samples at typ, and its fault is aimed at
-       the one-run sweep. The fresh-clone CI run with the trim took 225.1
-       CPU-minutes, 5.1 over its budget, which is listed as ci_cpu_minutes
-       (README, section 6).
+       the one-run sweep. The fresh-clone CI run with the drawn blocks'
+       configurations took 309.1 CPU-minutes, 9.1 over its budget, which is
+       listed as ci_cpu_minutes (README, section 6).
      - The CPU-minutes that make check prints at its end.
    * - TR6
      - The clamp's capacitor xccl was 89 x 89 um, against the kit's limit of

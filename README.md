@@ -56,7 +56,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the filter's ports, o
 | rail_settle | at most 2 us | 0.56 us | fast_hot, code 7 | extracted core |
 | rail_peak | at most 1.3 V | 1.186 V | slow_cold, code 7 | extracted core |
 | rail_level | at most 1.3 V | 1.132 V | slow_cold, code 1 | extracted core |
-| job_gain_typ | within 1 dB | -0.36 dB | typ, code 5 | extracted core |
+| job_gain_typ | within 1 dB | -0.35 dB | typ, code 5 | extracted core |
 | job_gain | within 3 dB | -0.49 dB | fast_hot, code 5 | extracted core |
 | job_discrimination | at least 18 dB | 22.92 dB | fast_hot, code 5 | extracted core |
 | cm_settle | at most 20 ns | 3.5 ns | slow_cold, code 0 | extracted core |
@@ -64,10 +64,10 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the filter's ports, o
 | hd3_low (stretch) | at most -40 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
 | model_fc | within 5 % | -0.97 % (range -0.97 to +0.71 %) | slow_cold, code 0 | model against the whole circuit, extracted core |
 | model_gain | within 0.5 dB | +0.056 dB (range +0.004 to +0.056 dB) | fast_hot, code 0 | model against the whole circuit, extracted core |
-| logic_bench | no failure | 0 of 2,571 checks on each of the RTL and the gate netlist | once | Icarus |
+| logic_bench | no failure | 0 of 184,363 checks on each of the RTL and the gate netlist | once | Icarus |
 | flow_violations | none | 0 | once | routed control logic |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 4.893 ns, 4.226 ns | slow corner, 5 % derate | routed control logic |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 5.564 ns, 4.093 ns | fast corner, 5 % derate | routed control logic |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 4.365 ns, 4.214 ns | slow corner, 5 % derate | routed control logic |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 5.340 ns, 4.088 ns | fast corner, 5 % derate | routed control logic |
 
 The model's rows compare the Verilog-A model, fitted to block runs at the same corner and code, with the whole circuit's ac response in the same run (bench model, boglpf_meas/model_bench.py). In those runs the ladder core is extracted and every other block is its schematic. The flow's slacks are large because the 10 ns virtual clock times the CODE and EN paths of a combinational block with 2 ns input and output delays.
 
@@ -88,7 +88,7 @@ The project's own rows are held to the same kind of limits in the same run.
 
 clamp_first_rise comes from the driver's block bench, whose clamp case steps a resistor load through eight operating points from 0.29 to 10 mA on top of the driver's bleed. The clamp level lies between 1.305 and 1.370 V over those loads at the three corners and the seven corners of signoff/crossings.toml, with its first rise at most 1.397 V (ff_wcs_hot), from `signoff sim` of the raildrv bench at each corner (schematic, the rail driver's failure note, section 8).
 
-The run catches its three planted faults. tests/faults/miller_tenth.patch, a tenth of the amplifier's Miller capacitance, is caught by rail_z_low, the shortest row found that catches it (six cases against the 24 of loop_pm): all six cases lie outside, from 5.66 to 42.18 ohm, worst at slow_cold, code 7. tests/faults/gyrator_one_unit.patch, which builds the backward gyrator half x21 from half-width sub-units in the schematic and the layout script, so that it has half the transconductance, is caught by model_fc (+15.54 to +16.25 % at all 24 corners and codes). tests/faults/decoder_swap.patch, which swaps SEL[5] and SEL[6], is caught by logic_bench (512 failed checks).
+The run catches its four planted faults, three of them below and the trim fault in section 2.1. tests/faults/miller_tenth.patch, a tenth of the amplifier's Miller capacitance, is caught by rail_z_low, the shortest row found that catches it (six cases against the 24 of loop_pm): all six cases lie outside, from 5.66 to 42.04 ohm, worst at slow_cold, code 7. tests/faults/gyrator_one_unit.patch, which builds the backward gyrator half x21 from half-width sub-units in the schematic and the layout script, so that it has half the transconductance, is caught by model_fc (+15.54 to +16.25 % at all 24 corners and codes). tests/faults/decoder_swap.patch, which swaps SEL[5] and SEL[6], is caught by logic_bench (18,432 failed checks).
 
 `signoff run signoff/crossings.toml` holds the cases that fail or bind at the crossings of the specification's ranges, and both ends of the cutoff's spread over every corner combination, to the locked limits. In the fresh-clone run of section 6 it met every row but fc_mismatch_highest_3sigma, which is listed in signoff/pending, so the run ended SIGNOFF OPEN. The table gives its figures (ladder core extracted, other blocks schematic).
 
@@ -197,7 +197,7 @@ The ladder core has one tile for each sub-unit and one row of eleven tiles for e
 
 LVS catches the planted faults tests/faults/ladder_cap_node.patch (signoff/ladder.toml) and tests/faults/replica_sense_node.patch, which ties one replica sub-unit to SB in the layout script (signoff/replica.toml). Each script states the resistance of its rail, ground and sense wiring from the star or sense point, all below 0.1 ohm, because the extraction gives capacitance only.
 
-In signoff/boglpf.toml and signoff/crossings.toml only the ladder core is extracted, and the four tuning blocks stay schematic, each reason listed in signoff/pending. With the replica extracted, half of the ac runs reach their operating point only by ngspice's transient fallback at about 200 CPU-seconds a run (the failure note First replica layout). The extracted driver, whose decoupling is 2,400 finger devices, doubles the CPU time of every run. With the tap string and the amplifier extracted, the fresh-clone CI run of ff9513b passed all five block configurations and the ladder's, but two mismatch runs at ff with wcs passives, 85 C, code 0, had not finished after 30 minutes, so crossings failed; both blocks went back to their schematics in the whole filter, and no CI run has been made on that commit yet. The pictures below are made by `make layout-png`.
+In signoff/boglpf.toml and signoff/crossings.toml only the ladder core is extracted, and the four tuning blocks stay schematic, each reason listed in signoff/pending. With the replica extracted, half of the ac runs reach their operating point only by ngspice's transient fallback at about 200 CPU-seconds a run (the failure note First replica layout). The extracted driver, whose decoupling is 2,400 finger devices, doubles the CPU time of every run. With the tap string and the amplifier extracted, the fresh-clone CI run of ff9513b passed all five block configurations and the ladder's, but two mismatch runs at ff with wcs passives, 85 C, code 0, had not finished after 30 minutes, so crossings failed; both blocks went back to their schematics in the whole filter, and the fresh-clone CI run of 80804c9, with those views, passed (section 6). The pictures below are made by `make layout-png`.
 
 ![ladder core layout](doc/ladder_layout.png)
 
@@ -246,15 +246,19 @@ make clean           # remove build/
 
 ## 6 CI time
 
-CI runs the three configurations side by side, so that crossings and ladder use the cores that boglpf leaves idle near its end. The whole of `.ci/run` on a fresh clone of the design with the trim, with an empty HOME, beside a copy of shared/, took 33 minutes 15 seconds (1,995 s) on the 8 cores, with nothing else running. boglpf ended SIGNOFF PASS with every row and its four faults, crossings SIGNOFF OPEN on fc_mismatch_highest_3sigma alone, which is listed in signoff/pending, and ladder SIGNOFF PASS. The clone was of the design before the last commits, which changed only documents and sweeps/review.toml, a configuration that CI does not run.
+CI runs the seven configurations side by side, so that the short ones use the cores that boglpf leaves idle near its end. The whole of `.ci/run` on a fresh clone of 80804c9, with an empty HOME, beside a copy of shared/, took 44 minutes 21 seconds (2,661 s) on the 8 cores, with nothing else running, and exited 0. boglpf ended SIGNOFF PASS with every row and its four faults, crossings SIGNOFF OPEN on fc_mismatch_highest_3sigma alone, which is listed in signoff/pending, and ladder, replica, tapsel, erramp and raildrv SIGNOFF PASS. In boglpf and crossings only the ladder core is extracted, as in the first fresh-clone run of the design with the trim, before the drawn tuning blocks (225.1 CPU-minutes, in the table below).
 
-`make check` prints at its end the CPU-minutes of each configuration and bench (scripts/cpu_minutes.py). A bench's figure is the sum of its simulations' own user time, which each deck records through scripts/ngspice_cpu.sh and each command bench through its own script. A configuration's whole run is the user and system time of its `signoff run`, so it adds the builds, DRC, LVS, extraction and the measurement scripts. The table gives the figures of that run, beside the last fresh-clone run before the trim.
+`make check` prints at its end the CPU-minutes of each configuration and bench (scripts/cpu_minutes.py). A bench's figure is the sum of its simulations' own user time, which each deck records through scripts/ngspice_cpu.sh and each command bench through its own script. A configuration's whole run is the user and system time of its `signoff run`, so it adds the builds, DRC, LVS, extraction and the measurement scripts. The table gives the figures of that run, beside the fresh-clone run of the design with the trim, which ran three configurations.
 
-| configuration | whole run | before the trim | largest terms |
+| configuration | whole run | with the trim, three configurations | largest terms |
 |---|---|---|---|
-| boglpf | 182.5 CPU-minutes | 133.4 CPU-minutes | ac, 204 runs, 53.7; startup, 9 runs, 23.4; trim, 8 searches, 19.1; loop, 36 runs, 16.4; model, 24 runs, 12.4; gyrator fault's model runs, 24 runs, 11.2; hd3, 6 runs, 10.0 |
-| crossings | 33.8 CPU-minutes | 27.8 CPU-minutes | ac, 66 runs, 21.7; startup, 2 runs, 4.9; codestep, 2 runs, 3.1 |
-| ladder | 8.8 CPU-minutes | 6.6 CPU-minutes | ac, 24 runs, 7.9 |
-| total | 225.1 CPU-minutes (219.5 in the simulations) | 167.8 CPU-minutes (163.0 in the simulations) | |
+| boglpf | 217.3 CPU-minutes | 182.5 CPU-minutes | ac, 204 runs, 66.3; startup, 9 runs, 27.1; trim, 8 searches, 22.2; loop, 36 runs, 19.4; model, 24 runs, 13.7; gyrator fault's model runs, 24 runs, 13.3; hd3, 6 runs, 12.3 |
+| crossings | 38.5 CPU-minutes | 33.8 CPU-minutes | ac, 66 runs, 26.3; startup, 2 runs, 4.8; codestep, 2 runs, 3.2 |
+| ladder | 9.1 CPU-minutes | 8.8 CPU-minutes | ac, 24 runs, 8.1 |
+| raildrv | 20.1 CPU-minutes | not run | startup, 3 runs, 17.5 |
+| replica | 17.6 CPU-minutes | not run | ac, 6 runs, 16.1 |
+| erramp | 4.0 CPU-minutes | not run | loop, 6 runs, 3.5 |
+| tapsel | 2.4 CPU-minutes | not run | ac, 6 runs, 2.0 |
+| total | 309.1 CPU-minutes (297.6 in the simulations) | 225.1 CPU-minutes (219.5 in the simulations) | |
 
-The total is 5.1 CPU-minutes over the budget of 220 set with the trim, and is listed as ci_cpu_minutes in signoff/pending. The trim adds about 35 CPU-minutes: 19.1 for the trim searches at three corners and five samples, 5.5 for the twelve loop runs at the ends of the trim range, 2.5 for the sweep and 3.5 for its fault's sweep, and 3.1 for the top-TRIM start-up in crossings. The rest of the rise is the CPU time of the same work, which varies by 12 to 17 % between runs (the 204 ac runs took 47.8 CPU-minutes before and 53.7 now). On a machine of 2 cores 225 CPU-minutes is at least about 113 minutes with both cores busy, at the edge of the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). A second fresh-clone run, of the design with the trim and its mismatch and datasheet records (commit bdd7197), ran while three layout jobs of the next step shared the 8 cores. It ended with the same three verdicts and every fault caught, in 2,700 s, and printed 239.6 CPU-minutes (233.8 in the simulations). Its 204 ac runs took 59.5 CPU-minutes against 53.7 in the run above, so the CPU time of the same work rises by about a tenth on a loaded machine, and the first run stands as the figure. A third fresh-clone run, of ff9513b with the tap string and the amplifier extracted in the whole filter, passed the configurations of all five drawn blocks (ladder, replica, tapsel, erramp and raildrv, each SIGNOFF PASS, the ladder's and the replica's planted faults caught by LVS), but crossings failed when two mismatch runs at ff_wcs_hot, code 0, had not finished after 30 minutes, and boglpf failed on runs whose operating point was not found even by the transient fallback (fc_mismatch at slow_cold, code 7, sample 11, and the trim searches at typ and at typ, sample 4). boglpf's 204 ac runs took 83.4 CPU-minutes, one of them 701 CPU-seconds. That run was stopped before its faults and CPU table, both blocks went back to their schematics in the whole filter (commit b6d80fc), and no CI run has been made on that commit. One cut was tried and not taken. The gyrator fault's 24 model runs (11.2 CPU-minutes) could be aimed at fc_error, whose 24 ac runs cost about half as much. With the fault planted, fc_error is -20.88 to -21.52 % at slow_cold and -1.96 to -2.29 % at fast_hot (`signoff sim signoff/boglpf.toml ac --samples 0` at each corner in a patched copy, extracted core), so it would be caught at one corner by 0.9 to 1.5 %, where model_fc catches it by more than 10 % at every case. A catch that thin would be lost to a shift of the slow corner, so the fault stays on model_fc. The operating point is still found by gmin stepping in every whole-circuit deck, which is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping).
+The total is 9.1 CPU-minutes over the budget of 300 set for the drawn blocks, and is listed as ci_cpu_minutes in signoff/pending. The four new block configurations add 44.1 CPU-minutes. boglpf and crossings ran the same views and runs as in the run with the trim, yet took 39.5 CPU-minutes more (the 204 ac runs 66.3 against 53.7), while seven configurations shared the 8 cores (a load average of 23 was read once during the run). On a machine of 2 cores 309 CPU-minutes is at least about 155 minutes with both cores busy, past the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). The figures below are those of earlier runs. The trim adds about 35 CPU-minutes: 19.1 for the trim searches at three corners and five samples, 5.5 for the twelve loop runs at the ends of the trim range, 2.5 for the sweep and 3.5 for its fault's sweep, and 3.1 for the top-TRIM start-up in crossings. The rest of the rise is the CPU time of the same work, which varies by 12 to 17 % between runs (the 204 ac runs took 47.8 CPU-minutes before and 53.7 with the trim). A second fresh-clone run, of the design with the trim and its mismatch and datasheet records (commit bdd7197), ran while three layout jobs of the next step shared the 8 cores. It ended with the same three verdicts and every fault caught, in 2,700 s, and printed 239.6 CPU-minutes (233.8 in the simulations). Its 204 ac runs took 59.5 CPU-minutes against 53.7 in the first run with the trim, so the CPU time of the same work rises by about a tenth on a loaded machine, and the first run stood as the figure of the design with the trim. A third fresh-clone run, of ff9513b with the tap string and the amplifier extracted in the whole filter, passed the configurations of all five drawn blocks (ladder, replica, tapsel, erramp and raildrv, each SIGNOFF PASS, the ladder's and the replica's planted faults caught by LVS), but crossings failed when two mismatch runs at ff_wcs_hot, code 0, had not finished after 30 minutes, and boglpf failed on runs whose operating point was not found even by the transient fallback (fc_mismatch at slow_cold, code 7, sample 11, and the trim searches at typ and at typ, sample 4). boglpf's 204 ac runs took 83.4 CPU-minutes, one of them 701 CPU-seconds. That run was stopped before its faults and CPU table, both blocks went back to their schematics in the whole filter (commit b6d80fc), whose views the run of 80804c9 above has. One cut was tried and not taken. The gyrator fault's 24 model runs (11.2 CPU-minutes) could be aimed at fc_error, whose 24 ac runs cost about half as much. With the fault planted, fc_error is -20.88 to -21.52 % at slow_cold and -1.96 to -2.29 % at fast_hot (`signoff sim signoff/boglpf.toml ac --samples 0` at each corner in a patched copy, extracted core), so it would be caught at one corner by 0.9 to 1.5 %, where model_fc catches it by more than 10 % at every case. A catch that thin would be lost to a shift of the slow corner, so the fault stays on model_fc. The operating point is still found by gmin stepping in every whole-circuit deck, which is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping).

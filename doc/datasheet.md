@@ -80,7 +80,7 @@ The locked rows of the specification are given below with the worst figure over 
 |---|---|---|---|---|
 | fc_error | within 20 % | -10.39 % (range -10.39 to +9.68 %) | slow_cold, code 1 | extracted core |
 | ripple | at most 2 dB | 1.51 dB | slow_cold, code 7 | extracted core |
-| ripple_mismatch (10 samples) | at most 2 dB | 1.57 dB | slow_cold, code 7, sample 4 | extracted core |
+| ripple_mismatch (10 samples) | at most 2 dB | 1.68 dB | slow_cold, code 7, sample 9 | extracted core |
 | rejection at 2 x fc | at least 18 dB | 21.79 dB | fast_hot, code 1 | extracted core |
 | hd3, 300 mVppd at fc/5 | at most -35 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
 | power, code 7 | at most 40 mW | 27.08 mW | typ, code 7 | extracted core |
@@ -88,7 +88,7 @@ The locked rows of the specification are given below with the worst figure over 
 | rail_settle | at most 2 us | 0.56 us | fast_hot, code 7 | extracted core |
 | rail_peak | at most 1.3 V | 1.186 V | slow_cold, code 7 | extracted core |
 | rail_level | at most 1.3 V | 1.132 V | slow_cold, code 1 | extracted core |
-| job_gain_typ | within 1 dB | -0.36 dB | typ, code 5 | extracted core |
+| job_gain_typ | within 1 dB | -0.35 dB | typ, code 5 | extracted core |
 | job_gain | within 3 dB | -0.49 dB | fast_hot, code 5 | extracted core |
 | job_discrimination | at least 18 dB | 22.92 dB | fast_hot, code 5 | extracted core |
 | cm_settle | at most 20 ns | 3.5 ns | slow_cold, code 0 | extracted core |
@@ -96,10 +96,10 @@ The locked rows of the specification are given below with the worst figure over 
 | hd3_low (stretch) | at most -40 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
 | model_fc | within 5 % | -0.97 % (range -0.97 to +0.71 %) | slow_cold, code 0 | model against the whole circuit with the extracted core |
 | model_gain | within 0.5 dB | +0.056 dB (range +0.004 to +0.056 dB) | fast_hot, code 0 | model against the whole circuit with the extracted core |
-| logic_bench | 0 failures | 0 failures of 2,571 checks, on each of the RTL and the Yosys gate netlist | once, no analog corner | Icarus |
+| logic_bench | 0 failures | 0 failures of 184,363 checks, on each of the RTL and the Yosys gate netlist | once, no analog corner | Icarus |
 | flow_violations | none | 0 | once | routed control logic |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | 4.893 ns, 4.226 ns | kit's slow corner, 5 % derate | routed control logic |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | 5.564 ns, 4.093 ns | kit's fast corner, 5 % derate | routed control logic |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | 4.365 ns, 4.214 ns | kit's slow corner, 5 % derate | routed control logic |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | 5.340 ns, 4.088 ns | kit's fast corner, 5 % derate | routed control logic |
 
 The stretch row fc_error_tight is out of reach without a trim, because the passive corners alone move the cutoff by -17 % and +22 %.
 
@@ -337,10 +337,10 @@ Each planted fault is a patch that signoff applies to a copy of the project, and
 
 | fault | slip | caught by | result |
 |---|---|---|---|
-| tests/faults/miller_tenth.patch | error amplifier with a tenth of its Miller capacitance | rail_z_low | caught in `signoff run signoff/boglpf.toml`, 5.66 to 42.18 ohm in all six cases, worst at slow_cold, code 7 |
+| tests/faults/miller_tenth.patch | error amplifier with a tenth of its Miller capacitance | rail_z_low | caught in `signoff run signoff/boglpf.toml`, 5.66 to 42.04 ohm in all six cases, worst at slow_cold, code 7 |
 | tests/faults/ladder_cap_node.patch | lower half of C2 drawn with its bottom plate on node 1p | LVS of the ladder core | caught in `signoff run signoff/ladder.toml` |
 | tests/faults/gyrator_one_unit.patch | backward gyrator half x21 built from half-width sub-units, in the schematic and the layout script, so half its transconductance | model_fc | caught in `signoff run signoff/boglpf.toml`, +15.54 to +16.25 % at all 24 corners and codes |
-| tests/faults/decoder_swap.patch | SEL[5] and SEL[6] swapped in the RTL | logic_bench | caught in `signoff run signoff/boglpf.toml`, 512 failed checks |
+| tests/faults/decoder_swap.patch | SEL[5] and SEL[6] swapped in the RTL | logic_bench | caught in `signoff run signoff/boglpf.toml`, 18,432 failed checks |
 | tests/faults/trim_swap.patch | TRIM[2] and TRIM[3] swapped in the RTL | trim_monotonic | caught in `signoff run signoff/boglpf.toml`, least step -43.5 to -62.6 mV at the three corners |
 
 ## 11 Runs behind this datasheet
