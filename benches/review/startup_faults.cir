@@ -13,7 +13,9 @@ boglpf rail under a missing or late reference and a supply ramp
 * 0.2 us, 2 for IREF arriving 1 us after EN, 3 for VDD ramped from zero over
 * 10 us with EN high from the start, 4 for VDD, DVDD and IREF ramped together
 * from zero over 1 us with EN raised t_wait after the ramp (power-up wait of
-* the datasheet's operating conditions).
+* the datasheet's operating conditions). In case 4 the CODE and TRIM sources
+* hold their levels from the start and reach the pins through the kit
+* buffers, whose outputs follow DVDD as it rises.
 .param fault  = 1
 .param t_wait = 10u
 .param supply = {fault == 4 ? 1u : 0}

@@ -49,7 +49,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the filter's ports, o
 | fc_error | within 20 % | -10.39 % (range -10.39 to +9.68 %) | slow_cold, code 1 | extracted core |
 | ripple | at most 2 dB | 1.51 dB | slow_cold, code 7 | extracted core |
 | ripple_mismatch | at most 2 dB | 1.68 dB | slow_cold, code 7, sample 9 | extracted core |
-| rejection | at least 18 dB | 21.79 dB | fast_hot, code 1 | extracted core |
+| rejection | at least 18 dB | 21.80 dB | fast_hot, code 1 | extracted core |
 | hd3 | at most -35 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
 | power | at most 40 mW | 27.08 mW | typ, code 7 | extracted core |
 | loop_pm | at least 50 deg | 52.7 deg | slow_cold, code 0 | extracted core |
@@ -58,7 +58,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the filter's ports, o
 | rail_level | at most 1.3 V | 1.132 V | slow_cold, code 1 | extracted core |
 | job_gain_typ | within 1 dB | -0.35 dB | typ, code 5 | extracted core |
 | job_gain | within 3 dB | -0.49 dB | fast_hot, code 5 | extracted core |
-| job_discrimination | at least 18 dB | 22.92 dB | fast_hot, code 5 | extracted core |
+| job_discrimination | at least 18 dB | 22.91 dB | fast_hot, code 5 | extracted core |
 | cm_settle | at most 20 ns | 3.5 ns | slow_cold, code 0 | extracted core |
 | fc_error_tight (stretch) | within 10 % | -10.39 %, missed (8 of 24 cases outside) | slow_cold, code 1 | extracted core |
 | hd3_low (stretch) | at most -40 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
@@ -97,12 +97,12 @@ The run catches its four planted faults, three of them below and the trim fault 
 | fc_error_crossing | within 20 % | -12.74 % (range -12.74 to +12.40 %) | ss_wcs_hot, code 0 | extracted core |
 | ripple_crossing | at most 2 dB | 1.28 dB | ss_wcs_hot, code 7 | extracted core |
 | rejection_crossing | at least 18 dB | 21.37 dB | ff_bcs_cold, code 0 | extracted core |
-| hd3_crossing | at most -35 dBc | -43.14 dBc | ff_wcs_cold, code 0 | extracted core |
+| hd3_crossing | at most -35 dBc | -43.13 dBc | ff_wcs_cold, code 0 | extracted core |
 | rail_peak_crossing (start-up at code 7, step to 0) | at most 1.3 V | 1.246 V | ss_bcs_hot, code 7 | extracted core |
 | rail_settle_crossing | at most 2 us | 0.70 us | ss_bcs_hot, code 7 | extracted core |
 | step_peak_crossing (code 7 to 0) | at most 1.3 V | 1.246 V | ss_bcs_hot | extracted core |
 | step_settle_crossing (code 7 to 0) | at most 2 us | 0.25 us | ss_bcs_hot | extracted core |
-| fc_error_ff_wcs_hot | within 20 % | -16.14 % (range -16.14 to -15.52 %) | ff_wcs_hot (ff, wcs, 85 C, 3.63 V), code 0 | extracted core |
+| fc_error_ff_wcs_hot | within 20 % | -16.15 % (range -16.15 to -15.52 %) | ff_wcs_hot (ff, wcs, 85 C, 3.63 V), code 0 | extracted core |
 | rail_peak_code1_crossing (start-up at code 1, step to 6) | at most 1.3 V | 1.261 V | ss_bcs_hot, code 1 | extracted core |
 | cm_settle_crossing | at most 20 ns | 1.35 ns | ss_bcs_hot, code 7 | extracted core |
 | fc_mismatch_lowest (30 samples) | within 20 % | -17.65 % (range -17.65 to -14.77 %) | ff_wcs_hot, code 0, sample 30 | extracted core |
@@ -172,7 +172,7 @@ The figures below come from the fresh-clone `.ci/run` of section 6, from `signof
 |---|---|---|---|---|
 | trim_error | within 3 % | -0.97 % (typ, TRIM 15), -0.83 % (slow_cold, TRIM 21), -0.41 % (fast_hot, TRIM 9) | worst of codes 0 to 7 | trim bench |
 | trim_error_mismatch (5 samples, typ) | within 3 % | -1.10 % (range -1.10 to +0.64 %) | sample 3 | trim bench |
-| trim_rail | at most 1.3 V | 1.164 V | slow_cold, code 1 | trim bench |
+| trim_rail | at most 1.3 V | 1.163 V | slow_cold, code 1 | trim bench |
 | trim_monotonic | above 0 mV | 3.66 mV (typ), 3.23 mV (slow_cold), 4.56 mV (fast_hot) | code 3 | trimsweep bench |
 | loop_pm_trim | at least 50 deg | 50.8 deg | slow_cold, code 0, TRIM 0 | loop bench at codes 0 and 7, TRIM 0 and 31 |
 | trim_top_peak, trim_top_settle | at most 1.4 V, at most 2 us | 1.346 V, 1.06 us | ss_bcs_hot, code 1, TRIM 31 to 15 at 3 us | codestep bench |

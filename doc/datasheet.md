@@ -81,7 +81,7 @@ The locked rows of the specification are given below with the worst figure over 
 | fc_error | within 20 % | -10.39 % (range -10.39 to +9.68 %) | slow_cold, code 1 | extracted core |
 | ripple | at most 2 dB | 1.51 dB | slow_cold, code 7 | extracted core |
 | ripple_mismatch (10 samples) | at most 2 dB | 1.68 dB | slow_cold, code 7, sample 9 | extracted core |
-| rejection at 2 x fc | at least 18 dB | 21.79 dB | fast_hot, code 1 | extracted core |
+| rejection at 2 x fc | at least 18 dB | 21.80 dB | fast_hot, code 1 | extracted core |
 | hd3, 300 mVppd at fc/5 | at most -35 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
 | power, code 7 | at most 40 mW | 27.08 mW | typ, code 7 | extracted core |
 | loop_pm | at least 50 deg | 52.7 deg | slow_cold, code 0 | extracted core |
@@ -90,7 +90,7 @@ The locked rows of the specification are given below with the worst figure over 
 | rail_level | at most 1.3 V | 1.132 V | slow_cold, code 1 | extracted core |
 | job_gain_typ | within 1 dB | -0.35 dB | typ, code 5 | extracted core |
 | job_gain | within 3 dB | -0.49 dB | fast_hot, code 5 | extracted core |
-| job_discrimination | at least 18 dB | 22.92 dB | fast_hot, code 5 | extracted core |
+| job_discrimination | at least 18 dB | 22.91 dB | fast_hot, code 5 | extracted core |
 | cm_settle | at most 20 ns | 3.5 ns | slow_cold, code 0 | extracted core |
 | fc_error_tight (stretch) | within 10 % | -10.39 %, missed (8 of 24 cases outside) | slow_cold, code 1 | extracted core |
 | hd3_low (stretch) | at most -40 dBc | -42.49 dBc | fast_hot, code 0 | extracted core |
@@ -126,7 +126,7 @@ The project holds its own rows, from the review of the plan, to the same kind of
 
 | figure | limit | worst figure | where | source |
 |---|---|---|---|---|
-| f-3dB error, lowest combination | within 20 % | -16.14 % | ff, wcs, 85 C, 3.63 V, code 0 | extracted core |
+| f-3dB error, lowest combination | within 20 % | -16.15 % | ff, wcs, 85 C, 3.63 V, code 0 | extracted core |
 | f-3dB error, 30 samples, lowest combination | within 20 % | -17.65 %, mean less 3 sigma -18.64 % | ff, wcs, 85 C, 3.63 V, code 0 | extracted core |
 | f-3dB error, 30 samples, highest combination | within 20 % | +19.25 %, mean plus 3 sigma +20.04 %, unmet | ss, bcs, 0 C, 2.97 V, code 0 | extracted core |
 | rail peak, start-up at code 1 and step to 6 | at most 1.3 V | 1.261 V | ss, bcs, 85 C, 2.97 V | extracted core |
@@ -249,7 +249,7 @@ The trim rows of the signoff runs are given below, from the fresh-clone run of t
 |---|---|---|---|
 | trim_error | within 3 % | -0.97 % | typ, code 5 |
 | trim_error_mismatch (5 samples) | within 3 % | -1.10 % (range -1.10 to +0.64 %) | typ, sample 3 |
-| trim_rail | at most 1.3 V | 1.164 V | slow_cold, code 1 |
+| trim_rail | at most 1.3 V | 1.163 V | slow_cold, code 1 |
 | trim_monotonic, least rise of the rail per TRIM step | above 0 mV | 3.23 mV | slow_cold, code 3 |
 | loop_pm_trim | at least 50 deg | 50.8 deg | slow_cold, code 0, TRIM 0 |
 | trim_top_peak, TRIM 31 then 15 at 3 us | at most 1.4 V | 1.346 V | ss, bcs, 85 C, 2.97 V, code 1 |
