@@ -369,6 +369,12 @@ STRIPS = {
 }
 
 
+# The highest tap pad on each spine. The top dummy row's VRAIL tap reaches
+# past the array, and the spine runs on over it so that its TopVia2 lie
+# inside TopMetal2 with the 0.5 um enclosure of TV2.d.
+spine_reach = {}
+
+
 def spine_tap(net, bands):
     """Metal4 bands up to the net's TopMetal2 spine through via arrays."""
     sx = spine_x[net]
@@ -381,6 +387,7 @@ def spine_tap(net, bands):
                 square(top, "Via4", sx - 4.5 + 0.5 * column, y, 0.095)
             y += 0.41
     rect(top, "TopMetal1", sx - 4.0, centre - 4.0, sx + 4.0, centre + 4.0)
+    spine_reach[net] = max(spine_reach.get(net, 0.0), centre + 4.0)
     for column in range(9):
         for row in range(9):
             square(top, "TopVia1", sx - 3.36 + 0.84 * column, centre - 3.36 + 0.84 * row, 0.21)
@@ -510,7 +517,8 @@ rect(top, "TopMetal1", control_x["VSS"] - 1.0, LINK_Y["VSS"] - 1.0, net_x["VSS"]
 # keeps every net below 0.1 ohm.
 for net, x in spine_x.items():
     low = LINK_Y.get(net, ARRAY_Y) - 1.5 if net in LINK_Y else ARRAY_Y
-    rect(top, "TopMetal2", x - SPINE_WIDTH / 2, min(low, ARRAY_Y), x + SPINE_WIDTH / 2, ARRAY_TOP)
+    high = max(ARRAY_TOP, spine_reach.get(net, ARRAY_TOP))
+    rect(top, "TopMetal2", x - SPINE_WIDTH / 2, min(low, ARRAY_Y), x + SPINE_WIDTH / 2, high)
     label("TopMetal2.label", net, x, CENTRE_Y)
 
 layout.write(OUT)

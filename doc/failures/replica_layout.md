@@ -44,3 +44,9 @@ The transient fallback of section 4 also holds in the whole filter's configurati
 | 5 | rshunt of 1e10 and of 1e8 ohm at every node | 161 and 154 |
 
 The same run with the replica as its schematic takes about 16 CPU-seconds. The cause was not found: the extracted replica has no node without a DC path, and its 367 nets are about as many as the schematic's. The replica therefore stays schematic in signoff/boglpf.toml and signoff/crossings.toml and is extracted only in signoff/replica.toml, whose six runs carry the cost, and the item is listed as replica_whole_filter in signoff/pending.
+
+## 6. TopVia2 past the end of the VRAIL spine
+
+Cause: the top dummy row's ntap strip lies near the row's upper edge, so its VRAIL tap pad on TopMetal1 reaches 1.62 um above the array, where the TopMetal2 spines ended. The top row of that pad's TopVia2, three vias, lay wholly outside TopMetal2, against TV2.d (TopMetal2 enclosure of TopVia2, 0.5 um). The kit's KLayout deck reports no TV2.d error for a via with no TopMetal2 around it at all: its topvia2 table, run alone on that drawing with run_drc.py, passed.
+
+Fix: each spine now runs up to its highest tap pad, so the VRAIL spine ends at the pad's top edge and encloses those vias by 0.61 um. The cell's outline is unchanged (169.59 x 442.30 um), and `signoff run signoff/replica.toml --only drc,lvs,pex` passed DRC and LVS on the new drawing.
