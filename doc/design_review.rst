@@ -442,9 +442,9 @@ here are ``make review`` (outside CI, results in the README), the rows of
        simulation's user time: at most 180 CPU-minutes without the trim,
        220 with it and 300 with the drawn blocks. The trim runs in CI at the
        three corners and on five samples at typ, and its fault is aimed at
-       the one-run sweep. Three fresh-clone CI runs with the drawn blocks'
-       configurations took 309.1, 285.2 and 519.0 CPU-minutes against 300,
-       which is listed as ci_cpu_minutes (README, section 6).
+       the one-run sweep. Four fresh-clone CI runs with the drawn blocks'
+       configurations took 309.1, 285.2, 519.0 and 604.1 CPU-minutes against
+       300, which is listed as ci_cpu_minutes (README, section 6).
      - The CPU-minutes that make check prints at its end.
    * - TR6
      - The clamp's capacitor xccl was 89 x 89 um, against the kit's limit of

@@ -261,4 +261,4 @@ CI runs the seven configurations side by side, so that the short ones use the co
 | tapsel | 2.4 CPU-minutes | not run | ac, 6 runs, 2.0 |
 | total | 309.1 CPU-minutes (297.6 in the simulations) | 225.1 CPU-minutes (219.5 in the simulations) | |
 
-The total is 9.1 CPU-minutes over the budget of 300 set for the drawn blocks, and is listed as ci_cpu_minutes in signoff/pending. A second fresh-clone `.ci/run`, of a689daf, which changed only documents and a pending reason, ran with an empty HOME and no copy of shared/ beside the clone, so signoff's lock check printed N/A. It exited 0 in 41 minutes 25 seconds with the same verdicts and every figure of boglpf and crossings the same, and printed 285.2 CPU-minutes (274.6 in the simulations, boglpf's 204 ac runs 59.1), within the budget, while one other simulation of this work shared the cores for about 7 minutes. The same work thus varies by 8 % between runs, so the budget is not held with margin. A third fresh-clone `.ci/run`, of 7c187cd, whose only change to the design is the replica's VRAIL spine, drawn 1.62 um longer, ran with an empty HOME beside a copy of shared/. It exited 0 in 80 minutes 55 seconds (4,855 s) with the same verdicts, replica_fc_error the same (-10.18 to +9.41 %, the lower end at slow_cold, code 0), and printed 519.0 CPU-minutes (500.2 in the simulations, boglpf's 204 ac runs 102.5). Every configuration took 1.55 to 1.83 times its CPU time of the 80804c9 run, those whose views did not change too, so the same work took more CPU time in this run, on an Intel Xeon at 2.00 GHz with 8 cores (the processor of the earlier runs was not recorded); the cause was not looked into, and the table keeps the 80804c9 run. The four new block configurations add 44.1 CPU-minutes. boglpf and crossings ran the same views and runs as in the run with the trim, yet took 39.5 CPU-minutes more (the 204 ac runs 66.3 against 53.7), while seven configurations shared the 8 cores (a load average of 23 was read once during the run). On a machine of 2 cores 285 to 309 CPU-minutes is at least about 143 to 155 minutes with both cores busy, past the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). The figures below are those of earlier runs. The trim adds about 35 CPU-minutes: 19.1 for the trim searches at three corners and five samples, 5.5 for the twelve loop runs at the ends of the trim range, 2.5 for the sweep and 3.5 for its fault's sweep, and 3.1 for the top-TRIM start-up in crossings. The rest of the rise is the CPU time of the same work, which varies by 12 to 17 % between runs (the 204 ac runs took 47.8 CPU-minutes before and 53.7 with the trim). A second fresh-clone run, of the design with the trim and its mismatch and datasheet records (commit bdd7197), ran while three layout jobs of the next step shared the 8 cores. It ended with the same three verdicts and every fault caught, in 2,700 s, and printed 239.6 CPU-minutes (233.8 in the simulations). Its 204 ac runs took 59.5 CPU-minutes against 53.7 in the first run with the trim, so the CPU time of the same work rises by about a tenth on a loaded machine, and the first run stood as the figure of the design with the trim. A third fresh-clone run, of ff9513b with the tap string and the amplifier extracted in the whole filter, passed the configurations of all five drawn blocks (ladder, replica, tapsel, erramp and raildrv, each SIGNOFF PASS, the ladder's and the replica's planted faults caught by LVS), but crossings failed when two mismatch runs at ff_wcs_hot, code 0, had not finished after 30 minutes, and boglpf failed on runs whose operating point was not found even by the transient fallback (fc_mismatch at slow_cold, code 7, sample 11, and the trim searches at typ and at typ, sample 4). boglpf's 204 ac runs took 83.4 CPU-minutes, one of them 701 CPU-seconds. That run was stopped before its faults and CPU table, both blocks went back to their schematics in the whole filter (commit b6d80fc), whose views the run of 80804c9 above has. One cut was tried and not taken. The gyrator fault's 24 model runs (11.2 CPU-minutes) could be aimed at fc_error, whose 24 ac runs cost about half as much. With the fault planted, fc_error is -20.88 to -21.52 % at slow_cold and -1.96 to -2.29 % at fast_hot (`signoff sim signoff/boglpf.toml ac --samples 0` at each corner in a patched copy, extracted core), so it would be caught at one corner by 0.9 to 1.5 %, where model_fc catches it by more than 10 % at every case. A catch that thin would be lost to a shift of the slow corner, so the fault stays on model_fc. The operating point is still found by gmin stepping in every whole-circuit deck, which is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping).
+The total is 9.1 CPU-minutes over the budget of 300 set for the drawn blocks, and is listed as ci_cpu_minutes in signoff/pending. A second fresh-clone `.ci/run`, of a689daf, which changed only documents and a pending reason, ran with an empty HOME and no copy of shared/ beside the clone, so signoff's lock check printed N/A. It exited 0 in 41 minutes 25 seconds with the same verdicts and every figure of boglpf and crossings the same, and printed 285.2 CPU-minutes (274.6 in the simulations, boglpf's 204 ac runs 59.1), within the budget, while one other simulation of this work shared the cores for about 7 minutes. The same work thus varies by 8 % between runs, so the budget is not held with margin. A third fresh-clone `.ci/run`, of 7c187cd, whose only change to the design is the replica's VRAIL spine, drawn 1.62 um longer, ran with an empty HOME beside a copy of shared/. It exited 0 in 80 minutes 55 seconds (4,855 s) with the same verdicts, replica_fc_error the same (-10.18 to +9.41 %, the lower end at slow_cold, code 0), and printed 519.0 CPU-minutes (500.2 in the simulations, boglpf's 204 ac runs 102.5). Every configuration took 1.55 to 1.83 times its CPU time of the 80804c9 run, those whose views did not change too, so the same work took more CPU time in this run, on an Intel Xeon at 2.00 GHz with 8 cores (the processor of the earlier runs was not recorded); the cause was not looked into, and the table keeps the 80804c9 run. A fresh-clone `.ci/run` of fed5c30, which changed only documents and a pending reason, ran with an empty HOME and no copy of shared/ beside it, and failed after 5,512 s: the rail driver's start-up run at slow_cold, code 7 was stopped at its time-out of 30 minutes, while every other verdict was as before, and make check printed 604.1 CPU-minutes (566.7 in the simulations). The same run alone took 693 CPU-seconds and 13.4 minutes and met raildrv_rail_peak with 1.187 V (`signoff sim signoff/raildrv.toml startup --corner slow_cold -j 1`, extracted driver), so that bench's time-out in signoff/raildrv.toml is now 60 minutes. The four new block configurations add 44.1 CPU-minutes. boglpf and crossings ran the same views and runs as in the run with the trim, yet took 39.5 CPU-minutes more (the 204 ac runs 66.3 against 53.7), while seven configurations shared the 8 cores (a load average of 23 was read once during the run). On a machine of 2 cores 285 to 309 CPU-minutes is at least about 143 to 155 minutes with both cores busy, past the 120 that CI allows (an estimate from the CPU time, not a run on such a machine). The figures below are those of earlier runs. The trim adds about 35 CPU-minutes: 19.1 for the trim searches at three corners and five samples, 5.5 for the twelve loop runs at the ends of the trim range, 2.5 for the sweep and 3.5 for its fault's sweep, and 3.1 for the top-TRIM start-up in crossings. The rest of the rise is the CPU time of the same work, which varies by 12 to 17 % between runs (the 204 ac runs took 47.8 CPU-minutes before and 53.7 with the trim). A second fresh-clone run, of the design with the trim and its mismatch and datasheet records (commit bdd7197), ran while three layout jobs of the next step shared the 8 cores. It ended with the same three verdicts and every fault caught, in 2,700 s, and printed 239.6 CPU-minutes (233.8 in the simulations). Its 204 ac runs took 59.5 CPU-minutes against 53.7 in the first run with the trim, so the CPU time of the same work rises by about a tenth on a loaded machine, and the first run stood as the figure of the design with the trim. A third fresh-clone run, of ff9513b with the tap string and the amplifier extracted in the whole filter, passed the configurations of all five drawn blocks (ladder, replica, tapsel, erramp and raildrv, each SIGNOFF PASS, the ladder's and the replica's planted faults caught by LVS), but crossings failed when two mismatch runs at ff_wcs_hot, code 0, had not finished after 30 minutes, and boglpf failed on runs whose operating point was not found even by the transient fallback (fc_mismatch at slow_cold, code 7, sample 11, and the trim searches at typ and at typ, sample 4). boglpf's 204 ac runs took 83.4 CPU-minutes, one of them 701 CPU-seconds. That run was stopped before its faults and CPU table, both blocks went back to their schematics in the whole filter (commit b6d80fc), whose views the run of 80804c9 above has. One cut was tried and not taken. The gyrator fault's 24 model runs (11.2 CPU-minutes) could be aimed at fc_error, whose 24 ac runs cost about half as much. With the fault planted, fc_error is -20.88 to -21.52 % at slow_cold and -1.96 to -2.29 % at fast_hot (`signoff sim signoff/boglpf.toml ac --samples 0` at each corner in a patched copy, extracted core), so it would be caught at one corner by 0.9 to 1.5 %, where model_fc catches it by more than 10 % at every case. A catch that thin would be lost to a shift of the slow corner, so the fault stays on model_fc. The operating point is still found by gmin stepping in every whole-circuit deck, which is listed as op_newton in signoff/pending (the failure note Whole-circuit operating point needs gmin stepping).
